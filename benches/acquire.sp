@@ -1,0 +1,24 @@
+cuypll acquisition from enable with a discharged filter
+
+.include "$ROOT/spice/cuypll.spice"
+
+vsupply vdd 0 {vdd}
+vref ref_source 0 pulse(0 {vdd} 95n 200p 200p 49.8n 100n)
+rref ref_source ref_in 50
+ven en_source 0 pwl(0 0 50n 0 50.2n {vdd})
+ren en_source en 50
+
+xpll vdd 0 ref_in en clk_out cuypll
+cload clk_out 0 100f
+
+.ic v(xpll.vctrl)=0 v(xpll.vc1)=0
+.tran 10p 4.6u
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk_out) v(ref_in) v(en) v(xpll.vctrl)
+run
+wrdata acquire.txt v(clk_out) v(ref_in) v(en) v(xpll.vctrl)
+.endc
+.end

@@ -1,0 +1,59 @@
+prescaler divide range from a starved ring stage
+
+.param period = {1 / fin}
+.param tstop = {2n + 62 * period}
+
+* supply and enable
+vsup vdd 0 {vdd}
+ven en_src 0 {vdd}
+ren en_src en 50
+
+* clock at fin through 50 ohm with 50 ps edges
+vclk clk_src 0 pulse(0 {vdd} 0.5n 50p 50p {period / 2 - 50p} {period})
+rclk clk_src clk 50
+
+* starving current scaled to fin, about 120 uA at 640 MHz as in the ring
+ibias vbp 0 dc {fin / 5.3e12}
+xmpsum vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmpcopy vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmnsum vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* two ring stages, then the prescaler and the next ring stage on the same node
+xmps1 p1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmpi1 stage1 clk p1 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmni1 stage1 clk n1 0 sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmns1 n1 vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmps2 p2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmpi2 osc stage1 p2 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmni2 osc stage1 n2 0 sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmns2 n2 vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmps3 p3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmpi3 stage3 osc p3 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmni3 stage3 osc n3 0 sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmns3 n3 vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cw_stage1 stage1 0 1f
+cw_stage3 stage3 0 2f
+
+xpre osc en d2 d2_b vdd 0 prescaler
+xdiv d2 rst_b fb vdd 0 div32
+
+* divider reset released after 1 ns
+vrst rst_src 0 pwl(0 0 1n 0 1.1n {vdd})
+rrst rst_src rst_b 50
+
+* port wires
+cw_osc osc 0 5f
+cw_d2 d2 0 5f
+cw_d2_b d2_b 0 5f
+cw_fb fb 0 5f
+
+.tran 5p {tstop} 0 20p
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata prescaler v(osc) v(d2) v(vdd) v(xpre.master) v(xpre.master_b) v(xpre.slave) v(xpre.slave_b) v(xdiv.q1)
+.endc
+
+.end

@@ -1,0 +1,104 @@
+vco tuning curve with the prescaler and divider as load
+
+* supply, enable and bias, unused reference outputs tied to the supply
+vsup vdd 0 {vdd}
+ven en_src 0 {vdd}
+ren en_src en 50
+xbias vdd vdd iref vdd bias_ok vdd 0 bias
+
+* control voltage through 50 ohm
+vctl ctl_src 0 dc 0
+rctl ctl_src vctrl 50
+
+xvco vctrl iref en osc clk_out vdd 0 vco
+xpre osc en d2 d2_b vdd 0 prescaler
+xdiv d2 rst_b fb vdd 0 div32
+
+* divider reset released after 1 ns
+vrst rst_src 0 pwl(0 0 1n 0 1.1n {vdd})
+rrst rst_src rst_b 50
+
+* port wires and output load
+cw_vctrl vctrl 0 5f
+cw_iref iref 0 5f
+cw_osc osc 0 5f
+cw_d2 d2 0 5f
+cw_d2_b d2_b 0 5f
+cw_fb fb 0 5f
+cload clk_out 0 100f
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* floor point
+alter vctl dc = 0
+tran 10p 30n 0 50p
+wrdata sweep_0 v(clk_out) v(vctrl) v(vdd)
+let top = v(vdd)[0]
+let half = top / 2
+set top = $&top
+set half = $&half
+
+* coarse sweep, frequencies kept in variables because each run starts a new plot
+foreach v 0.5 0.7 0.9 1.1
+  alter vctl dc = $v
+  tran 10p 30n 0 50p
+  wrdata sweep_$v v(clk_out) v(vctrl) v(vdd) v(xvco.cs) v(xvco.cl)
+  meas tran first when v(clk_out)=$half rise=1 td=10n
+  meas tran last when v(clk_out)=$half rise=5 td=10n
+  let freq = 4 / (last - first)
+  set freq_$v = $&freq
+end
+
+* control at the supply
+alter vctl dc = $top
+tran 10p 30n 0 50p
+wrdata sweep_vdd v(clk_out) v(vctrl) v(vdd)
+
+* lock voltage from the coarse sweep
+compose points values 0.5 0.7 0.9 1.1
+compose freqs values $freq_0.5 $freq_0.7 $freq_0.9 $freq_1.1
+let vlock = -1
+let k = 1
+while k < 4
+  if vlock < 0
+    if freqs[k] >= 640e6
+      let vlock = points[k - 1] + (640e6 - freqs[k - 1]) * (points[k] - points[k - 1]) / (freqs[k] - freqs[k - 1])
+    end
+  end
+  let k = k + 1
+end
+if vlock < 0
+  echo "no 640 MHz crossing in the coarse sweep"
+  quit 1
+end
+let vlow = vlock - 0.01
+let vhigh = vlock + 0.01
+set vlow = $&vlow
+set vhigh = $&vhigh
+
+* slope either side of 640 MHz
+alter vctl dc = $vlow
+tran 10p 30n 0 50p
+wrdata kvco_lo v(clk_out) v(vctrl) v(vdd)
+meas tran first when v(clk_out)=$half rise=1 td=10n
+meas tran last when v(clk_out)=$half rise=9 td=10n
+let freq = 8 / (last - first)
+set flow = $&freq
+alter vctl dc = $vhigh
+tran 10p 30n 0 50p
+wrdata kvco_hi v(clk_out) v(vctrl) v(vdd)
+meas tran first when v(clk_out)=$half rise=1 td=10n
+meas tran last when v(clk_out)=$half rise=9 td=10n
+let freq = 8 / (last - first)
+set fhigh = $&freq
+
+* even and odd periods at lock
+let vlock = $vlow + (640e6 - $flow) * ($vhigh - $vlow) / ($fhigh - $flow)
+alter vctl dc = $&vlock
+tran 2p 50n 0 5p
+wrdata lock v(clk_out) v(vctrl) v(vdd)
+.endc
+
+.end

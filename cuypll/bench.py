@@ -1,0 +1,33 @@
+"""Shared plumbing of the post scripts and command benches: the run folder, the corner and the printed figures."""
+
+import os
+import sys
+from pathlib import Path
+
+
+def run_dir():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit("SIGNOFF_DIR is not set; run this through signoff")
+    return Path(folder)
+
+
+def corner_value(name, default=None):
+    value = os.environ.get(f"SIGNOFF_{name.upper()}", default)
+    if value is None:
+        sys.exit(f"SIGNOFF_{name.upper()} is not set")
+    return value
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def guarded(main, name):
+    """Run a post script's main, turning an unreadable or unmeasurable waveform into a failed exit."""
+    from cuypll import measure, waves
+
+    try:
+        main()
+    except (KeyError, waves.WaveError, measure.MeasureError) as error:
+        sys.exit(f"{name}: {error}")

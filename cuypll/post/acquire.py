@@ -1,0 +1,33 @@
+"""Lock time from enable, read from the acquisition run."""
+
+from cuypll import bench, measure, waves
+
+TARGET_HZ = 640e6
+TOLERANCE = 0.002
+STOP_S = 4.6e-6
+
+
+def main():
+    folder = bench.run_dir()
+    vdd = float(bench.corner_value("vdd"))
+    data = waves.read(folder / "acquire.txt", ["v(clk_out)", "v(ref_in)", "v(en)", "v(xpll.vctrl)"])
+    waves.expect_end(data, STOP_S, "acquire.txt")
+    time = data["time"]
+
+    enable = measure.crossings(time, data["v(en)"], vdd / 2)
+    if enable.size != 1:
+        raise measure.MeasureError(f"expected one enable edge, found {enable.size}")
+    edges = measure.crossings(time, data["v(clk_out)"], vdd / 2)
+    ref_edges = measure.crossings(time, data["v(ref_in)"], vdd / 2)
+    if edges.size < 100:
+        raise measure.MeasureError(f"only {edges.size} output edges")
+
+    lock = measure.lock_time(edges, ref_edges, TARGET_HZ, TOLERANCE, start=enable[0], stop=time[-1])
+    bench.report("lock_time_us", lock * 1e6)
+    bench.report("final_vctrl_v", data["v(xpll.vctrl)"][-1])
+    window = measure.last_periods(ref_edges, 4)
+    bench.report("final_error_pct", measure.frequency_error(edges, ref_edges, TARGET_HZ, *window))
+
+
+if __name__ == "__main__":
+    bench.guarded(main, "acquire")

@@ -1,0 +1,188 @@
+cuypll datasheet
+================
+
+cuypll is an integer-N charge-pump PLL for the SKY130 process that multiplies a 10 MHz reference
+by 64 and drives a 640 MHz clock into the sampling input of a continuous-time sigma-delta ADC.
+The loop is a NOR-gate phase-frequency detector, a cascoded 32 uA charge pump with pass-gate
+switches, a passive second-order filter, a five-stage current-starved ring VCO and a divide-by-64
+whose first stage is a ratioed pseudo-NMOS divide-by-2 driven straight from the ring. A
+temperature-flat bias feeds the pump, the VCO and the precharge replica.
+
+Every figure on this page comes from ngspice on the schematic, with junction areas on every device
+and estimated wire loads of 5 fF between blocks and 1 fF inside the VCO and prescaler. No block is
+drawn yet. The run that made each figure is named beside it, and the full table by corner is in
+the results page.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - one supply for the whole macro
+   * - ref_in
+     - input
+     - 10 MHz CMOS reference
+   * - en
+     - input
+     - active high; low stops the bias, the ring and the prescaler, empties both filter nodes and resets the sequencer, the detector and the dividers
+   * - clk_out
+     - output
+     - 640 MHz, rail to rail into 100 fF
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - Reference frequency
+     -
+     - 10
+     -
+     - MHz
+   * - Output load
+     -
+     - 100
+     -
+     - fF
+
+Operation
+---------
+
+After en rises the bias starts and raises bias_ok once its current passes about half of its
+running value. The sequencer then asserts pre on the next rising reference edge and holds it for
+exactly four reference periods, while the replica of the VCO control device drives both filter
+nodes to the control voltage for about 600 MHz. The phase detector is released on the next falling
+reference edge and the dividers on the rising edge after it, so the first divider edge follows
+that reference edge by a few ns and the loop starts in phase. Taking en low returns every block
+to reset.
+
+Characteristics
+---------------
+
+Figures over the five corners of the specification (tt at 1.8 V and 27 C, ss at 1.62 V and ff at
+1.98 V, each at -40 and 85 C), from the sign-off run of 23 December 2026
+(``signoff run signoff/cuypll.toml``) on the schematic. The bench that prints each figure is named
+in the last column. The results page gives every row at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Limit
+     - Bench
+   * - Lock time from enable, discharged filter, tt
+     - 2.15 us
+     - at most 4 us
+     - ``acquire``
+   * - Locked frequency error, last four reference periods
+     - 0.001 to 0.11%
+     - at most 0.2%
+     - ``lock``
+   * - Static phase offset at the detector inputs
+     - 200 to 585 ps (not met)
+     - at most 100 ps
+     - ``lock``
+   * - Cycle-to-cycle period variation, peak to peak
+     - 4.9 to 11.9 ps (not met at ff)
+     - at most 10 ps
+     - ``lock``
+   * - Supply power, locked, tt
+     - 1.62 mW
+     - at most 3 mW
+     - ``lock``
+   * - Supply current with en low
+     - 0.1 nA (tt) to 19 nA (ff_hot)
+     -
+     - ``startup``
+   * - VCO frequency at vctrl = 0.5 V
+     - 327 to 402 MHz
+     - at most 576 MHz
+     - ``vco``
+   * - VCO frequency at vctrl = 1.1 V
+     - 711 to 1106 MHz
+     - at least 704 MHz
+     - ``vco``
+   * - VCO frequency with vctrl at the supply
+     - 750 to 1188 MHz
+     - at most 1200 MHz
+     - ``vco``
+   * - VCO floor frequency (vctrl = 0)
+     - 323 to 372 MHz
+     - at least 100 MHz (project)
+     - ``vco``
+   * - Kvco at 640 MHz
+     - 0.52 to 1.57 GHz/V
+     -
+     - ``vco``
+   * - Lock voltage
+     - 0.73 to 0.92 V
+     -
+     - ``vco``, ``lock``
+   * - Pump current
+     - 27.1 to 36.7 uA
+     -
+     - ``cp``
+   * - Pump mismatch, 0.5 to 1.1 V, worst of 40 samples
+     - 2.44%
+     - at most 5%
+     - ``cp``
+   * - Detector reset pulse
+     - 220 to 446 ps
+     - 150 to 600 ps (project)
+     - ``pfd``
+   * - Prescaler, 300 MHz to 1.2 GHz in
+     - no miscount, also in 40 samples at ss_cold and ss_hot
+     - none
+     - ``prescaler``
+   * - Bias start-up, worse of en edge and supply ramp
+     - 107 to 391 ns
+     - at most 500 ns
+     - ``startup``
+   * - Bias current into each consumer
+     - 16.7 to 22.7 uA
+     -
+     - ``startup``
+
+Curves
+------
+
+.. figure:: img/vco_tuning.png
+
+   Output frequency against vctrl at the five corners, with the prescaler and divider as load
+   (``vco`` bench). The band marks 576 to 704 MHz and the lines 0.5 and 1.1 V.
+
+.. figure:: img/acquisition.png
+
+   Acquisition from enable at tt (``acquire`` bench): vctrl, and the average output frequency in
+   each reference period with the 0.2% band around 640 MHz.
+
+Both figures are drawn by ``doc/plots.py`` from the runs named in their captions.
+
+Limitations
+-----------
+
+The lock output, the loop model and the layouts of the VCO and prescaler are not built yet. The
+open items, each with its best figure, are listed in ``signoff/pending``.

@@ -1,0 +1,201 @@
+Design notes
+============
+
+These notes keep each design failure met while building cuypll, with its cause and its fix, and
+the measurements that sized the long benches.
+
+Simulation cost of the loop
+---------------------------
+
+One transient of 100 ns of the whole loop on transistors at tt (1.8 V, 27 C, reltol 1e-4, one
+ngspice thread, 315 devices and subcircuits after the kit's standard cells are expanded) took 75 s
+of CPU, measured with ``time`` on the deck that the ``lock`` bench writes, started from its preset
+at 0.8 V. The run was made before the VCO had its final sizes. That is about 12 CPU minutes per
+simulated microsecond, which set the lengths below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Simulated time
+     - Wall time in the sign-off run of 23 December 2026
+   * - ``acquire`` (tt only)
+     - 4.6 us, enable at 50 ns
+     - 63 min
+   * - ``lock`` (every corner)
+     - VCO search of three short runs, then 3.4 us after release
+     - 4 min of search, then 44 to 54 min of loop
+
+The wall times were taken from the file times of that run, with all eight cores busy. The whole
+``spec`` check took 3767 s.
+
+The same run with reltol at its default of 1e-3 took 66 s, so the tighter tolerance costs about 15%.
+Each run is a single thread, so the five ``lock`` corners and ``acquire`` run side by side in CI.
+
+Architecture change: precharge split from the pump
+--------------------------------------------------
+
+The plan places the replica precharge inside the charge pump. It is a block of its own
+(``precharge``, ports iref, pre, vctrl, vc1, vdd, vss) because it has its own bias input and its
+own bench, and the pump then carries no pre port. The function is as planned: a k-scaled copy of
+the VCO control device is fed during pre only and drives both filter nodes to the control voltage
+for about 600 MHz. This change has not had an independent review.
+
+Bias
+----
+
+Single-loop PTAT and CTAT core
+   A resistor across the beta-multiplier diode took most of the current, so the core ran only at
+   45 to 100 uA and rose 20% from 27 to 85 C. The PTAT and CTAT currents now come from two
+   separate cores that are summed in one diode.
+
+Beta multiplier with no running solution
+   With K = 4 and about 12 kOhm the multiplier had only its zero-current state. K = 8 with a
+   smaller resistor starts.
+
+Standard-threshold PMOS mirrors
+   A standard pfet_01v8 needs about 1.3 V of gate drive at 5 uA and -40 C, which left the CTAT
+   follower in triode, so the current followed the supply. Low-threshold PMOS mirrors fixed it.
+
+Start-up kicker latched on
+   A kicker from the CTAT mirror gate to the Vgs node shorted the two and held a state of 28 uA
+   with the kicker stuck on. An NMOS follower from vdd now lifts the Vgs node instead.
+
+bias_ok during a supply ramp
+   With en tied high, bias_ok rose at 0.65 to 1.3 V of supply before any current flowed, because a
+   PMOS pull-up does not conduct that low. A poly pull-up replaced it, and the detector device was
+   halved to put the threshold near half of the running current. A separate pull-up path for the
+   detector also removed a 0.36 uA idle leak and a glitch at the en edge.
+
+Ringing of the CTAT loop
+   The local loop of the CTAT core rang at about 65 MHz. 1 pF at its gate node stopped the ringing
+   but made ss_cold settle in 625 ns. 0.5 pF with a stronger kicker settles in 391 ns with one
+   crossing of the 1% band.
+
+Charge pump
+-----------
+
+Reference pin left open
+   The pump's iref port was not connected to its reference diode, so the pump current was zero.
+   The post script of the ``cp`` bench stops on a pump that does not run, which caught it.
+
+Up switch leakage
+   A low-threshold switch gave a 1.3% offset at ff_hot, and a minimum-length standard switch
+   leaked 18.8 nA, about 51 ps of static phase offset. Standard-threshold switches at L = 0.5 um
+   (PMOS) and 0.35 um (NMOS) leak 0.13 nA.
+
+Up current falling with vctrl
+   The up current fell 1.9% from 0.5 to 1.1 V at ss_cold with cascodes of L = 0.5 or 1 um. Cascodes
+   of L = 1.5 um and a lower cascode bias leave at most 0.38% of systematic mismatch.
+
+DC sweep cost
+   Every point of the pump's DC sweeps falls back to gmin stepping, for a reason not found, so a
+   mismatch sample costs about 10 s of CPU. The leakage sweep was cut to three points.
+
+Pump dead after en rose
+   The first whole-loop run from enable never pumped: vctrl stayed at the precharge voltage while
+   the detector gave up pulses of 10 to 30 ns. The up cascode bias pcas was set by a diode fed
+   from nb, and nb came through the same cascodes, so after en low had pulled nb to vss the two
+   held each other off (16 nA instead of 32 uA). The ``cp`` bench starts with en high from its
+   operating point and never saw it. pcas now takes its 4 uA from a branch of its own, and the
+   ``cp_start`` bench with the project row ``pump_start`` raises en from power-down.
+
+Charge dumped at every up edge
+   The first locked run settled with fb about 300 ps ahead of ref and still moving, and the
+   ``cp_offset`` bench (ref and fb in phase, vctrl held) showed 20.7 fC of net up charge per
+   period at tt. With the switch off, the source node pu rose toward vdd and emptied into vctrl at
+   the next up edge. The idle current of each side is now steered into a dummy cascode, which
+   holds pu and nd at their running voltages and cuts the charge to 4.7 fC (147 ps) at tt. The
+   rest comes from the up cascode's source node, which bleeds into vctrl while the switch is off
+   and is refilled from pu at the next edge. It is still open (project row ``pump_offset``).
+
+Cascode charge, the next step
+   The up cascode (lvt, 72/1.5 um) carries about 0.6 pF of gate and junction charge on its
+   source node, and the sink cascode (18/0.5 um) about a tenth of that, so the bleed does not
+   cancel between the two sides. A trial on a copy of the pump with the up cascode, its dummy and
+   its replicas at 24/0.5 um (15/0.5 um for the 5/8 replica) gave -20 to 33 ps in ``cp_offset``
+   at the five corners, with a systematic mismatch of 0.3 to 0.7% and a worst of 2.29% over 40
+   samples at ss_hot. That trial was run on the ``cp_offset``, ``cp``, ``cp_start`` benches only.
+   The loop has not been run with it, so it is not in the pump yet.
+
+Phase detector and sequencer
+----------------------------
+
+Reset pulse too long
+   The reset chain at L = 0.5 um gave 490 ps at tt. L = 0.25 um gives 299 ps.
+
+Output skew
+   The pass gate that balances the complementary outputs passed the rising edge slowly with a
+   1 um PMOS, a skew of 18.5 ps at ss_cold. 1.5 um PMOS and 0.42 um NMOS give 8.2 ps.
+
+Lag and lead not symmetric
+   The series PMOS order in the four-input NOR made the reset delay depend on which input arrived
+   last (1283 against 1319 ps at tt). Two half-width stacks in opposite order give 1307 against
+   1305 ps.
+
+Uneven pre
+   pre from a NOR of two counter stages had different delays on its two edges and could glitch
+   while the counter reset. pre now comes straight from a flip-flop and lasts 399.94 to 399.98 ns
+   at every corner.
+
+Broken order read as not measured
+   The first post script of the ``sequence`` bench stopped when rst_div_b never rose, so a broken
+   order read as a missing figure. A missing release now counts as the rest of the run and the
+   count is printed.
+
+VCO
+---
+
+Ring too slow
+   The first ring reached only 402 MHz at a control of 1.1 V, because the copies of the
+   prescaler input on every node doubled the estimated node capacitance. The floor, control and
+   ceiling currents were raised.
+
+No headroom under the summing mirror
+   A standard PMOS summing diode needed 1.3 to 1.4 V, which left the floor and control devices in
+   triode at 1.62 V. Low-threshold PMOS mirrors and a wider NMOS bias diode fixed it.
+
+Switch-limited ring at the slow corners
+   With the real bias the ring topped out at 660 MHz at ss_cold with the control at the supply,
+   whatever the current. Three times wider ring switches and all currents scaled by 1.25 fixed
+   it. Wider starving devices were tried and rejected, because they raised the floor and made the
+   fast-to-slow ratio worse.
+
+Precharge
+---------
+
+Cut switch nearly off
+   The switch that connects the replica's reference diode was a PMOS driven by pre_b, passing a
+   node at about 0.76 V with only that much gate drive, so the replica got well under its current
+   and landed about 0.2 V short. An NMOS gated by pre replaced it.
+
+Replica does not follow the ring at ss_hot
+   The replica copies the control device but not the ring's own switching speed. At ss_hot the
+   switch-limited ring needs far more control current per MHz, so the precharge lands 209 mV
+   under the lock voltage there while tt lands 29 mV under. This is still open (see the pending
+   list). A feed that follows the ring speed is the next step.
+
+Benches
+-------
+
+Lock voltage found without wire loads
+   The first ``lock`` search ran the VCO copies without the 5 fF wire loads of the top cell, so
+   it found 0.734 V at tt where the loop settled at 0.770 V, and the locked run was still
+   settling after 3.4 us. The search now carries the same wire loads as the top cell.
+
+Search too slow
+   The first search ran twelve VCO copies with their whole divider for 60 ns, which took more
+   than 13 minutes of CPU for one round. Only the first divider stage reaches the prescaler, so
+   the search now loads it with that stage alone and runs seven copies for 40 ns.
+
+ngspice control code
+   A failed ``meas`` in a control block voids the whole run, each ``tran`` starts a new plot so
+   vectors of earlier runs are lost, and a control loop cannot read a ``.param``. The VCO bench
+   keeps its figures in variables, reads the run length from the ``.tran`` line and takes the
+   floor point in its post script.
+
+Fault run that crashed
+   With the planted wide pull-ups the prescaler output stops, and the first post script then
+   failed on its divider check after printing the miscount, so the fault counted as a crash and
+   not as a catch. The divider check is now skipped with a message when there are too few output
+   edges, and the miscount stands as the row's figure.

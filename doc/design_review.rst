@@ -1,0 +1,152 @@
+Design review
+=============
+
+The plan of cuypll was reviewed before design work began, by reading and by hand calculation on
+the kit's model parameters, with a behavioural loop in numpy. No circuit was simulated in that
+review. A second reading of the plan later found three more cases (rows 17 to 19). Every finding
+below has a failing case that was worked through by hand. No limit of the specification was eased
+to answer any of them.
+
+The runs named in the last column are the benches of ``signoff/cuypll.toml``. A run that is not
+built yet is listed in ``signoff/pending``, and the row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - A control device that starts conducting at its threshold gives a Kvco of about 2.8 GHz/V at
+       a 0.75 V lock. The loop gain is then 3.5 times the budget, and the sampled loop keeps only
+       4 deg of margin while a continuous estimate still reads 53 deg.
+     - serious
+     - The starving current is a floor current plus a source-degenerated control device, which
+       sets about 1 GHz/V. The phase margin is taken on the sampled loop.
+     - ``vco`` bench prints Kvco at lock. ``phase_margin`` waits for the model (pending).
+   * - 2
+     - A ceiling mirrored from a beta multiplier spreads by 1.6 to 2.8 between the slow cold and
+       fast hot corners, more than the 1.70 that the 704 MHz and 1.2 GHz rows leave together.
+     - serious
+     - The bias sums a PTAT and a CTAT current, so it spreads only as 1/R. The ceiling is budgeted
+       at ss_cold and ff_hot.
+     - ``vco`` bench, rows ``vco_high`` and ``vco_ceiling`` at every corner
+   * - 3
+     - From a discharged filter at ss_cold the loop took 3.7 to 5.2 us, because a supply divider
+       precharged to only 0.45 V and the pump current followed the bias down.
+     - serious
+     - The filter is precharged from a replica of the VCO control device, and the pump takes its
+       current from the flat bias.
+     - ``acquire`` at tt on transistors. ``lock_time`` on the model at every corner is pending.
+   * - 4
+     - The lock-voltage window assumed 800 MHz/V at its ends. At 600 MHz/V with a 1.02 V lock,
+       f(1.1 V) is only 688 MHz.
+     - serious
+     - The window follows from the tuning law and its corner scaling.
+     - rows ``vco_low`` and ``vco_high``
+   * - 5
+     - Steering the pump current to a dummy node that nothing holds at vctrl shares about 7 fC
+       onto vctrl each period, a static phase offset of 176 to 320 ps.
+     - serious
+     - The pass gates sit between each current source and its cascode, so vctrl sees only a
+       cascode drain.
+     - ``lock`` bench, row ``phase_offset``
+   * - 6
+     - When the reference stops, a ring without a floor current stops too, the watchdog clocked
+       by fb never fires, and lock stays high.
+     - serious
+     - A floor current keeps the ring running while enabled. The lock detector is clocked by d2
+       and has a reference watchdog.
+     - project row ``vco_floor``. The lock detector and its reference-stop case are pending.
+   * - 7
+     - A start-up figure taken as "within 5% of final" is met at 0 ns by a bias that never starts.
+     - serious
+     - The running value must reach half of the forced-start value, or the run length is printed.
+       The worse of an en edge and a supply ramp with en high is taken.
+     - ``startup`` bench, row ``bias_startup``. The measurement is tested on a dead bias.
+   * - 8
+     - With en tied high through power-up the sequencer can wake past pre and release the loop
+       before the bias has settled.
+     - serious
+     - The sequencer, PFD and dividers are held in reset until en and bias_ok are both high.
+     - ``sequence`` bench with a supply ramp, project row ``sequence_order``
+   * - 9
+     - A locked bench of 1.2 us measures settling, because the divider restarts a few ns late,
+       and pre would overwrite the preset filter voltage.
+     - serious
+     - The locked bench starts past pre with the filter at the lock voltage found to 0.5 mV, runs
+       3.4 us after release, and takes every figure over its last four reference periods.
+     - ``lock`` bench
+   * - 10
+     - The CPU budget was two to three times too small, because a 640 MHz ring forces steps of a
+       few ps.
+     - serious
+     - A 100 ns loop run was timed first and the long benches were sized from it.
+     - the timing in the design notes and the CI times in the README
+   * - 11
+     - Prescaler loads that are always on draw about 0.44 mA with en low.
+     - minor
+     - The load gates are driven from en_b.
+     - ``prescaler`` bench. A power-down current row is not built yet.
+   * - 12
+     - A lock window decoded from the ripple divider's state is sampled close to its transitions
+       and is offset from fb by up to 2.6 VCO periods.
+     - minor
+     - The phase error is measured in time from up and dn with d2 as the ruler.
+     - lock detector, pending
+   * - 13
+     - A resistive divider fast enough to precharge 69 pF in 400 ns would burn 0.5 mW if left on.
+     - minor
+     - The replica draws current only while pre is high.
+     - ``lock`` bench, row ``power``
+   * - 14
+     - The model's agreement with the transistors depends on the VCO phase at release, which
+       costs about 10% of the 20% allowance.
+     - minor
+     - The model starts from the transistor run's state at its first divider edge.
+     - ``model_agreement``, pending
+   * - 15
+     - The prescaler loads its ring node differently on alternate cycles, splitting even and odd
+       periods by about 3 ps.
+     - minor
+     - The VCO bench prints the even and odd split with the prescaler load. The budget is 2 ps.
+     - ``vco`` bench, row ``period_jitter``
+   * - 16
+     - A T/2 delay estimate of the sampled phase margin reads 10 deg low against the exact alias
+       sum.
+     - minor
+     - The phase margin is taken from the alias sum.
+     - ``phase_margin``, pending
+   * - 17
+     - The ring's delay goes as C vdd / I while its currents do not follow vdd, so the frequency
+       follows 1/vdd. Slow silicon at 1.98 V then misses f(1.1 V) of 704 MHz, and fast silicon at
+       1.62 V exceeds the 576 MHz and 1.2 GHz limits. The plan's corners pair slow with 1.62 V
+       and fast with 1.98 V, which hides it.
+     - serious
+     - Simulated at both crossings, the case did not hold for the ring as built. Its switches
+       limit its speed, so the frequency rises with the supply: f(1.1 V) is 927 MHz at ss_cold and
+       1.98 V against 774 MHz at 1.62 V, and f(0.5 V) and the ceiling at ff_hot and 1.62 V are 417
+       and 921 MHz. No circuit change was needed. The crossings stay as project rows.
+     - project rows ``vco_high_crossing``, ``vco_low_crossing`` and ``vco_ceiling_crossing`` of
+       the ``vco`` bench
+   * - 18
+     - A lock detector that counts a period as good when up or dn is seen at only one d2 edge
+       accepts phase errors of up to four VCO periods where lock allows two, and the alignment
+       repeats every period.
+     - serious
+     - The lock detector retimes fb with d2, samples ref one d2 cycle before and one after that
+       edge, and counts the period as good only if the samples read low, then high. The allowance
+       for errors of two to four periods is dropped.
+     - lock detector, pending
+   * - 19
+     - Releasing the PFD and the dividers together just after a rising reference edge starts the
+       loop almost a full reference period out of phase. The filter loses about 40 mV and the lock
+       time at ss_cold grows to about 4.1 us.
+     - serious
+     - The PFD is released on a falling reference edge and div32 on the next rising edge, with Q
+       clocking each following stage, so the first divider edge lands just after that reference
+       edge. The model must use the same release sequence.
+     - ``sequence`` bench, project row ``sequence_order``, ``acquire``

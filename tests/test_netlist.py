@@ -1,0 +1,33 @@
+from cuypll import lock, netlist
+
+
+def test_kit_transistors_become_subcircuit_calls():
+    text = "mn1 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15\nmload out out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1\n"
+    converted = netlist.as_subcircuits(text)
+    assert converted.splitlines() == ["xmn1 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15",
+                                      "xmload out out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1"]
+
+
+def test_other_elements_are_left_alone():
+    text = "cw_osc osc vss 1f\nxr a b vss sky130_fd_pr__res_high_po_0p35 l=3\n"
+    assert netlist.as_subcircuits(text) == text
+
+
+def test_kit_cells_are_pulled_in_once():
+    text = "x1 a b rst vss vss vdd vdd q qb sky130_fd_sc_hd__dfrbp_1\nx2 q vss vss vdd vdd y sky130_fd_sc_hd__inv_1\n"
+    cells = netlist.kit_subckts(text, set())
+    assert cells.lower().count(".subckt sky130_fd_sc_hd__dfrbp_1 ") == 1
+    assert cells.lower().count(".subckt sky130_fd_sc_hd__inv_1 ") == 1
+    assert netlist.kit_subckts(text, {"sky130_fd_sc_hd__dfrbp_1", "sky130_fd_sc_hd__inv_1"}) == ""
+
+
+def test_flop_state_sets_master_and_slave():
+    state = lock.flop_state("x.f", q=True, d=False, vdd=1.8)
+    assert state == {"x.f.a_543_47#": "1.8", "x.f.a_761_289#": "0", "x.f.a_1108_47#": "1.8", "x.f.a_1283_21#": "0"}
+
+
+def test_start_state_releases_the_detector_but_not_the_dividers():
+    state = lock.start_state(1.8)
+    assert state["xpll.xsequencer.xpfd_release.a_1108_47#"] == "1.8"
+    assert state["xpll.xsequencer.xdiv_release.a_1108_47#"] == "0"
+    assert state["xpll.xsequencer.xpre.a_1108_47#"] == "0"

@@ -83,7 +83,8 @@ Characteristics
 
 Figures over the five corners of the specification (tt at 1.8 V and 27 C, ss at 1.62 V and ff at
 1.98 V, each at -40 and 85 C), from the sign-off run of 23 December 2026
-(``signoff run signoff/cuypll.toml``) on the schematic. The bench that prints each figure is named
+(``signoff run signoff/cuypll.toml`` made by ``.ci/run`` in a fresh clone of commit 449d2b4) on the
+schematic. The bench that prints each figure is named
 in the last column. The results page gives every row at every corner.
 
 .. list-table::
@@ -179,7 +180,9 @@ Curves
    Acquisition from enable at tt (``acquire`` bench): vctrl, and the average output frequency in
    each reference period with the 0.2% band around 640 MHz.
 
-Both figures are drawn by ``doc/plots.py`` from the runs named in their captions.
+Both figures are drawn by ``doc/plots.py`` from the ``vco`` and ``acquire`` runs of a sign-off run
+of the same sources, made on 23 December 2026 outside CI, whose figures equal those of the CI run
+named above.
 
 Limitations
 -----------

@@ -27,7 +27,8 @@ simulated microsecond, which set the lengths below.
      - 4 min of search, then 44 to 54 min of loop
 
 The wall times were taken from the file times of that run, with all eight cores busy. The whole
-``spec`` check took 3767 s.
+``spec`` check took 3767 s. The whole of ``.ci/run`` in a fresh clone took 66 minutes on the same
+machine, so CI is over its 30 minute aim, set by the ``acquire`` run and the five ``lock`` runs.
 
 The same run with reltol at its default of 1e-3 took 66 s, so the tighter tolerance costs about 15%.
 Each run is a single thread, so the five ``lock`` corners and ``acquire`` run side by side in CI.

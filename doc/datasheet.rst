@@ -115,7 +115,7 @@ in the last column. The results page gives every row at every corner.
      - at most 3 mW
      - ``lock``
    * - Supply current with en low
-     - 0.1 nA (tt) to 19 nA (ff_hot)
+     - at most 19 nA (ff_hot)
      -
      - ``startup``
    * - VCO frequency at vctrl = 0.5 V
@@ -139,13 +139,13 @@ in the last column. The results page gives every row at every corner.
      -
      - ``vco``
    * - Lock voltage
-     - 0.73 to 0.92 V
+     - 0.73 to 0.93 V
      -
      - ``vco``, ``lock``
-   * - Pump current
+   * - Pump current, up and dn, after en rises
      - 27.1 to 36.7 uA
      -
-     - ``cp``
+     - ``cp_start``
    * - Pump mismatch, 0.5 to 1.1 V, worst of 40 samples
      - 2.44%
      - at most 5%

@@ -2,7 +2,9 @@ Design notes
 ============
 
 These notes keep each design failure met while building cuypll, with its cause and its fix, and
-the measurements that sized the long benches.
+the measurements that sized the long benches. Unless a note names another run, its figures come
+from the bench it names, run with ``signoff sim`` on the schematic at the corner it gives, while
+the block was being designed.
 
 Simulation cost of the loop
 ---------------------------
@@ -27,8 +29,7 @@ simulated microsecond, which set the lengths below.
      - 4 min of search, then 44 to 54 min of loop
 
 The wall times were taken from the file times of that run, with all eight cores busy. The whole
-``spec`` check took 3767 s. The whole of ``.ci/run`` in a fresh clone took 66 minutes on the same
-machine, so CI is over its 30 minute aim, set by the ``acquire`` run and the five ``lock`` runs.
+``spec`` check took 3767 s. The CI time is given in the README.
 
 The same run with reltol at its default of 1e-3 took 66 s, so the tighter tolerance costs about 15%.
 Each run is a single thread, so the five ``lock`` corners and ``acquire`` run side by side in CI.
@@ -200,3 +201,14 @@ Fault run that crashed
    failed on its divider check after printing the miscount, so the fault counted as a crash and
    not as a catch. The divider check is now skipped with a message when there are too few output
    edges, and the miscount stands as the row's figure.
+
+Prescaler bench left behind by the ring
+   After the ring's switches were made three times wider and its starving devices twice as
+   wide, the starved stages that feed the prescaler in its bench still had the first sizes, so
+   the bench no longer showed the ring's edges. The bench stages now copy the ring's devices and
+   take a starving current scaled to the input frequency (about 120 uA at 640 MHz).
+
+Filter current read as pump current
+   The first ``cp_start`` deck connected the filter to the held control node, and the charging
+   current of C1 through R (about 60 uA at first) swamped the pump current (2 uA up, 55 uA down at
+   tt). The deck now holds vctrl with a source and puts 1 pF on vc1.

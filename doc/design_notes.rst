@@ -72,7 +72,130 @@ bias_ok during a supply ramp
 Ringing of the CTAT loop
    The local loop of the CTAT core rang at about 65 MHz. 1 pF at its gate node stopped the ringing
    but made ss_cold settle in 625 ns. 0.5 pF with a stronger kicker settles in 391 ns with one
-   crossing of the 1% band.
+   crossing of the 1% band. On a copy of the netlist without xcc, the ``bias_loops`` bench gives
+   13 degrees of phase margin at 67 MHz at tt, which matches the ringing.
+
+Stability of the local loops
+   The block has two local loops, one in each core, and no loop passes between the cores, because
+   pgp and pgc reach the sum diode only through xmp3p and xmp3c. The ``bias_loops`` bench cuts each
+   loop inside a copy of the bias netlist that signoff hands over. The copy moves the named device
+   terminals off the loop's net to a new net, by device and terminal name, and stops if a device is
+   missing or its terminal sits on another net. The two ends become ports of the copy, and the
+   testbench joins them through a zero-volt source with a current source into the moved side. Every
+   cut is simulated twice in the same AC run, once with 1 V of AC in the series source and once with
+   1 A into the moved side, in two copies of the block. The loop gain is combined from the two runs
+   by Tian's method (Middlebrook's (Tv Ti - 1) / (Tv + Ti + 2)), which holds with the loading on
+   both sides of the cut and leaves the DC operating point untouched.
+
+   The CTAT loop is cut at the gate of the follower xmnbc, the only gate on gc. The cut holds the
+   negative loop through xmnac, the positive loop through xmnbc's drain and the PMOS mirror, and
+   the kicker xmsc, so the figure is the net loop gain of the core. It is judged by its phase
+   margin at the unity crossing with the least margin (row ``bias_ctat_margin``, at least 45
+   degrees).
+
+   The beta multiplier is cut at every gate that ap drives except the diode xmn1p's own: the eight
+   units of xmn2p and the kicker's detector xmdp. Its loop is positive with a gain below one, so a
+   phase margin means nothing there. Its largest loop-gain magnitude over frequency is judged
+   instead (row ``bias_ptat_peak``, at most 0.5). A loop whose magnitude stays below one at every
+   frequency can never encircle -1, and 0.5 keeps 6 dB of gain margin. The loop gain T is given
+   with 1 + T as the return difference, so a negative-feedback loop has positive T at DC and the
+   beta multiplier has negative T.
+
+   The bench prints the PTAT and CTAT shares (at the drains of xmp3p and xmp3c) and the three
+   output currents into consumer diodes at the operating point of every copy, and stops if one is
+   under half of 4, 5.5 and 19.4 uA, because the .nodeset could land in the zero-current state.
+   It also prints the least source-to-gate voltage of the two kickers (row ``bias_kicker_off``, at
+   least 200 mV). The sweep runs from 1 kHz to 10 GHz at 50 points a decade. One run of the bench
+   at tt took 1.3 s of CPU with signoff around it, of which ngspice took 0.4 s.
+
+   .. list-table:: ``bias_loops`` on the schematic
+      :header-rows: 1
+
+      * - Corner
+        - CTAT phase margin (deg)
+        - CTAT crossover (MHz)
+        - CTAT DC gain
+        - PTAT DC gain
+        - PTAT peak of abs(T)
+        - Kickers off by (mV)
+      * - tt
+        - 52.7
+        - 18.0
+        - 74.6
+        - -0.342
+        - 0.342
+        - 588
+      * - ss_cold
+        - 68.8
+        - 17.0
+        - 7.39
+        - -0.354
+        - 0.354
+        - 642
+      * - ss_hot
+        - 57.5
+        - 12.0
+        - 42.6
+        - -0.341
+        - 0.341
+        - 576
+      * - ff_cold
+        - 48.7
+        - 27.6
+        - 92.6
+        - -0.344
+        - 0.344
+        - 603
+      * - ff_hot
+        - 51.7
+        - 16.9
+        - 87.0
+        - -0.337
+        - 0.337
+        - 546
+      * - ss_cold at 1.98 V
+        - 51.1
+        - 20.4
+        - 88.4
+        - -0.343
+        - 0.343
+        - 619
+      * - ss_hot at 1.98 V
+        - 55.1
+        - 12.3
+        - 83.9
+        - -0.334
+        - 0.334
+        - 565
+      * - ff_cold at 1.62 V
+        - 58.6
+        - 26.2
+        - 11.7
+        - -0.354
+        - 0.354
+        - 622
+      * - ff_hot at 1.62 V
+        - 54.0
+        - 16.7
+        - 46.0
+        - -0.343
+        - 0.343
+        - 557
+
+   The peak of abs(T) of the beta multiplier lies at DC at every corner. The CTAT loop's DC gain
+   falls to 7.4 at ss_cold and 11.7 at ff_cold at 1.62 V, because xmp1c keeps only 0.16 and
+   0.21 V across it there (gc at 1.46 and 1.41 V). The loop is still stable, but the CTAT current
+   rejects the supply less well at those two points.
+
+PTAT kicker left on at ff_cold
+   The first run of ``bias_loops`` gave the beta multiplier a positive DC loop gain of 0.55 at
+   ff_cold, that is negative feedback. The kicker's gate stp sat at 1.31 V in the running state,
+   because the pull-up xmwp gives 0.95 uA at ff_cold and the detector xmdp, at 1/5 of xmn1p, could
+   sink only about a fifth of the 4.2 uA branch current. The ``startup`` bench showed the same state after the en edge and the
+   supply ramp, with 22.66 uA out instead of 22.46 uA, and had not caught it because its forced
+   instance sat in the same state. xmdp is now 2/5 of xmn1p (w = 4 um), which sinks about 1.8
+   times the pull-up at ff_cold. ``bias_startup`` is unchanged at 391 ns worst (ss_cold), and
+   ``pump_start`` stays at 27.3 to 36.6 uA over the five corners.
 
 Charge pump
 -----------

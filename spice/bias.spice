@@ -39,8 +39,8 @@ xmo6 iref_pre nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58
 
 * start-up
 xmsp pgp stp ap vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; kicks current from xmp2p into ap
-xmwp stp vss wsup vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pull-up of well under 1 uA
-xmdp stp ap vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1/5 of xmn1p, outweighs the pull-up long before the core is up
+xmwp stp vss wsup vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pull-up of 0.3 to 0.95 uA over the corners
+xmdp stp ap vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2/5 of xmn1p, sinks 1.8 times the pull-up at ff_cold once the core runs, 1/5 left the kicker on there
 xmop stp en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, holds stp low with en low
 xmsc vdd stc gc vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lifts gc against xcc, feeding pgc would starve xmnbc
 xmwc stc vss wsup vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; same as xmwp

@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/cuypll.toml
 CORNER ?= tt
 
-.PHONY: all deps test cases lock acquire vco bench signoff plots clean
+.PHONY: all deps test cases lock lock-long acquire vco bench signoff crossings plots clean
 
 all: test
 
@@ -25,11 +25,23 @@ vco: deps
 lock: deps
 	$(SIGNOFF) sim $(CONFIG) lock --corner $(CORNER) --out build/lock_$(CORNER)
 
+# one long locked run, outside CI, to check that the short one has settled
+LONG_PERIODS ?= 60
+lock-long: deps
+	CUYPLL_LOCK_PERIODS=$(LONG_PERIODS) $(SIGNOFF) sim $(CONFIG) lock --corner $(CORNER) --out build/lock_long_$(CORNER)
+
 bench: deps
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/$(BENCH)_$(CORNER)
 
 signoff: deps
 	$(SIGNOFF) run $(CONFIG)
+
+CROSSINGS := ss_cold_hv,ss_hot_hv,ff_cold_lv,ff_hot_lv,ss_cold_rlo,ss_hot_rlo,ff_cold_rhi,ff_hot_rhi
+CROSSING_BENCHES := vco prescaler precharge cp cp_offset cp_start pfd startup sequence bias_loops
+
+crossings: deps
+	$(SIGNOFF) sim crossings/cuypll_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings
+	$(PYTHON) doc/crossings.py build/crossings
 
 plots: deps acquire vco
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib

@@ -12,7 +12,11 @@ xpll vdd 0 ref_in en clk_out cuypll
 cload clk_out 0 100f
 
 .ic v(xpll.vctrl)=0 v(xpll.vc1)=0
-.tran 10p 4.6u
+
+* The step limit and tolerances are those of the lock bench, which hold the ring's period to
+* 0.5 ps. Free steps would let the ring's frequency move by 0.2% with the step.
+.option reltol=1e-3 klu
+.tran 15p 4u
 
 .control
 set wr_singlescale

@@ -1,4 +1,4 @@
-"""Locked-loop bench: a search of the VCO for its 640 MHz control voltage, then the whole loop from that preset."""
+"""Locked-loop bench: the VCO's 640 MHz control voltage, then the whole loop started in step from it."""
 
 import os
 import subprocess
@@ -9,15 +9,34 @@ import numpy as np
 from cuypll import bench, measure, netlist, waves
 
 TARGET_HZ = 640e6
-SEARCH_STOP = 40e-9
-SEARCH_FROM = 15e-9
-REF_FIRST_EDGE = 20e-9
 REF_PERIOD = 100e-9
-RUN_AFTER_RELEASE = 3.4e-6
-STEP_WINDOW = 5e-12
+
+# One time-step limit for the search and the loop. The ring's frequency moves with the step (0.2% between
+# 10 ps and free steps at tt), so a search at another step would preset the filter off the loop's voltage.
+MAX_STEP = 15e-12
+
+# With the step held at 15 ps, the default relative tolerance and KLU cut the CPU time by a third and
+# leave the period variation of a lone VCO at 0.2 ps.
+OPTIONS = ".option reltol=1e-3 klu"
+
+SEARCH_ENABLE = 1e-9
+SEARCH_FROM = 12e-9
+SEARCH_STOP = 40e-9
+TIMING_STOP = 40e-9
+OPEN_FROM = 30e-9
+OPEN_STOP = 150e-9
+DIVIDER_PRESET = 3
+OFFSET_SKEWS = (-200e-12, -50e-12, 100e-12)
+OFFSET_FIRST = 20e-9
+OFFSET_FROM = 110e-9
+OFFSET_STOP = 310e-9
+PERIODS = int(os.environ.get("CUYPLL_LOCK_PERIODS", "14"))
+IDLE_AFTER = 100e-9
+IDLE_SPAN = 30e-9
+
 
 def flop_state(path, q, d, vdd):
-    """Initial conditions on the storage nodes of a kit dfrtp, dfrtn or dfrbp with ref low and D steady."""
+    """Initial conditions on the storage nodes of a kit dfrtp, dfrtn or dfrbp: master holding d, slave holding q."""
     level = {True: f"{vdd:.4g}", False: "0"}
     return {
         f"{path}.a_543_47#": level[not d],
@@ -27,18 +46,48 @@ def flop_state(path, q, d, vdd):
     }
 
 
-def start_state(vdd):
-    """The sequencer past pre with ref low: counter full, PFD released, dividers waiting for the next rising ref edge."""
+def divider_state(path, value, clock_high, vdd):
+    """The ripple divider holding value, where a stage toggles on the rising edge of the stage before it.
+
+    A stage whose clock is low has its master open to D (the inverted output); one whose clock is high
+    has the master holding the output.
+    """
+    state = {}
+    clock = clock_high
+    for stage in range(5):
+        q = bool(value >> stage & 1)
+        state.update(flop_state(f"{path}.xstage{stage + 1}", q=q, d=q if clock else not q, vdd=vdd))
+        clock = q
+    return state
+
+
+def start_state(vdd, released=True):
+    """The loop past its start-up sequence, with ref low and every latch in a known state.
+
+    The detector is idle (up and dn low), the prescaler output low and the divider three d2 edges
+    from its wrap, so that the first fb edge comes within a few VCO periods of the start. With
+    released false the detector is still held in reset, which leaves the loop open while ref is low.
+    """
+    high, low = f"{vdd:.4g}", "0"
     sequencer = "xpll.xsequencer"
     state = {}
     for stage in range(1, 6):
         state.update(flop_state(f"{sequencer}.xcount{stage}", q=True, d=True, vdd=vdd))
     state.update(flop_state(f"{sequencer}.xpre", q=False, d=False, vdd=vdd))
-    state.update(flop_state(f"{sequencer}.xpfd_release", q=True, d=True, vdd=vdd))
-    state.update(flop_state(f"{sequencer}.xdiv_release", q=False, d=True, vdd=vdd))
+    # the release flop is falling-edge, so with ref low its slave is open and its master sets Q
+    state.update(flop_state(f"{sequencer}.xpfd_release", q=released, d=released, vdd=vdd))
+    state.update(flop_state(f"{sequencer}.xdiv_release", q=True, d=True, vdd=vdd))
+
+    for side, (first, second, third, out) in {"r": ("ra", "rb", "rc", "ru"), "f": ("fa", "fbl", "fc", "fu")}.items():
+        state.update({f"xpll.xpfd.{first}": high, f"xpll.xpfd.{second}": low, f"xpll.xpfd.{third}": high,
+                      f"xpll.xpfd.{out}": low})
+
+    state.update({"xpll.xprescaler.master": high, "xpll.xprescaler.master_b": low,
+                  "xpll.xprescaler.slave": low, "xpll.xprescaler.slave_b": high, "xpll.d2": low})
+    state.update(divider_state("xpll.xdiv32", DIVIDER_PRESET, clock_high=False, vdd=vdd))
 
     # one ring node held low at the operating point, so the ring starts at once
-    state["xpll.osc"] = "0"
+    state["xpll.osc"] = low
     return state
 
 
@@ -55,8 +104,9 @@ def run_ngspice(deck, folder, name, minutes):
 
 
 def search_deck(header, cells, values):
-    lines = [f"* vco search", f".include {header}", f".include {cells}", "vsupply vdd 0 {vdd}",
-             "venable enable 0 pwl(0 0 2n 0 2.2n {vdd})"]
+    """VCO copies at fixed controls, each with its own bias running from the operating point."""
+    lines = ["* vco search", f".include {header}", OPTIONS, f".include {cells}", "vsupply vdd 0 {vdd}",
+             f"venable enable 0 pwl(0 0 {SEARCH_ENABLE:.4g} 0 {SEARCH_ENABLE + 0.2e-9:.4g} {{vdd}})"]
     for index, value in enumerate(values):
         lines += [
             f"xbias{index} vdd idle_cp{index} iref{index} idle_pre{index} ok{index} vdd 0 bias",
@@ -70,34 +120,36 @@ def search_deck(header, cells, values):
         ]
         lines += [f"cw_{net}{index} {net}{index} 0 5f" for net in ("control", "iref", "osc", "clk", "d2_", "d2b")]
     vectors = " ".join(f"v(clk{index})" for index in range(len(values)))
-    lines += [f".tran 5p {SEARCH_STOP}", ".control", "set wr_singlescale", "set wr_vecnames",
+    lines += [f".tran {MAX_STEP:.3g} {SEARCH_STOP:.4g}", ".control", "set wr_singlescale", "set wr_vecnames",
               f"save {vectors}", "run", f"wrdata search.txt {vectors}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def frequencies(folder, count, vdd):
+def search_edges(folder, count, vdd):
     data = waves.read(folder / "search.txt")
     waves.expect_end(data, SEARCH_STOP, "search.txt")
     result = []
     for index in range(count):
         edges = measure.within(measure.crossings(data["time"], data[f"v(clk{index})"], vdd / 2), SEARCH_FROM, SEARCH_STOP)
-        if edges.size < 3:
+        if edges.size < 8:
             raise measure.MeasureError(f"control point {index}: the ring does not run")
-        result.append((edges.size - 1) / (edges[-1] - edges[0]))
-    return np.array(result)
+        result.append(edges)
+    return result
 
 
 def search(header, cells, folder, vdd):
     """Three rounds, each around the last interpolated crossing of 640 MHz, ending at a 0.5 mV spacing.
 
     Only the first divider stage loads the prescaler here, because the later stages do not reach the ring.
+    The last round also gives the numerical floor of the period variation at this step limit.
     """
     values = np.linspace(0.35, min(1.25, vdd - 0.1), 7)
     for round_index, (spacing, count) in enumerate([(None, 0), (10e-3, 2), (0.5e-3, 1)]):
         if spacing is not None:
             values = centre + spacing * np.arange(-count, count + 1)
         run_ngspice(search_deck(header, cells, values), folder, f"search{round_index}", 20)
-        found = frequencies(folder, values.size, vdd)
+        edges = search_edges(folder, values.size, vdd)
+        found = np.array([(edge.size - 1) / (edge[-1] - edge[0]) for edge in edges])
         above = np.nonzero(found >= TARGET_HZ)[0]
         if above.size == 0 or above[0] == 0:
             raise measure.MeasureError(f"640 MHz is not inside the searched controls: {found / 1e6}")
@@ -105,36 +157,119 @@ def search(header, cells, folder, vdd):
         lower = upper - 1
         slope = (found[upper] - found[lower]) / (values[upper] - values[lower])
         centre = values[lower] + (TARGET_HZ - found[lower]) / slope
-    return float(centre), float(slope), float(values[1] - values[0])
+    floor = max(measure.cycle_to_cycle(edge, edge[0], edge[-1]) for edge in edges)
+    return float(centre), float(slope), float(values[1] - values[0]), floor
 
 
-def loop_deck(header, cells, vlock, stop, window_start, vdd):
-    state = {"xpll.vctrl": f"{vlock:.6f}", "xpll.vc1": f"{vlock:.6f}", **start_state(vdd)}
+def loop_deck(header, cells, vlock, vdd, stop, ref_first=None, enable_off=None, released=True):
+    """The whole loop from the preset; with no ref_first the reference stays low, which times the first fb edge."""
+    state = {"xpll.vctrl": f"{vlock:.6f}", "xpll.vc1": f"{vlock:.6f}", **start_state(vdd, released)}
     conditions = " ".join(f"v({node})={value}" for node, value in state.items())
+    if ref_first is None:
+        reference = "vref ref_source 0 0"
+    else:
+        reference = f"vref ref_source 0 pulse(0 {{vdd}} {ref_first - 100e-12:.12g} 200p 200p 49.8n 100n)"
+    if enable_off is None:
+        enable = "venable enable_source 0 {vdd}"
+    else:
+        enable = f"venable enable_source 0 pwl(0 {{vdd}} {enable_off:.12g} {{vdd}} {enable_off + 200e-12:.12g} 0)"
+    vectors = "v(clk_out) v(ref_in) v(xpll.fb) v(xpll.vctrl) v(xpll.vc1) i(vsupply)"
     return f"""* locked loop from the preset
 .include {header}
+{OPTIONS}
 .include {cells}
 .include {netlist.ROOT / 'spice/cuypll.spice'}
 vsupply vdd 0 {{vdd}}
-vref ref_source 0 pulse(0 {{vdd}} {REF_FIRST_EDGE - 100e-12:.4g} 200p 200p 49.8n 100n)
+{reference}
 rref ref_source ref_in 50
-venable enable_source 0 {{vdd}}
+{enable}
 renable enable_source en 50
 xpll vdd 0 ref_in en clk_out cuypll
 cload clk_out 0 100f
-vtick tick 0 pulse(0 1 {window_start:.6g} {STEP_WINDOW / 2:.3g} {STEP_WINDOW / 2:.3g} 0 {STEP_WINDOW:.3g})
-rtick tick 0 1k
 .ic {conditions}
-.tran 10p {stop:.6g}
+.tran {MAX_STEP:.3g} {stop:.12g}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk_out) v(ref_in) v(xpll.fb) v(xpll.vctrl) i(vsupply)
+save {vectors}
 run
-wrdata loop.txt v(clk_out) v(ref_in) v(xpll.fb) v(xpll.vctrl) i(vsupply)
+wrdata loop.txt {vectors}
 .endc
 .end
 """
+
+
+def offset_deck(header, cells, vlock, vdd):
+    """Detector, pump and filter copies at fixed skews of fb against ref, for the skew of zero net charge.
+
+    fb comes through two kit inverters, the output stage of the divider's last flip-flop, so that its
+    edge has the loop's shape.
+    """
+    lines = ["* pump charge against skew", f".include {header}", OPTIONS, f".include {cells}", "vsupply vdd 0 {vdd}"]
+    conditions = []
+    saved = []
+    for index, skew in enumerate(OFFSET_SKEWS):
+        lines += [
+            f"vref{index} ref_source{index} 0 pulse(0 {{vdd}} {OFFSET_FIRST - 100e-12:.6g} 200p 200p 49.8n 100n)",
+            f"rref{index} ref_source{index} ref{index} 50",
+            f"vfb{index} fb_source{index} 0 pulse(0 {{vdd}} {OFFSET_FIRST - 100e-12 + skew:.6g} 100p 100p 49.9n 100n)",
+            f"xfb_a{index} fb_source{index} 0 0 vdd vdd fb_mid{index} sky130_fd_sc_hd__inv_1",
+            f"xfb_b{index} fb_mid{index} 0 0 vdd vdd fb{index} sky130_fd_sc_hd__inv_1",
+            f"xbias{index} vdd iref{index} idle_vco{index} iref_pre{index} ok{index} vdd 0 bias",
+            f"rvco{index} vdd idle_vco{index} 1",
+            f"xprecharge{index} iref_pre{index} 0 filter{index} vc1{index} vdd 0 precharge",
+            f"xpfd{index} ref{index} fb{index} vdd up{index} up_b{index} dn{index} dn_b{index} vdd 0 pfd",
+            f"xcp{index} up{index} up_b{index} dn{index} dn_b{index} iref{index} vdd vctrl{index} vc1{index} vdd 0 cp",
+            f"vsense{index} vctrl{index} filter{index} 0",
+            f"xlpf{index} filter{index} vc1{index} 0 lpf",
+        ]
+        lines += [f"cw_{net}{index} {net}{index} 0 5f" for net in ("ref", "fb", "iref", "vctrl", "vc1", "up", "up_b", "dn", "dn_b")]
+        conditions += [f"v(filter{index})={vlock:.6f}", f"v(vc1{index})={vlock:.6f}"]
+        conditions += [f"v(xpfd{index}.{node})={value}" for node, value in
+                       zip(("ra", "rb", "rc", "ru", "fa", "fbl", "fc", "fu"), (vdd, 0, vdd, 0, vdd, 0, vdd, 0))]
+        saved += [f"v(ref{index})", f"v(fb{index})", f"i(vsense{index})"]
+    lines += [".ic " + " ".join(conditions), f".tran {MAX_STEP:.3g} {OFFSET_STOP:.4g}", ".control",
+              "set wr_singlescale", "set wr_vecnames", f"save {' '.join(saved)}", "run",
+              f"wrdata offset.txt {' '.join(saved)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def zero_charge_skew(folder, vdd):
+    """fb minus ref at the detector inputs where the pump's net charge per period is zero, from a line fit."""
+    data = waves.read(folder / "offset.txt")
+    waves.expect_end(data, OFFSET_STOP, "offset.txt")
+    time = data["time"]
+    end = OFFSET_STOP - 10e-9
+    keep = (time >= OFFSET_FROM) & (time <= end)
+    skews, charges = [], []
+    for index in range(len(OFFSET_SKEWS)):
+        ref = measure.within(measure.crossings(time, data[f"v(ref{index})"], vdd / 2), OFFSET_FROM, end)
+        fb = measure.crossings(time, data[f"v(fb{index})"], vdd / 2)
+        skews.append(measure.mean_offset(ref, fb, OFFSET_FROM, end))
+        charges.append(np.trapezoid(data[f"i(vsense{index})"][keep], time[keep]) / ref.size)
+    slope, intercept = np.polyfit(skews, charges, 1)
+    if slope <= 0:
+        raise measure.MeasureError("the pump's charge does not rise as fb falls behind ref")
+    return -intercept / slope, slope
+
+
+def open_loop_frequency(folder, vdd):
+    """Output frequency of the loop held open with the filter at its preset, in the loop's own surroundings."""
+    data = waves.read(folder / "loop.txt")
+    waves.expect_end(data, OPEN_STOP, "loop.txt")
+    edges = measure.within(measure.crossings(data["time"], data["v(clk_out)"], vdd / 2), OPEN_FROM, OPEN_STOP)
+    if edges.size < 20:
+        raise measure.MeasureError("the open loop gives fewer than 20 output edges")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def first_fb_edge(folder, vdd):
+    data = waves.read(folder / "loop.txt")
+    waves.expect_end(data, TIMING_STOP, "loop.txt")
+    edges = measure.crossings(data["time"], data["v(xpll.fb)"], vdd / 2)
+    if edges.size == 0:
+        raise measure.MeasureError(f"no fb edge in the first {TIMING_STOP * 1e9:g} ns")
+    return float(edges[0])
 
 
 def main():
@@ -145,31 +280,67 @@ def main():
     cells = folder / "loop_cells.spice"
     cells.write_text(netlist.assemble(os.environ.get("SIGNOFF_NETLIST")))
 
-    vlock, kvco, spacing = search(header, cells, folder, vdd)
+    vlock, kvco, spacing, floor = search(header, cells, folder, vdd)
     bench.report("vlock_v", vlock)
     bench.report("kvco_ghz_per_v", kvco / 1e9)
     bench.report("search_step_mv", spacing * 1e3)
+    bench.report("step_floor_ps", floor * 1e12)
 
-    stop = REF_FIRST_EDGE + RUN_AFTER_RELEASE + 5e-9
-    window_start = REF_FIRST_EDGE + RUN_AFTER_RELEASE - 4 * REF_PERIOD - 10e-9
-    run_ngspice(loop_deck(header, cells, vlock, stop, window_start, vdd), folder, "loop", 120)
+    # The copies of the search miss the loop's surroundings by a few tenths of a millivolt, and each
+    # 0.1 mV left on C1 needs tens of ps of phase error over the slow pole to remove. The loop held
+    # open at the preset gives the correction.
+    opened = folder / "open"
+    opened.mkdir(exist_ok=True)
+    run_ngspice(loop_deck(header, cells, vlock, vdd, OPEN_STOP, released=False), opened, "loop", 20)
+    correction = (TARGET_HZ - open_loop_frequency(opened, vdd)) / kvco
+    vlock += correction
+    bench.report("preset_correction_mv", correction * 1e3)
+    bench.report("preset_v", vlock)
+
+    # The reference is placed where the pump's net charge is zero, so the loop starts at its own
+    # offset. Started in phase, a 240 ps offset took about 1 us to settle.
+    charge = folder / "offset"
+    charge.mkdir(exist_ok=True)
+    run_ngspice(offset_deck(header, cells, vlock, vdd), charge, "offset", 20)
+    offset, gain = zero_charge_skew(charge, vdd)
+    bench.report("expected_offset_ps", offset * 1e12)
+    bench.report("pump_gain_ua", gain * 1e6)
+
+    # the first fb edge with the reference held low sets where the reference edges go
+    timing = folder / "timing"
+    timing.mkdir(exist_ok=True)
+    run_ngspice(loop_deck(header, cells, vlock, vdd, TIMING_STOP), timing, "loop", 20)
+    ref_first = first_fb_edge(timing, vdd) - offset
+    bench.report("first_ref_ns", ref_first * 1e9)
+
+    window_end = ref_first + PERIODS * REF_PERIOD
+    enable_off = window_end + 2e-9
+    stop = enable_off + IDLE_AFTER
+    run_ngspice(loop_deck(header, cells, vlock, vdd, stop, ref_first, enable_off), folder, "loop", 120)
 
     data = waves.read(folder / "loop.txt")
     waves.expect_end(data, stop, "loop.txt")
     time = data["time"]
-    edges = measure.crossings(time, data["v(clk_out)"], vdd / 2)
-    ref_edges = measure.crossings(time, data["v(ref_in)"], vdd / 2)
-    fb_edges = measure.crossings(time, data["v(xpll.fb)"], vdd / 2)
+    locked = time <= enable_off
+    edges = measure.crossings(time[locked], data["v(clk_out)"][locked], vdd / 2)
+    ref_edges = measure.crossings(time[locked], data["v(ref_in)"][locked], vdd / 2)
+    fb_edges = measure.crossings(time[locked], data["v(xpll.fb)"][locked], vdd / 2)
+    if ref_edges.size != PERIODS + 1 or abs(ref_edges[-1] - window_end) > 1e-9:
+        raise measure.MeasureError(f"{ref_edges.size} reference edges, {PERIODS + 1} expected")
     start, end = measure.last_periods(ref_edges, 4)
-    if start < window_start:
-        raise measure.MeasureError("the last four reference periods start before the 5 ps step window")
+    supply = -data["i(vsupply)"]
     bench.report("phase_offset_ps", measure.phase_offset(ref_edges, fb_edges, start, end) * 1e12)
+    bench.report("mean_offset_ps", measure.mean_offset(ref_edges, fb_edges, start, end) * 1e12)
+    bench.report("offset_change_ps", abs(measure.offset_change(ref_edges, fb_edges, 4)) * 1e12)
     bench.report("c2c_pp_ps", measure.cycle_to_cycle(edges, start, end) * 1e12)
     bench.report("freq_error_pct", measure.frequency_error(edges, ref_edges, TARGET_HZ, start, end))
-    bench.report("power_mw", measure.mean_power(time, np.full_like(time, vdd), -data["i(vsupply)"], start, end) * 1e3)
-    bench.report("final_vctrl_v", float(np.interp(end, time, data["v(xpll.vctrl)"])))
-    bench.report("vctrl_drift_mv", float(np.interp(end, time, data["v(xpll.vctrl)"]) - vlock) * 1e3)
+    bench.report("power_mw", measure.mean_power(time, np.full_like(time, vdd), supply, start, end) * 1e3)
+    bench.report("final_vc1_v", float(np.interp(end, time, data["v(xpll.vc1)"])))
+    bench.report("vc1_drift_mv", float(np.interp(end, time, data["v(xpll.vc1)"]) - vlock) * 1e3)
+
+    # supply current with en low, after the loop has run
+    bench.report("idle_ua", measure.mean_power(time, np.ones_like(time), supply, time[-1] - IDLE_SPAN, time[-1]) * 1e6)
 
 
 if __name__ == "__main__":
-    main()
+    bench.guarded(main, "lock")

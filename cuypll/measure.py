@@ -43,7 +43,10 @@ def period_frequencies(edges, ref_edges):
     return np.diff(phase) / np.diff(ref_edges)
 
 
-def lock_time(edges, ref_edges, target, tolerance, start=0.0, margin=1.5e-6, stop=None):
+LOCK_MARGIN = 1.5e-6
+
+
+def lock_time(edges, ref_edges, target, tolerance, start=0.0, margin=LOCK_MARGIN, stop=None):
     """Earliest time after start from which every later reference period averages within tolerance of target.
 
     The run must go on for margin past it. If it never locks, or locks too late to show it, the run length
@@ -73,14 +76,29 @@ def last_periods(ref_edges, count=4):
     return ref_edges[-count - 1], ref_edges[-1]
 
 
-def phase_offset(ref_edges, fb_edges, start, stop):
-    """Magnitude of the mean of fb minus ref, each reference edge in the window paired with its nearest fb edge."""
+def mean_offset(ref_edges, fb_edges, start, stop):
+    """Mean of fb minus ref, with its sign, each reference edge in the window paired with its nearest fb edge."""
     ref = within(ref_edges, start, stop)
     fb = np.asarray(fb_edges, float)
     if ref.size == 0 or fb.size == 0:
         raise MeasureError("no reference or divider edge in the window")
     nearest = fb[np.abs(fb[None, :] - ref[:, None]).argmin(axis=1)]
-    return abs(float(np.mean(nearest - ref)))
+    return float(np.mean(nearest - ref))
+
+
+def phase_offset(ref_edges, fb_edges, start, stop):
+    """Magnitude of the mean of fb minus ref over the window."""
+    return abs(mean_offset(ref_edges, fb_edges, start, stop))
+
+
+def offset_change(ref_edges, fb_edges, count=4):
+    """Mean offset over the last count reference periods less that over the count periods before them."""
+    ref_edges = np.asarray(ref_edges, float)
+    if ref_edges.size < 2 * count + 1:
+        raise MeasureError(f"fewer than {2 * count + 1} reference edges")
+    last = mean_offset(ref_edges, fb_edges, ref_edges[-count - 1], ref_edges[-1])
+    before = mean_offset(ref_edges, fb_edges, ref_edges[-2 * count - 1], ref_edges[-count - 1])
+    return last - before
 
 
 def cycle_to_cycle(edges, start, stop):

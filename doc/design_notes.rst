@@ -9,30 +9,72 @@ the block was being designed.
 Simulation cost of the loop
 ---------------------------
 
-One transient of 100 ns of the whole loop on transistors at tt (1.8 V, 27 C, reltol 1e-4, one
-ngspice thread, 315 devices and subcircuits after the kit's standard cells are expanded) took 75 s
-of CPU, measured with ``time`` on the deck that the ``lock`` bench writes, started from its preset
-at 0.8 V. The run was made before the VCO had its final sizes. That is about 12 CPU minutes per
-simulated microsecond, which set the lengths below.
+The cost of a loop run is set by the ring. Its edges force small time steps, and every time point
+costs a Newton solve of the whole circuit. The step limit also sets how well a period is resolved,
+so it was chosen from the numerical floor of the period figures: the VCO with its prescaler,
+divider and 100 fF load at a fixed control of 0.7715 V at tt, 100 ns, cycle-to-cycle variation over
+the last 60 ns. With no noise in the run, everything read there is numerical. The decks are plain
+ngspice runs with the sign-off header, one thread each, timed with ``time``.
 
-.. list-table::
+.. list-table:: VCO alone at a fixed control, tt
    :header-rows: 1
 
-   * - Bench
-     - Simulated time
-     - Wall time in the sign-off run of 23 December 2026
-   * - ``acquire`` (tt only)
-     - 4.6 us, enable at 50 ns
-     - 63 min
-   * - ``lock`` (every corner)
-     - VCO search of three short runs, then 3.4 us after release
-     - 4 min of search, then 44 to 54 min of loop
+   * - Step limit and options
+     - Points a ns
+     - Cycle-to-cycle (ps)
+     - Frequency (MHz)
+     - CPU (s)
+   * - 5 ps, reltol 1e-4
+     - 210
+     - 0.08
+     - 641.475
+     - 38.7
+   * - 10 ps, reltol 1e-4
+     - 105
+     - 0.13
+     - 641.327
+     - 22.3
+   * - 15 ps, reltol 1e-4
+     - 77
+     - 0.30
+     - 641.098
+     - 18.0
+   * - 20 ps, reltol 1e-4
+     - 65
+     - 1.33
+     - 640.795
+     - 16.2
+   * - free steps, reltol 1e-4
+     - 55
+     - 6.09
+     - 639.879
+     - 18.2
+   * - 15 ps, reltol 1e-3
+     - 67
+     - 0.18
+     - 641.006
+     - 14.0
+   * - free steps, reltol 1e-3
+     - 15
+     - 153
+     - 623.6
+     - 7.2
 
-The wall times were taken from the file times of that run, with all eight cores busy. The whole
-``spec`` check took 3767 s. The CI time is given in the README.
+Free steps read 6 ps of variation where the circuit has none, and move the frequency itself by
+0.2%, so the 2.5 ps window that the first ``lock`` bench forced over its last 410 ns (about 164,000
+points, as much CPU as 2 us of free run) was replaced by one limit of 15 ps over the whole run. With
+the step held there, reltol can return to its default of 1e-3, and KLU in place of the default
+sparse solver saves a little more. On 150 ns of the whole loop at tt the CPU time was 71.6 s with
+reltol 1e-4, 61.5 s with KLU, 57.9 s with reltol 1e-3 and 48.8 s with both, at 77 and 67 points a
+ns. The ``lock`` and ``acquire`` decks use 15 ps, reltol 1e-3 and KLU. Because the frequency still
+moves with the step, the ``lock`` bench's VCO search runs at exactly the loop's settings, and its
+last round prints the numerical floor at those settings as ``lock.step_floor_ps`` (0.51 ps at tt),
+held to 1 ps by a project row.
 
-The same run with reltol at its default of 1e-3 took 66 s, so the tighter tolerance costs about 15%.
-Each run is a single thread, so the five ``lock`` corners and ``acquire`` run side by side in CI.
+The whole loop then costs about 5.8 CPU minutes a simulated microsecond at tt (1.3 us of loop in
+7.5 min). One ``lock`` run at tt takes 10.6 min of CPU in all: 58 s for the three search rounds,
+62 s for the open-loop check of the preset, 56 s for the pump's zero-charge skew, 16 s to time the
+first fb edge and 7.5 min for 1.4 us of loop and its power-down tail.
 
 Architecture change: precharge split from the pump
 --------------------------------------------------

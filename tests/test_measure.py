@@ -229,3 +229,28 @@ def test_worst_low_fails_without_a_low_excursion():
     time = np.linspace(0, 1e-8, 101)
     with pytest.raises(measure.MeasureError):
         measure.worst_low(time, np.full(time.size, 1.8), 0.9, 0, time[-1])
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_offset_change_compares_the_last_two_windows(sign):
+    ref = 5e-9 + np.arange(11) * 100e-9
+    lag = np.where(np.arange(11) < 7, 40e-12, 40e-12 + sign * 6e-12)
+    lag[6] = 40e-12 + sign * 3e-12
+    fb = ref + lag
+    last = np.mean(lag[6:11])
+    before = np.mean(lag[2:7])
+    assert measure.offset_change(ref, fb, 4) == pytest.approx(last - before, abs=1e-16)
+    assert np.sign(measure.offset_change(ref, fb, 4)) == sign
+    assert measure.mean_offset(ref, fb, ref[6], ref[10]) == pytest.approx(last, abs=1e-16)
+
+
+def test_a_settled_loop_has_no_offset_change():
+    ref = np.arange(9) * 100e-9
+    assert measure.offset_change(ref, ref - 25e-12, 4) == pytest.approx(0, abs=1e-18)
+    assert measure.mean_offset(ref, ref - 25e-12, ref[4], ref[8]) == pytest.approx(-25e-12, abs=1e-18)
+
+
+def test_offset_change_needs_two_windows():
+    ref = np.arange(8) * 100e-9
+    with pytest.raises(measure.MeasureError):
+        measure.offset_change(ref, ref, 4)

@@ -1,3 +1,5 @@
+import pytest
+
 from cuypll import lock, netlist
 
 
@@ -26,8 +28,32 @@ def test_flop_state_sets_master_and_slave():
     assert state == {"x.f.a_543_47#": "1.8", "x.f.a_761_289#": "0", "x.f.a_1108_47#": "1.8", "x.f.a_1283_21#": "0"}
 
 
-def test_start_state_releases_the_detector_but_not_the_dividers():
+def test_start_state_has_the_sequence_done_and_the_detector_idle():
     state = lock.start_state(1.8)
     assert state["xpll.xsequencer.xpfd_release.a_1108_47#"] == "1.8"
-    assert state["xpll.xsequencer.xdiv_release.a_1108_47#"] == "0"
+    assert state["xpll.xsequencer.xdiv_release.a_1108_47#"] == "1.8"
     assert state["xpll.xsequencer.xpre.a_1108_47#"] == "0"
+    assert [state[f"xpll.xpfd.{node}"] for node in ("ra", "rb", "rc", "ru")] == ["1.8", "0", "1.8", "0"]
+    assert [state[f"xpll.xpfd.{node}"] for node in ("fa", "fbl", "fc", "fu")] == ["1.8", "0", "1.8", "0"]
+
+
+def slave(state, stage):
+    return state[f"d.xstage{stage}.a_1108_47#"] == "1.8"
+
+
+def master(state, stage):
+    return state[f"d.xstage{stage}.a_761_289#"] == "1.8"
+
+
+@pytest.mark.parametrize("value", [3, 12, 17])
+def test_divider_state_holds_its_value(value):
+    state = lock.divider_state("d", value, clock_high=False, vdd=1.8)
+    assert [slave(state, stage) for stage in range(1, 6)] == [bool(value >> bit & 1) for bit in range(5)]
+
+
+def test_divider_masters_follow_their_clocks():
+    # value 3: stages 1 and 2 high, so stages 2 and 3 see a high clock and hold their outputs
+    state = lock.divider_state("d", 3, clock_high=False, vdd=1.8)
+    assert [master(state, stage) for stage in range(1, 6)] == [False, True, False, True, True]
+    state = lock.divider_state("d", 3, clock_high=True, vdd=1.8)
+    assert master(state, 1) is True

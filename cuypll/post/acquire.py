@@ -4,7 +4,7 @@ from cuypll import bench, measure, waves
 
 TARGET_HZ = 640e6
 TOLERANCE = 0.002
-STOP_S = 4.6e-6
+STOP_S = 4e-6
 
 
 def main():
@@ -23,6 +23,8 @@ def main():
         raise measure.MeasureError(f"only {edges.size} output edges")
 
     lock = measure.lock_time(edges, ref_edges, TARGET_HZ, TOLERANCE, start=enable[0], stop=time[-1])
+    if lock >= time[-1] - enable[0] - 1e-12:
+        raise measure.MeasureError(f"no lock shown with {measure.LOCK_MARGIN * 1e6:g} us to spare by {STOP_S * 1e6:g} us")
     bench.report("lock_time_us", lock * 1e6)
     bench.report("final_vctrl_v", data["v(xpll.vctrl)"][-1])
     window = measure.last_periods(ref_edges, 4)

@@ -13,10 +13,10 @@ cload clk_out 0 100f
 
 .ic v(xpll.vctrl)=0 v(xpll.vc1)=0
 
-* The step limit and tolerances are those of the lock bench, which hold the ring's period to
-* 0.5 ps. Free steps would let the ring's frequency move by 0.2% with the step.
+* Lock is judged on reference-period averages, so a 20 ps step limit is enough here (1.3 ps of
+* numerical period variation). Free steps would add 6 ps and move the ring's frequency by 0.2%.
 .option reltol=1e-3 klu
-.tran 15p 4u
+.tran 20p 4u
 
 .control
 set wr_singlescale

@@ -13,10 +13,10 @@ REF_PERIOD = 100e-9
 
 # One time-step limit for the search and the loop. The ring's frequency moves with the step (0.2% between
 # 10 ps and free steps at tt), so a search at another step would preset the filter off the loop's voltage.
-MAX_STEP = 15e-12
+MAX_STEP = 12e-12
 
-# With the step held at 15 ps, the default relative tolerance and KLU cut the CPU time by a third and
-# leave the period variation of a lone VCO at 0.2 ps.
+# With the step held at 12 ps, the default relative tolerance and KLU cut the CPU time by a third and
+# leave the period variation of a lone VCO near 0.1 ps. At 15 ps it reached 1.1 ps at ss_cold.
 OPTIONS = ".option reltol=1e-3 klu"
 
 SEARCH_ENABLE = 1e-9
@@ -31,8 +31,7 @@ OFFSET_FIRST = 20e-9
 OFFSET_FROM = 110e-9
 OFFSET_STOP = 310e-9
 PERIODS = int(os.environ.get("CUYPLL_LOCK_PERIODS", "14"))
-IDLE_AFTER = 100e-9
-IDLE_SPAN = 30e-9
+IDLE_SETTLE = 40e-9
 
 
 def flop_state(path, q, d, vdd):
@@ -315,7 +314,7 @@ def main():
 
     window_end = ref_first + PERIODS * REF_PERIOD
     enable_off = window_end + 2e-9
-    stop = enable_off + IDLE_AFTER
+    stop = enable_off + IDLE_SETTLE + REF_PERIOD
     run_ngspice(loop_deck(header, cells, vlock, vdd, stop, ref_first, enable_off), folder, "loop", 120)
 
     data = waves.read(folder / "loop.txt")
@@ -338,8 +337,10 @@ def main():
     bench.report("final_vc1_v", float(np.interp(end, time, data["v(xpll.vc1)"])))
     bench.report("vc1_drift_mv", float(np.interp(end, time, data["v(xpll.vc1)"]) - vlock) * 1e3)
 
-    # supply current with en low, after the loop has run
-    bench.report("idle_ua", measure.mean_power(time, np.ones_like(time), supply, time[-1] - IDLE_SPAN, time[-1]) * 1e6)
+    # supply current with en low after the loop has run, over one whole period of the running reference
+    idle_start = enable_off + IDLE_SETTLE
+    bench.report("idle_ua", measure.mean_power(time, np.ones_like(time), supply, idle_start,
+                                               min(idle_start + REF_PERIOD, time[-1])) * 1e6)
 
 
 if __name__ == "__main__":

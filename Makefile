@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/cuypll.toml
 CORNER ?= tt
 
-.PHONY: all deps test cases lock acquire vco bench signoff plots clean
+.PHONY: all deps test cases lock acquire vco bench signoff plots layout clean
 
 all: test
 
@@ -30,6 +30,25 @@ bench: deps
 
 signoff: deps
 	$(SIGNOFF) run $(CONFIG)
+
+# drawn blocks, each from layout/NAME.tcl with its configuration signoff/NAME.toml
+LAYOUTS += prescaler
+
+MAGIC ?= magic
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUTS:%=build/extracted/%.spice)
+
+.PRECIOUS: build/layout/%.gds
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
+	test -s $@
+
+build/extracted/%.spice: build/layout/%.gds signoff/%.toml spice/%.spice
+	$(SIGNOFF) extract signoff/$*.toml $*
 
 plots: deps acquire vco
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib

@@ -37,6 +37,8 @@ cw_stage3 stage3 0 2f
 xpre osc en d2 d2_b vdd 0 prescaler
 xdiv d2 rst_b fb vdd 0 div32
 
+.include ../spice/div32.spice
+
 * divider reset released after 1 ns
 vrst rst_src 0 pwl(0 0 1n 0 1.1n {vdd})
 rrst rst_src rst_b 50

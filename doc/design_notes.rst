@@ -300,6 +300,229 @@ Replica does not follow the ring at ss_hot
    under the lock voltage there while tt lands 29 mV under. This is still open (see the pending
    list). A feed that follows the ring speed is the next step.
 
+Prescaler layout
+----------------
+
+The prescaler is drawn by ``layout/prescaler.tcl`` from the kit's device generators and is
+16.0 by 10.2 um (162.6 um2). One NMOS row holds the master latch on the left and the slave latch,
+its mirror image, on the right, with the clock inverter between them, the enable inverter on the
+far left and the two output inverters on the far right. The PMOS row above sits in one n-well under
+the supply tap rail, and a ground tap rail runs between the two rows. Every NMOS gate is contacted
+on the lower side, where the signal tracks run on metal 2. Sources run up to the ground rail on
+metal 1, and each ratioed node rises from the drain block of its keeper and sampling device to its
+PMOS load on metal 2. The load gates share one metal 1 line (en_b) at the foot of the PMOS row.
+``make layout`` writes ``build/layout/prescaler.gds`` and the extracted netlist, and
+``doc/layout_png.py`` draws ``doc/img/prescaler_layout.png`` from that GDS.
+
+.. image:: img/prescaler_layout.png
+   :width: 100%
+
+Each latch reads, from its outer end, keeper, sampling device, foot, sampling device, keeper, so
+that the keepers, the sampling devices and, above them, the loads of the true and complement nodes
+stand side by side as mirror images about the foot. The drains of a keeper and its sampling device
+form one metal 1 block, and the load sits above the block. The two tracks of a node pair are
+neighbours and of equal length, the master pair spanning the master latch to the slave's sampling
+gates and the slave pair spanning the master's sampling gates to the output inverters. Every drop of
+a pair reaches down to the lower of its two tracks, so each drop has the same length and each node
+passes under the other's track the same number of times. The sources of each sampling pair meet on
+one metal 2 bar across the foot. The foot, a single finger of w = 1 um, is the one device that is not
+symmetric about the latch axis.
+
+.. list-table:: Wiring capacitance of the extracted block (``signoff extract``, Magic, "c")
+   :header-rows: 1
+
+   * - Node
+     - Schematic estimate (fF)
+     - Extracted (fF)
+     - Largest part
+   * - master, master_b
+     - 1, 1
+     - 4.80, 4.79
+     - 1.32 to each other
+   * - slave, slave_b
+     - 1, 1
+     - 6.57, 6.52
+     - 1.35 to each other, 1.7 to 2.1 to vss
+   * - mfoot, sfoot
+     - 1, 1
+     - 1.34, 1.34
+     -
+   * - in_b
+     - 1
+     - 3.32
+     - 0.71 to in
+   * - in (ring node)
+     - none
+     - 3.51
+     -
+
+The input port adds 3.5 fF of drawn wiring to the ring node that drives it, which the VCO's copies
+of the prescaler input on its other nodes do not yet carry.
+
+Top cell named after the save path
+   Magic's ``save build/layout/prescaler.mag`` renamed the top cell to the path, and the GDS then
+   held no cell ``prescaler``. The script now writes the GDS only.
+
+N-well overlap of the supply tap
+   The tap rails ended 0.1 um inside the n-well at both ends of the block, under the 0.18 um of
+   diff/tap.10 (Magic, full rules). They now stop 0.3 um inside the block edge.
+
+GDS removed as an intermediate file
+   The first ``layout`` target made the GDS only on the way to the extracted netlist, so make
+   deleted it afterwards. It is kept as precious.
+
+Ratioed nodes too slow with the drawn wiring
+   The first drawing gave 4.9 fF on master and 6.4 fF on slave, of which about 1.5 fF couples the
+   two nodes of a pair. With the schematic's estimates raised on the four ratioed nodes alone, the
+   divider still counted correctly at ss_cold and 1.2 GHz with 1.5 fF, missed 2 edges with 2 fF and
+   19 with 2.5 fF. The drawing cannot come near 1.5 fF a node, because each node's track must reach
+   the sampling gate of the other latch across the block. The four PMOS loads are therefore twice as
+   wide (w = 1 um, l = 0.3 um). On the schematic, these loads with 3 fF on each ratioed node divided
+   at ss_cold and 1.2 GHz with a delay of 470 ps, against 519 ps for the first loads with 1 fF. On the extracted block without mismatch the low level stays below 140 mV at
+   every corner (table below), well under the NMOS threshold that the ratio was chosen for. The keepers and sampling devices are unchanged.
+
+Slave clock late with the drawn wiring
+   With the wider loads the extracted block still missed 19 edges at ss_cold and 1.2 GHz. in_b
+   carried 3.7 fF of wiring, 0.9 fF of it coupled to in, and the weak clock PMOS opened the slave
+   too late. On a copy of the extracted netlist, cutting the in_b wiring to a quarter, or the node
+   wiring to 30%, each restored the count. The clock inverter moved between the latches, its gate
+   wire to the PMOS now runs 1 um from the in_b wire (0.71 fF left between them), and mpck is
+   widened from 0.42 to 0.7 um, in proportion to the drawn load on in_b, so that the slave still
+   opens late on a falling input, as in the schematic with its estimate.
+
+Planted wide pull-up
+   The patch of the planted fault ``prescaler_wide_pullup`` now widens the loads from 1 to 10 um.
+   Since the prescaler's rows in the whole-loop configuration now simulate the extracted layout, a
+   patch to the schematic alone no longer changes what is simulated there. The fault has to be
+   drawn into the layout as well before that configuration can catch it again.
+
+The figures below come from ``signoff sim signoff/cuypll.toml prescaler`` (extracted view, run
+``/work/runs/prescaler_layout/extracted``) and the same command with ``--schematic`` on the
+schematic with its present sizes (run ``/work/runs/prescaler_layout/schematic_final``). The
+whole configuration ``signoff/prescaler.toml`` ended SIGNOFF PASS in run
+``/work/runs/prescaler_layout/run`` (DRC clean in KLayout and in Magic's full rules, LVS match,
+prescaler_range met on the extracted block at 300 MHz and 1.2 GHz at every corner).
+
+.. list-table:: prescaler_range, schematic against extracted (bench ``prescaler``)
+   :header-rows: 1
+
+   * - Corner
+     - Input (MHz)
+     - Miscounts, schematic / extracted
+     - Worst low level (mV), schematic / extracted
+     - Delay (ps), schematic / extracted
+   * - tt
+     - 300
+     - 0 / 0
+     - 57 / 57
+     - 262 / 469
+   * - tt
+     - 640
+     - 0 / 0
+     - 57 / 57
+     - 232 / 410
+   * - tt
+     - 1200
+     - 0 / 0
+     - 57 / 67
+     - 213 / 371
+   * - ss_cold
+     - 300
+     - 0 / 0
+     - 30 / 30
+     - 440 / 770
+   * - ss_cold
+     - 640
+     - 0 / 0
+     - 25 / 32
+     - 368 / 645
+   * - ss_cold
+     - 1200
+     - 0 / 0
+     - 24 / 75
+     - 331 / 584
+   * - ss_hot
+     - 300
+     - 0 / 0
+     - 57 / 57
+     - 358 / 635
+   * - ss_hot
+     - 640
+     - 0 / 0
+     - 57 / 60
+     - 321 / 563
+   * - ss_hot
+     - 1200
+     - 0 / 0
+     - 60 / 137
+     - 302 / 521
+   * - ff_cold
+     - 300
+     - 0 / 0
+     - 56 / 56
+     - 201 / 354
+   * - ff_cold
+     - 640
+     - 0 / 0
+     - 56 / 56
+     - 173 / 307
+   * - ff_cold
+     - 1200
+     - 0 / 0
+     - 56 / 58
+     - 158 / 278
+   * - ff_hot
+     - 300
+     - 0 / 0
+     - 84 / 84
+     - 198 / 336
+   * - ff_hot
+     - 640
+     - 0 / 0
+     - 84 / 84
+     - 172 / 298
+   * - ff_hot
+     - 1200
+     - 0 / 0
+     - 84 / 90
+     - 158 / 275
+
+.. list-table:: prescaler_mismatch, 40 fixed-seed samples (``--samples 40``)
+   :header-rows: 1
+
+   * - Corner
+     - Input (MHz)
+     - Failing samples, schematic / extracted
+     - Worst low level (mV), schematic / extracted
+     - Delay range (ps), schematic / extracted
+   * - ss_cold
+     - 300
+     - 0 of 40 / 0 of 40
+     - 33 / 34
+     - 410 to 467 / 726 to 825
+   * - ss_cold
+     - 1200
+     - 0 of 40 / 0 of 40
+     - 32 / 469
+     - 317 to 344 / 560 to 621
+   * - ss_hot
+     - 300
+     - 0 of 40 / 0 of 40
+     - 63 / 63
+     - 342 to 373 / 608 to 676
+   * - ss_hot
+     - 1200
+     - 0 of 40 / 0 of 40
+     - 64 / 158
+     - 292 to 313 / 501 to 550
+
+The schematic now carries no wire estimate on the drawn block, so its delays are those of the
+devices alone. Every count holds on the extracted block, but the margin at ss_cold and 1.2 GHz is
+thin. In mismatch sample 11 there, master_b falls through mid-supply twice in every input period
+and recovers to the correct state, dipping to 0.27 to 0.47 V. The output still counts correctly, and
+the worst low level of 469 mV is that sample's. The 1.32 fF between master and master_b, whose tracks
+are neighbours over the whole block, is the first wiring to cut in the next drawing.
+
 Benches
 -------
 

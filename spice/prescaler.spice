@@ -3,12 +3,12 @@
 * enable and slave clock
 mpenb en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static
 mnenb en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static
-mpck in_b in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, opens the slave late on a falling input
+mpck in_b in vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; weak, opens the slave late on a falling input; sized to the drawn load on in_b
 mnck in_b in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; strong, closes the slave early on a rising input
 
 * master, transparent while in is high
-mpm master en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; ratioed load, low level under the nmos threshold
-mpmb master_b en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; ratioed load, low level under the nmos threshold
+mpm master en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; ratioed load, low level under the nmos threshold, wide enough for the drawn wiring
+mpmb master_b en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; ratioed load, low level under the nmos threshold, wide enough for the drawn wiring
 mnms master slave_b mfoot vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; sampling, overrides the load through the foot
 mnmsb master_b slave mfoot vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; sampling, overrides the load through the foot
 mnmf mfoot in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; foot, the only master device on the ring node
@@ -16,8 +16,8 @@ mnmh master master_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.
 mnmhb master_b master vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; keeper, holds the low side against the load
 
 * slave, transparent while in is low
-mps slave en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; ratioed load, low level under the nmos threshold
-mpsb slave_b en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; ratioed load, low level under the nmos threshold
+mps slave en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; ratioed load, low level under the nmos threshold, wide enough for the drawn wiring
+mpsb slave_b en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; ratioed load, low level under the nmos threshold, wide enough for the drawn wiring
 mnss slave master sfoot vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; sampling, overrides the load through the foot
 mnssb slave_b master_b sfoot vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; sampling, overrides the load through the foot
 mnsf sfoot in_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; foot, same as the master
@@ -29,14 +29,5 @@ mpout out slave_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 mnout out slave_b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; restores rail levels for the static divider
 mpoutb out_b slave vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; equal load on both slave nodes
 mnoutb out_b slave vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; equal load on both slave nodes
-
-* wire estimates
-cw_in_b in_b vss 1f
-cw_master master vss 1f
-cw_master_b master_b vss 1f
-cw_slave slave vss 1f
-cw_slave_b slave_b vss 1f
-cw_mfoot mfoot vss 1f
-cw_sfoot sfoot vss 1f
 
 .ends

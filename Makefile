@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/cuypll.toml
 CORNER ?= tt
 
-.PHONY: all deps test cases lock lock-long acquire vco bench signoff crossings plots clean
+.PHONY: all deps test cases lock lock-long acquire vco bench signoff crossings plots layout clean
 
 all: test
 
@@ -42,6 +42,25 @@ CROSSING_BENCHES := vco prescaler precharge cp cp_offset cp_start pfd startup se
 crossings: deps
 	$(SIGNOFF) sim crossings/cuypll_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings
 	$(PYTHON) doc/crossings.py build/crossings
+
+# drawn blocks, each from layout/NAME.tcl with its configuration signoff/NAME.toml
+LAYOUTS += prescaler
+
+MAGIC ?= magic
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUTS:%=build/extracted/%.spice)
+
+.PRECIOUS: build/layout/%.gds
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
+	test -s $@
+
+build/extracted/%.spice: build/layout/%.gds signoff/%.toml spice/%.spice
+	$(SIGNOFF) extract signoff/$*.toml $*
 
 plots: deps acquire vco
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib

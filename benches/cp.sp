@@ -4,8 +4,8 @@ vsup vdd 0 {vdd}
 ven ensrc 0 pwl(0 {vdd} 20n {vdd} 20.2n 0)
 ren ensrc en 50
 xbias en iref iref_vco iref_pre bias_ok vdd 0 bias
-xla ivco vdd load
-xlb ipre vdd load
+xla iref_vco vdd load
+xlb iref_pre vdd load
 
 vup upsrc 0 {vdd}
 vupb upbsrc 0 0
@@ -33,8 +33,11 @@ cw7 dn_b 0 5f
 xm iout iout vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends
 
-* keeps the operating point off the bias's zero-current solution
-.nodeset v(xbias.pgp)=1.0 v(xbias.pgc)=1.05 v(xbias.ap)=0.62 v(xbias.xc)=0.58 v(xbias.gc)=1.3 v(xbias.nb)=0.75
+* Every point of a sweep fell back on gmin stepping while these started from 0 V or from fixed
+* values that missed the slow and fast corners by 0.1 to 0.3 V. They follow the supply, and they also
+* keep the operating point off the bias's zero-current solution.
+.nodeset v(xbias.pgp)={vdd-0.8} v(xbias.pgc)={vdd-0.85} v(xbias.ap)=0.63 v(xbias.xc)=0.62 v(xbias.gc)=1.4
++ v(xbias.nb)=0.77 v(iref)={vdd-0.8} v(xcp.pcas)={vdd-1.1} v(xcp.ncas)=0.95 v(xcp.nb)=0.69
 .ic v(vctrl)=1.1 v(vc1)=1.1
 
 .control

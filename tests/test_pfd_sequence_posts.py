@@ -78,7 +78,7 @@ def test_a_sequence_cut_short_fails(tmp_path):
     assert post("sequence", tmp_path)[0] != 0
 
 
-def write_pfd(folder, skew=0.0, lag_extra=0.0, vectors=None):
+def write_pfd(folder, skew=0.0, lag_extra=0.0, vectors=None, hold_extra=0.0, held_pulse=False, released=True):
     time = np.arange(0, 126e-9 + 1e-12, 10e-12)
     ns = 1e-9
     reset = 0.3 * ns
@@ -91,9 +91,12 @@ def write_pfd(folder, skew=0.0, lag_extra=0.0, vectors=None):
             falls = [20 * ns + end, 120 * ns + end]
             columns[f"v({output}_{case})"] = level(time, rises, falls)
             columns[f"v({output}_b_{case})"] = 1.8 - level(time, [edge + skew for edge in rises], falls)
+    # hold case: in reset through 70 ns, then the same pulses as the phase case
     for output in ("up", "dn"):
-        columns[f"v({output}_hold)"] = np.zeros_like(time)
-        columns[f"v({output}_b_hold)"] = np.full_like(time, 1.8)
+        rises = ([30 * ns] if held_pulse and output == "up" else []) + ([120 * ns] if released else [])
+        falls = ([30 * ns + reset] if held_pulse and output == "up" else []) + ([120 * ns + reset + hold_extra] if released else [])
+        columns[f"v({output}_hold)"] = level(time, rises, falls)
+        columns[f"v({output}_b_hold)"] = 1.8 - level(time, rises, falls)
     for name in vectors or []:
         columns.pop(name)
     write(folder / "pfd.txt", time, columns)
@@ -110,6 +113,25 @@ def test_pfd_widths_gain_and_skew(tmp_path, skew):
     assert figures["gain_error_ps"] == pytest.approx(0, abs=0.2)
     assert figures["skew_ps"] == pytest.approx(4, abs=0.1)
     assert figures["hold_errors"] == 0
+    assert figures["release_ps"] == pytest.approx(0, abs=0.2)
+
+
+def test_pfd_counts_a_pulse_while_held_in_reset(tmp_path):
+    write_pfd(tmp_path, held_pulse=True)
+    code, figures = post("pfd", tmp_path)
+    assert code == 0
+    assert figures["hold_errors"] == 2
+
+
+@pytest.mark.parametrize("extra", [7e-12, -7e-12])
+def test_pfd_release_error_takes_the_size_either_way(tmp_path, extra):
+    write_pfd(tmp_path, hold_extra=extra)
+    assert post("pfd", tmp_path)[1]["release_ps"] == pytest.approx(7, abs=0.2)
+
+
+def test_pfd_that_stays_in_reset_fails(tmp_path):
+    write_pfd(tmp_path, released=False)
+    assert post("pfd", tmp_path)[0] != 0
 
 
 def test_pfd_gain_error_has_its_sign(tmp_path):

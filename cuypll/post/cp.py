@@ -1,4 +1,5 @@
 import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -6,6 +7,12 @@ import numpy as np
 from cuypll import bench, measure, waves
 
 EMPTY = 0.05
+
+OFFSET_CONTROLS = ("0.6", "0.7", "0.8", "0.9", "1.0")
+OFFSET_STOP = 390e-9
+PERIOD = (210e-9, 310e-9)
+UP_ON = (350e-9, 390e-9)
+RUNNING = 10e-6
 
 
 def sweep(folder, name, control=None):
@@ -16,6 +23,54 @@ def sweep(folder, name, control=None):
     if data["v-sweep"].min() > 0.5 + 1e-6 or data["v-sweep"].max() < 1.1 - 1e-6:
         raise measure.MeasureError(f"{path}: sweep does not cover 0.5 to 1.1 V")
     return data["v-sweep"], np.abs(data["i(vvc)"])
+
+
+def window_charge(time, current, start, stop):
+    """Running integral of current from start, at every sample in the window and at both ends."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if start < time[0] or stop > time[-1]:
+        raise measure.MeasureError(f"the window {start:.4g} to {stop:.4g} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    value = np.interp(grid, time, current)
+    return np.concatenate([[0.0], np.cumsum(np.diff(grid) * (value[1:] + value[:-1]) / 2)])
+
+
+def offset_point(folder, control):
+    """Net charge and largest packet of the in-phase period, and the up current, at one control voltage."""
+    path = folder / f"cp_offset_{control}.txt"
+    data = waves.read(path, ["i(vcontrol)"])
+    waves.expect_end(data, OFFSET_STOP, str(path))
+    time, current = data["time"], data["i(vcontrol)"]
+
+    up = window_charge(time, current, *UP_ON)[-1] / (UP_ON[1] - UP_ON[0])
+    if up < RUNNING:
+        raise measure.MeasureError(f"{path}: up current {up * 1e6:.3g} uA, the pump is not sourcing")
+    charge = window_charge(time, current, *PERIOD)
+    return charge[-1], float(np.max(np.abs(charge))), up
+
+
+def worst_signed(values):
+    """The value of largest magnitude, with its sign; the first of equal magnitudes."""
+    values = np.asarray(values, float)
+    return float(values[np.argmax(np.abs(values))])
+
+
+def offset_main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    points = {control: offset_point(folder, control) for control in OFFSET_CONTROLS}
+
+    for control, (charge, packet, up) in points.items():
+        name = control.replace(".", "v")
+        print(f"charge_fc_{name} = {charge * 1e15:.3f}")
+        print(f"packet_fc_{name} = {packet * 1e15:.3f}")
+        print(f"up_ua_{name} = {up * 1e6:.3f}")
+        print(f"offset_ps_{name} = {charge / up * 1e12:.2f}")
+
+    # positive is net charge into vctrl
+    print(f"charge_fc = {worst_signed([charge for charge, _, _ in points.values()]) * 1e15:.3f}")
+    print(f"packet_fc = {max(packet for _, packet, _ in points.values()) * 1e15:.3f}")
+    print(f"offset_ps = {worst_signed([charge / up for charge, _, up in points.values()]) * 1e12:.2f}")
 
 
 def main():
@@ -52,4 +107,7 @@ def main():
 
 
 if __name__ == "__main__":
-    bench.guarded(main, "cp")
+    if sys.argv[1:] == ["offset"]:
+        bench.guarded(offset_main, "cp_offset")
+    else:
+        bench.guarded(main, "cp")

@@ -7,6 +7,7 @@ from cuypll import bench, measure, waves
 
 STOP = 126e-9
 WINDOW = (100e-9, STOP)
+HELD = (2e-9, 70e-9)
 ERROR = 1e-9
 CASES = ("phase", "lag", "lead")
 OUTPUTS = ("up", "up_b", "dn", "dn_b")
@@ -30,11 +31,18 @@ def skew(data, true, complement, level):
 
 
 def hold_errors(data, level):
+    """Outputs of the hold case that leave their reset level while rst_b is low."""
+    held = (data["time"] >= HELD[0]) & (data["time"] <= HELD[1])
     errors = 0
     for output in OUTPUTS:
-        value = data[f"v({output}_hold)"]
+        value = data[f"v({output}_hold)"][held]
         errors += bool(value.min() < level) if output.endswith("_b") else bool(value.max() > level)
     return errors
+
+
+def release_error(data, level):
+    """Largest difference between the pulses of the hold case after its release and those of the phase case."""
+    return max(abs(width(data, f"{output}_hold", level) - width(data, f"{output}_phase", level)) for output in ("up", "dn"))
 
 
 def main():
@@ -58,6 +66,7 @@ def main():
     print(f"gain_error_ps = {gain_error * 1e12:.2f}")
     print(f"skew_ps = {worst_skew * 1e12:.2f}")
     print(f"hold_errors = {hold_errors(data, level)}")
+    print(f"release_ps = {release_error(data, level) * 1e12:.2f}")
 
 
 if __name__ == "__main__":

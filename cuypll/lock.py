@@ -102,8 +102,12 @@ def run_ngspice(deck, folder, name, minutes):
         sys.exit(f"ngspice failed on {path}; see {name}.log")
 
 
-def search_deck(header, cells, values):
-    """VCO copies at fixed controls, each with its own bias running from the operating point."""
+def search_deck(header, cells, values, bare=None):
+    """VCO copies at fixed controls, each with its own bias running from the operating point.
+
+    A bare copy at the control given, with no prescaler, follows the others; it has no even and odd
+    split of its periods, so its cycle-to-cycle variation is what the simulator adds.
+    """
     lines = ["* vco search", f".include {header}", OPTIONS, f".include {cells}", "vsupply vdd 0 {vdd}",
              f"venable enable 0 pwl(0 0 {SEARCH_ENABLE:.4g} 0 {SEARCH_ENABLE + 0.2e-9:.4g} {{vdd}})"]
     for index, value in enumerate(values):
@@ -118,7 +122,19 @@ def search_deck(header, cells, values):
             f"xdivider{index} d2_{index} q_b{index} vdd 0 0 vdd vdd q{index} q_b{index} sky130_fd_sc_hd__dfrbp_1",
         ]
         lines += [f"cw_{net}{index} {net}{index} 0 5f" for net in ("control", "iref", "osc", "clk", "d2_", "d2b")]
-    vectors = " ".join(f"v(clk{index})" for index in range(len(values)))
+    count = len(values)
+    if bare is not None:
+        lines += [
+            f"xbias{count} vdd idle_cp{count} iref{count} idle_pre{count} ok{count} vdd 0 bias",
+            f"rcp{count} vdd idle_cp{count} 1",
+            f"rpre{count} vdd idle_pre{count} 1",
+            f"vcontrol{count} control{count} 0 {bare:.6f}",
+            f"xvco{count} control{count} iref{count} enable osc{count} clk{count} vdd 0 vco",
+            f"cload{count} clk{count} 0 100f",
+        ]
+        lines += [f"cw_{net}{count} {net}{count} 0 5f" for net in ("control", "iref", "osc", "clk")]
+        count += 1
+    vectors = " ".join(f"v(clk{index})" for index in range(count))
     lines += [f".tran {MAX_STEP:.3g} {SEARCH_STOP:.4g}", ".control", "set wr_singlescale", "set wr_vecnames",
               f"save {vectors}", "run", f"wrdata search.txt {vectors}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -140,15 +156,18 @@ def search(header, cells, folder, vdd):
     """Three rounds, each around the last interpolated crossing of 640 MHz, ending at a 0.5 mV spacing.
 
     Only the first divider stage loads the prescaler here, because the later stages do not reach the ring.
-    The last round also gives the numerical floor of the period variation at this step limit.
+    The last round also gives the numerical floor of the period variation at this step limit, from a
+    bare copy over its last 20 ns.
     """
     values = np.linspace(0.35, min(1.25, vdd - 0.1), 7)
-    for round_index, (spacing, count) in enumerate([(None, 0), (10e-3, 2), (0.5e-3, 1)]):
+    rounds = [(None, 0), (10e-3, 2), (0.5e-3, 1)]
+    for round_index, (spacing, count) in enumerate(rounds):
         if spacing is not None:
             values = centre + spacing * np.arange(-count, count + 1)
-        run_ngspice(search_deck(header, cells, values), folder, f"search{round_index}", 20)
-        edges = search_edges(folder, values.size, vdd)
-        found = np.array([(edge.size - 1) / (edge[-1] - edge[0]) for edge in edges])
+        bare = centre if round_index == len(rounds) - 1 else None
+        run_ngspice(search_deck(header, cells, values, bare), folder, f"search{round_index}", 20)
+        edges = search_edges(folder, values.size + (bare is not None), vdd)
+        found = np.array([(edge.size - 1) / (edge[-1] - edge[0]) for edge in edges[:values.size]])
         above = np.nonzero(found >= TARGET_HZ)[0]
         if above.size == 0 or above[0] == 0:
             raise measure.MeasureError(f"640 MHz is not inside the searched controls: {found / 1e6}")
@@ -156,7 +175,7 @@ def search(header, cells, folder, vdd):
         lower = upper - 1
         slope = (found[upper] - found[lower]) / (values[upper] - values[lower])
         centre = values[lower] + (TARGET_HZ - found[lower]) / slope
-    floor = max(measure.cycle_to_cycle(edge, edge[0], edge[-1]) for edge in edges)
+    floor = measure.cycle_to_cycle(edges[-1], SEARCH_STOP - 20e-9, SEARCH_STOP)
     return float(centre), float(slope), float(values[1] - values[0]), floor
 
 

@@ -11,7 +11,7 @@ ren ens en 50
 xbias en iref_cp iref_vco iref_pre bias_ok vdd 0 bias
 xload_cp iref_cp vdd load
 xload_vco iref_vco vdd load
-xload_pre iref_pre vdd load
+vsense_pre iref_pre_blk iref_pre 0
 xenable en bias_ok ref rst_b rst_div_b pre vdd 0 sequencer
 
 * case b: supply ramp from 0 with en tied high, bias_ok from a bias on the same supply
@@ -22,7 +22,7 @@ ren_ramp ens_ramp en_ramp 50
 xbias_ramp en_ramp iref_cp_ramp iref_vco_ramp iref_pre_ramp bias_ok_ramp vdd_ramp 0 bias
 xload_cp_ramp iref_cp_ramp vdd_ramp load
 xload_vco_ramp iref_vco_ramp vdd_ramp load
-xload_pre_ramp iref_pre_ramp vdd_ramp load
+vsense_pre_ramp iref_pre_blk_ramp iref_pre_ramp 0
 
 .subckt load iout vdd
 xm iout iout vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -36,13 +36,23 @@ cwok bias_ok 0 5f
 cwen_ramp en_ramp 0 5f
 cwok_ramp bias_ok_ramp 0 5f
 
-* consumer gates and wire
-cpre pre 0 15f
-crst rst_b 0 15f
-cdiv rst_div_b 0 15f
-cpre_ramp pre_ramp 0 15f
-crst_ramp rst_b_ramp 0 15f
-cdiv_ramp rst_div_b_ramp 0 15f
+* the blocks that the sequencer drives, with 5 fF of wire on each net
+xpfd ref 0 rst_b up up_b dn dn_b vdd 0 pfd
+xdiv 0 rst_div_b fb vdd 0 div32
+xpre iref_pre_blk pre pre_vctrl pre_vc1 vdd 0 precharge
+cpre_vctrl pre_vctrl 0 2.3p
+cpre_vc1 pre_vc1 0 67p
+xpfd_ramp ref 0 rst_b_ramp up_ramp up_b_ramp dn_ramp dn_b_ramp vdd_ramp 0 pfd
+xdiv_ramp 0 rst_div_b_ramp fb_ramp vdd_ramp 0 div32
+xpre_ramp iref_pre_blk_ramp pre_ramp pre_vctrl_ramp pre_vc1_ramp vdd_ramp 0 precharge
+cpre_vctrl_ramp pre_vctrl_ramp 0 2.3p
+cpre_vc1_ramp pre_vc1_ramp 0 67p
+cwpre pre 0 5f
+cwrst rst_b 0 5f
+cwdiv rst_div_b 0 5f
+cwpre_ramp pre_ramp 0 5f
+cwrst_ramp rst_b_ramp 0 5f
+cwdiv_ramp rst_div_b_ramp 0 5f
 
 .tran 200p 1100n
 

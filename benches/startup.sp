@@ -16,20 +16,24 @@ vsf vddf 0 {vdd}
 xf vddf icpf ivcof ipref okf vddf 0 bias
 .ic v(xf.pgp)=1.0 v(xf.pgc)=1.05 v(xf.ap)=0.62 v(xf.xc)=0.58 v(xf.gc)=1.3 v(xf.nb)=0.7
 
-* consumer diodes
-.subckt load iout vdd
-vsense vdd s 0
-xm iout iout s vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* consumers: the pump with its switches off, the VCO held stopped and the precharge with pre low,
+* so that each bias output drives its real gate load without a running ring
+.subckt consumers en icp ivco ipre vdd
+vsense1 icp_pin icp 0
+vsense2 ivco_pin ivco 0
+xcp 0 vdd 0 vdd icp_pin en pump_out pump_c1 vdd 0 cp
+rpump pump_out hold 1k
+cpump pump_c1 0 1p
+vhold hold 0 0.8
+xvco hold ivco_pin 0 osc clk vdd 0 vco
+cclk clk 0 100f
+xprecharge ipre 0 pre_out pre_c1 vdd 0 precharge
+cpre_out pre_out 0 1p
+cpre_c1 pre_c1 0 1p
 .ends
-xla1 icpa vdda load
-xla2 ivcoa vdda load
-xla3 iprea vdda load
-xlb1 icpb vddb load
-xlb2 ivcob vddb load
-xlb3 ipreb vddb load
-xlf1 icpf vddf load
-xlf2 ivcof vddf load
-xlf3 ipref vddf load
+xla ena icpa ivcoa iprea vdda consumers
+xlb enb icpb ivcob ipreb vddb consumers
+xlf vddf icpf ivcof ipref vddf consumers
 
 * wire loads
 cwa1 ena 0 5f
@@ -52,6 +56,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 tran 0.2n 2u 0 0.5n
-wrdata startup.txt v(ena) v(oka) v(okb) v(vddb) i(vsa) i(v.xla1.vsense) i(v.xla2.vsense) i(v.xlb1.vsense) i(v.xlb2.vsense) i(v.xlf1.vsense) i(v.xlf2.vsense)
+wrdata startup.txt v(ena) v(oka) v(okb) v(vddb) i(vsa) i(v.xla.vsense1) i(v.xla.vsense2) i(v.xlb.vsense1) i(v.xlb.vsense2) i(v.xlf.vsense1) i(v.xlf.vsense2)
 .endc
 .end

@@ -25,7 +25,7 @@ def main():
     vdd = data["v(vddb)"][-1]
 
     def current(instance, port):
-        return np.abs(data[f"i(v.{instance}{port}.vsense)"])
+        return np.abs(data[f"i(v.{instance}.vsense{port})"])
 
     en_edge = first_rise(time, data["v(ena)"], vdd / 2, 0.0, "en")
     supply_up = first_rise(time, data["v(vddb)"], 0.95 * vdd, 0.0, "the supply")

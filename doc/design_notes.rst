@@ -870,3 +870,36 @@ Filter current read as pump current
    The first ``cp_start`` deck connected the filter to the held control node, and the charging
    current of C1 through R (about 60 uA at first) swamped the pump current (2 uA up, 55 uA down at
    tt). The deck now holds vctrl with a source and puts 1 pF on vc1.
+
+Locked run read its own settling
+   The first ``lock`` bench released the dividers on a reference edge, so the first fb edge came
+   2 to 6 ns late, and the detector came out of the operating point in whatever state it found
+   (dn on at ss_cold, which pulled vctrl down by 370 mV in 120 ns). After 3.4 us the slow pole of
+   the loop still carried that error, so the figure was settling and not offset. The bench now
+   starts with every latch preset: the sequencer done, the detector idle, the prescaler output low
+   and the divider three d2 edges from its wrap. A run of 40 ns with ref held low times the first
+   fb edge, and the reference's first edge is placed on it.
+
+Preset of C1 off the loop's voltage
+   Each 0.1 mV left on C1 needs tens of ps of phase error over the slow pole to remove, so the
+   filter preset must be the loop's own lock voltage. The loop held open (detector in reset, ref
+   low) at the search's voltage for 150 ns gives the correction from its own output frequency.
+   It was -0.002 mV at tt with the search at the loop's step settings, and -0.09 mV at ss_cold
+   and ss_hot. Without matched step settings the search and the loop differed by 0.2%, about
+   2 mV.
+
+Loop started in phase with a pump offset
+   Started with fb on ref, a loop whose pump needs 220 ps of offset took about 1 us to get there,
+   with the slow tail of the loop's doublet near R C1. A copy of the detector, pump and filter at
+   three fixed skews of fb (driven through two kit inverters, the output stage of the divider's
+   last flip-flop) gives the skew of zero net charge, and the reference is placed there. That
+   estimate read -170 ps where the loop settled near -220 ps with the first pump, because the
+   pump's first event from its operating point is not one of its periodic events, but it brought
+   the change of the mean offset from 21 to 4 ps. With the pass-gate pump the estimate reads
+   -12 ps at tt and the loop settles at -1 ps.
+
+Fourteen reference periods
+   The locked run lasts 14 reference periods after the first reference edge. With 10 periods the
+   first pump read a change of 64 ps between the two windows; with 12 periods and the placed
+   reference, 21 ps. With the pass-gate pump and 14 periods the change is 0.2 ps at tt and 0.5 ps
+   at ss_cold and ff_cold (``lock`` on the schematic with the extracted prescaler).

@@ -150,3 +150,75 @@ built yet is listed in ``signoff/pending``, and the row says so.
        clocking each following stage, so the first divider edge lands just after that reference
        edge. The model must use the same release sequence.
      - ``sequence`` bench, project row ``sequence_order``, ``acquire``
+
+Review of the first landed circuit
+----------------------------------
+
+The circuit as first landed was read against the specification and the plan, with one short run of
+the ``lock`` bench at tt and ss_cold and one of ``cp_offset`` at ss_cold with the detector outputs
+written out. The cases below were found that way. Each fix was then simulated on the schematic at
+the five corners of the specification, and the last column names the row that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 20
+     - With ref and fb in phase the detector and pump left 2.7 to 5.9 fC a period on the filter
+       (86 to 184 ps of offset), mostly charge bled from the up cascode's source node, and the
+       ``cp_offset`` figure divided by a fixed 32 uA at a fixed 0.8 V where ss_cold runs at
+       27 uA near 0.93 V.
+     - serious
+     - Complementary pass gates in both switches and the steering switches, shorter cascodes
+       (18/0.75 and 11/0.75 um), and a stronger up_b pull-down in the detector. ``cp_offset``
+       divides by the up current measured in the same run and takes the worst over a control of
+       0.6 to 1.0 V. The single-device switches were kept for comparison in the design notes.
+     - project row ``pump_offset`` (worst -26.8 ps), ``lock`` row ``phase_offset``
+   * - 21
+     - The detector's up output drove about 75 fF and dn about 19 fF, while the ``pfd`` bench
+       loaded every output with 15 fF. At ss_cold up was 390 ps wide against 450 ps for dn,
+       about 1.9 fC of the net charge.
+     - serious
+     - The ``pfd`` bench loads each detector with a pump and its bias. The detector's output
+       stages were sized against that load.
+     - project rows ``pfd_reset`` and ``pfd_hold``
+   * - 22
+     - The ``lock`` bench released the dividers 2 to 6 ns after ref, and the detector came out of
+       the operating point in any state (dn on at ss_cold). The slow pole of the loop (R C1 of
+       about 0.87 us) carried that error and any preset error of C1 into the last window, so the
+       bench read settling, from 200 to 585 ps.
+     - serious
+     - The bench starts with every latch preset (detector idle, prescaler state, divider three d2
+       edges from its wrap), the filter at the VCO search's voltage checked with the loop held
+       open, and the first reference edge placed where the pump's net charge is zero. The change
+       of the mean offset between the last two four-period windows is printed and held to 5 ps.
+     - project row ``lock_settling``, and one 6 us ``lock`` run at ss_hot outside CI
+   * - 23
+     - The ``precharge`` bench ran the VCO without the prescaler and divider on osc, a ring about
+       3% faster than the loop's. The ``startup`` bench loaded the bias with one small diode per
+       output where the pump's reference presents about 1400 um2 of gate, and the ``sequence``
+       bench loaded the sequencer with capacitors.
+     - minor
+     - Each of these benches now loads the block with the blocks that it drives in the loop.
+     - ``precharge``, ``startup`` and ``sequence`` benches
+   * - 24
+     - The CTAT loop of the bias rang at about 65 MHz until 0.5 pF was added, but no bench showed
+       the stability of the bias's local loops. The first such run found the PTAT start-up
+       kicker left on at ff_cold, which turned the beta multiplier's loop negative.
+     - serious
+     - A command bench cuts each loop of a copy of the bias netlist and takes the loop gain by
+       Tian's method. The kicker's detector was doubled.
+     - project rows ``bias_ctat_margin``, ``bias_ptat_peak`` and ``bias_kicker_off``
+   * - 25
+     - No row held the supply current with en low. Taken after the loop had run, it read 47 uA at
+       ff_hot, because the prescaler's latch nodes float once its loads are off and drift
+       towards mid-supply, where the output inverters conduct.
+     - serious
+     - Every latch node of the prescaler is held at a rail while en is low, with matched dummy
+       devices on the complement nodes.
+     - ``lock`` figure ``idle_ua`` with a project row at every corner

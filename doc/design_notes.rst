@@ -598,6 +598,71 @@ Switch-limited ring at the slow corners
    it. Wider starving devices were tried and rejected, because they raised the floor and made the
    fast-to-slow ratio worse.
 
+Ring too slow with drawn wiring
+   With 3 fF of wiring on every ring node (about what the drawn prescaler puts on its input) and
+   the tap copies resized to the drawn prescaler input (clock PMOS 0.7 um), the ring reached only
+   609 MHz at ss_hot and a control of 1.1 V, and no 640 MHz crossing at all at 1.62 V
+   (``signoff sim`` run ``vco3f_ss_hot``). The top of the curve was flat, because the stage stack
+   had no headroom at 1.62 V. Raising the clamp or the switch widths alone did not help: the ratio
+   of the ff_cold ceiling to the slow corners' frequency at 1.1 V stayed at 1.9 to 2.0 with
+   standard-threshold switches, against the 1.64 that the two rows leave with 2% margin each. Part
+   of that ratio is the bias (iref is 14.0 uA at ss_cold and 21.5 uA at ff_cold, because
+   res_high_po moves by -15% and +14% over the process), and part is the supply, since the slow
+   corners run at 1.62 V and the fast ones at 1.98 V. The fix was in the starving mirrors, which
+   now run at low overdrive (every mirror device 2.75 times wider at the same current, PMOS
+   70/0.5 um and NMOS 17.6/0.5 um), with switches 2.2 times wider and all bias currents 1.6 times
+   larger. The ring is then current-limited at every corner, and the ratio fell to 1.36. The
+   sweeps ran on a private copy of the bench points (one ngspice run a point, 30 ns each).
+
+.. list-table:: Tuning curve of the current ring with 3 fF on every ring node (``signoff sim``, runs ``e1_vco_*``)
+   :header-rows: 1
+
+   * - Corner
+     - Floor (MHz)
+     - 0.5 V (MHz)
+     - 1.1 V (MHz)
+     - Supply (MHz)
+     - Lock voltage (V)
+     - Kvco at lock (GHz/V)
+   * - tt
+     - 421
+     - 448
+     - 930
+     - 974
+     - 0.720
+     - 1.06
+   * - ss_cold
+     - 437
+     - 441
+     - 782
+     - 803
+     - 0.817
+     - 0.79
+   * - ss_hot
+     - 425
+     - 452
+     - 783
+     - 813
+     - 0.793
+     - 0.64
+   * - ff_cold
+     - 399
+     - 415
+     - 1011
+     - 1067
+     - 0.729
+     - 1.34
+   * - ff_hot
+     - 350
+     - 401
+     - 909
+     - 983
+     - 0.766
+     - 1.01
+
+Kvco still spreads by a factor of 2.1 over the corners, lowest at ss_hot, where the top of the
+curve bends over as the stack runs out of headroom.
+
 Precharge
 ---------
 

@@ -4,20 +4,20 @@
 mpref iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long, sets the 20 uA mirror reference
 mpfloor nbias iref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1:1 copy of iref into the nmos diode
 mnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long, reference for floor and clamp
-mnfloor vbp nbias vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 ; 2.75x iref, floor near 350 MHz at tt
+mnfloor vbp nbias vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; 4.5x iref, floor near 420 MHz at tt and above the prescaler range at every corner
 
 * degenerated control device with ceiling clamp
-mnctrl vbp vctrl cs vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; low threshold, starts conducting near 0.5 V
-xrdega cs cl vss sky130_fd_pr__res_high_po_0p35 l=3 ; four in parallel, 1.1 kOhm, with 1/gm sets Kvco
-xrdegb cs cl vss sky130_fd_pr__res_high_po_0p35 l=3 ; second of four
-xrdegc cs cl vss sky130_fd_pr__res_high_po_0p35 l=3 ; third of four
-xrdegd cs cl vss sky130_fd_pr__res_high_po_0p35 l=3 ; fourth of four
-mnclamp cl nbias vss vss sky130_fd_pr__nfet_01v8 w=14.5 l=1 ad=4.205 as=4.205 pd=29.58 ps=29.58 ; 7.25x iref, keeps ff_cold under 1.2 GHz
+mnctrl vbp vctrl cs vss sky130_fd_pr__nfet_01v8_lvt w=13 l=0.5 ad=3.77 as=3.77 pd=26.58 ps=26.58 ; low threshold, starts conducting near 0.5 V
+xrdega cs cl vss sky130_fd_pr__res_high_po_0p35 l=2.35 ; four in parallel, about 550 Ohm, with 1/gm sets Kvco
+xrdegb cs cl vss sky130_fd_pr__res_high_po_0p35 l=2.35 ; second of four
+xrdegc cs cl vss sky130_fd_pr__res_high_po_0p35 l=2.35 ; third of four
+xrdegd cs cl vss sky130_fd_pr__res_high_po_0p35 l=2.35 ; fourth of four
+mnclamp cl nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 8x iref, keeps ff_cold under 1.2 GHz
 
 * starving current mirrors
-mpsum vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; low threshold and width leave headroom at 1.62 V and 200 uA
-mpcopy vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 1:1 into the nmos starving diode
-mnsum vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches the ring nmos starving devices
+mpsum vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 ad=20.3 as=20.3 pd=140.6 ps=140.6 ; low overdrive leaves the stage stack headroom at 1.62 V
+mpcopy vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 ad=20.3 as=20.3 pd=140.6 ps=140.6 ; 1:1 into the nmos starving diode
+mnsum vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=17.6 l=0.5 ad=5.104 as=5.104 pd=35.78 ps=35.78 ; matches the ring nmos starving devices
 
 * enable
 mpen vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; turns the pmos starving devices off
@@ -26,45 +26,45 @@ mnenb en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 mnhold osc en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds one ring node low while disabled
 
 * ring
-mps1 p1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; same as mpsum, 1:1 starving current
-mpi1 ring1 osc p1 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; wide against the tap load, lifts the ss_hot top end
-mni1 ring1 osc n1 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; low threshold, matches the pmos switch
-mns1 n1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same as mnsum, 1:1 starving current
+mps1 p1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 ad=20.3 as=20.3 pd=140.6 ps=140.6 ; same as mpsum, 1:1 starving current
+mpi1 ring1 osc p1 vdd sky130_fd_pr__pfet_01v8_lvt w=6.6 l=0.35 ad=1.914 as=1.914 pd=13.78 ps=13.78 ; wide against the tap and wiring load, keeps the ring current-limited at ss_hot
+mni1 ring1 osc n1 vss sky130_fd_pr__nfet_01v8_lvt w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18 ; low threshold, matches the pmos switch
+mns1 n1 vbn vss vss sky130_fd_pr__nfet_01v8 w=17.6 l=0.5 ad=5.104 as=5.104 pd=35.78 ps=35.78 ; same as mnsum, 1:1 starving current
 
-mps2 p2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; same as mpsum
-mpi2 ring2 ring1 p2 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; same as stage 1
-mni2 ring2 ring1 n2 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; same as stage 1
-mns2 n2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same as mnsum
+mps2 p2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 ad=20.3 as=20.3 pd=140.6 ps=140.6 ; same as mpsum
+mpi2 ring2 ring1 p2 vdd sky130_fd_pr__pfet_01v8_lvt w=6.6 l=0.35 ad=1.914 as=1.914 pd=13.78 ps=13.78 ; same as stage 1
+mni2 ring2 ring1 n2 vss sky130_fd_pr__nfet_01v8_lvt w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18 ; same as stage 1
+mns2 n2 vbn vss vss sky130_fd_pr__nfet_01v8 w=17.6 l=0.5 ad=5.104 as=5.104 pd=35.78 ps=35.78 ; same as mnsum
 
-mps3 p3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; same as mpsum
-mpi3 ring3 ring2 p3 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; same as stage 1
-mni3 ring3 ring2 n3 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; same as stage 1
-mns3 n3 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same as mnsum
+mps3 p3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 ad=20.3 as=20.3 pd=140.6 ps=140.6 ; same as mpsum
+mpi3 ring3 ring2 p3 vdd sky130_fd_pr__pfet_01v8_lvt w=6.6 l=0.35 ad=1.914 as=1.914 pd=13.78 ps=13.78 ; same as stage 1
+mni3 ring3 ring2 n3 vss sky130_fd_pr__nfet_01v8_lvt w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18 ; same as stage 1
+mns3 n3 vbn vss vss sky130_fd_pr__nfet_01v8 w=17.6 l=0.5 ad=5.104 as=5.104 pd=35.78 ps=35.78 ; same as mnsum
 
-mps4 p4 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; same as mpsum
-mpi4 ring4 ring3 p4 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; same as stage 1
-mni4 ring4 ring3 n4 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; same as stage 1
-mns4 n4 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same as mnsum
+mps4 p4 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 ad=20.3 as=20.3 pd=140.6 ps=140.6 ; same as mpsum
+mpi4 ring4 ring3 p4 vdd sky130_fd_pr__pfet_01v8_lvt w=6.6 l=0.35 ad=1.914 as=1.914 pd=13.78 ps=13.78 ; same as stage 1
+mni4 ring4 ring3 n4 vss sky130_fd_pr__nfet_01v8_lvt w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18 ; same as stage 1
+mns4 n4 vbn vss vss sky130_fd_pr__nfet_01v8 w=17.6 l=0.5 ad=5.104 as=5.104 pd=35.78 ps=35.78 ; same as mnsum
 
-mps5 p5 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; same as mpsum
-mpi5 osc ring4 p5 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; same as stage 1
-mni5 osc ring4 n5 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; same as stage 1
-mns5 n5 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same as mnsum
+mps5 p5 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 ad=20.3 as=20.3 pd=140.6 ps=140.6 ; same as mpsum
+mpi5 osc ring4 p5 vdd sky130_fd_pr__pfet_01v8_lvt w=6.6 l=0.35 ad=1.914 as=1.914 pd=13.78 ps=13.78 ; same as stage 1
+mni5 osc ring4 n5 vss sky130_fd_pr__nfet_01v8_lvt w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18 ; same as stage 1
+mns5 n5 vbn vss vss sky130_fd_pr__nfet_01v8 w=17.6 l=0.5 ad=5.104 as=5.104 pd=35.78 ps=35.78 ; same as mnsum
 
 * taps matching the prescaler input on every other node
-mptap1 tap1 ring1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; copy of the prescaler clock inverter
+mptap1 tap1 ring1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; copy of the prescaler clock inverter
 mntap1 tap1 ring1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copy of the prescaler clock inverter
 mnfoot1 vss ring1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copy of the prescaler master foot
 
-mptap2 tap2 ring2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; copy of the prescaler clock inverter
+mptap2 tap2 ring2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; copy of the prescaler clock inverter
 mntap2 tap2 ring2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copy of the prescaler clock inverter
 mnfoot2 vss ring2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copy of the prescaler master foot
 
-mptap3 buf1 ring3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; first buffer stage, same input as the prescaler
+mptap3 buf1 ring3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; first buffer stage, same input as the prescaler
 mntap3 buf1 ring3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; first buffer stage, same input as the prescaler
 mnfoot3 vss ring3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copy of the prescaler master foot
 
-mptap4 tap4 ring4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; copy of the prescaler clock inverter
+mptap4 tap4 ring4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; copy of the prescaler clock inverter
 mntap4 tap4 ring4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copy of the prescaler clock inverter
 mnfoot4 vss ring4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copy of the prescaler master foot
 
@@ -77,11 +77,11 @@ mpbuf4 clk_out buf3 vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 
 mnbuf4 clk_out buf3 vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; edges under 100 ps into 100 fF
 
 * wire estimates
-cw_ring1 ring1 vss 1f
-cw_ring2 ring2 vss 1f
-cw_ring3 ring3 vss 1f
-cw_ring4 ring4 vss 1f
-cw_osc osc vss 1f
+cw_ring1 ring1 vss 3f
+cw_ring2 ring2 vss 3f
+cw_ring3 ring3 vss 3f
+cw_ring4 ring4 vss 3f
+cw_osc osc vss 3f
 cw_tap1 tap1 vss 1f
 cw_tap2 tap2 vss 1f
 cw_tap4 tap4 vss 1f

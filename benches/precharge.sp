@@ -4,21 +4,33 @@ precharge of the loop filter from the control-device replica
 vsup vdd 0 {vdd}
 xbias vdd vdd iref_vco iref_pre bias_ok vdd 0 bias
 
+* precharge supply through its own sense source
+vsense vdd vdd_pre 0
+
 * pre for four reference periods, then the vco is started on the held voltage
 vpre pre_src 0 pwl(0 0 1n 0 1.2n {vdd} 401n {vdd} 401.2n 0)
 rpre pre_src pre 50
 ven en_src 0 pwl(0 0 395n 0 395.2n {vdd})
 ren en_src en 50
 
-xpre iref_pre pre vctrl vc1 vdd 0 precharge
+xprecharge iref_pre pre vctrl vc1 vdd_pre 0 precharge
 xlpf vctrl vc1 0 lpf
 xvco vctrl iref_vco en osc clk_out vdd 0 vco
+xprescaler osc en d2 d2_b vdd 0 prescaler
+xdiv32 d2 rst_b fb vdd 0 div32
+
+* divider reset released after 1 ns
+vrst rst_src 0 pwl(0 0 1n 0 1.1n {vdd})
+rrst rst_src rst_b 50
 
 * port wires and output load
 cw_vctrl vctrl 0 5f
 cw_vc1 vc1 0 5f
 cw_iref iref_pre 0 5f
 cw_osc osc 0 5f
+cw_d2 d2 0 5f
+cw_d2_b d2_b 0 5f
+cw_fb fb 0 5f
 cload clk_out 0 100f
 
 .tran 20p 440n 0 1n
@@ -34,6 +46,14 @@ meas tran first when v(clk_out)=half rise=1 td=415n
 meas tran last when v(clk_out)=half rise=11 td=415n
 let precharge_mhz = 10 / (last - first) / 1e6
 echo "precharge_freq_mhz = $&precharge_mhz"
+
+* supply current of the precharge with pre low, after pre and before it
+meas tran idle_after avg i(vsense) from=410n to=440n
+meas tran idle_before find i(vsense) at=0.9n
+let idle_after_na = idle_after * 1e9
+let idle_before_na = idle_before * 1e9
+echo "idle_after_na = $&idle_after_na"
+echo "idle_before_na = $&idle_before_na"
 .endc
 
 .end

@@ -666,16 +666,148 @@ curve bends over as the stack runs out of headroom.
 Precharge
 ---------
 
+While pre is high, the block mirrors iref_pre into a replica of the VCO control device at eight times
+its current (lvt NMOS of 104/0.5 um over 32 res_high_po_0p35 of l = 2.35 um and a clamp of 128/1 um
+on its own copy of the clamp bias) and connects the diode-connected replica to vctrl and vc1 through
+pass gates. The feed is 42.5 times iref, less the current of a long NMOS (5.1/4 um) whose gate is
+pre. With pre low, the reference mirror and the sink are off and both pass gates are open, so the
+block draws only leakage. The ``precharge`` bench loads the ring with the prescaler and div32, as
+in the loop, and reads the VCO frequency 14 to 30 ns after pre falls.
+
+The five corners of the specification and every crossing except fast silicon with high resistance
+land within 599 to 681 MHz. Those two crossings land near 450 MHz and miss the row (see below).
+
+.. list-table:: Landing after pre against the lock voltage (frequency and voltages from ``precharge``, run ``/work/runs/precharge/sink_a85_b5.1``, lock voltage from the VCO with its prescaler and divider at fixed controls, run ``/work/runs/precharge/ana``)
+   :header-rows: 1
+
+   * - Corner or crossing
+     - Frequency (MHz)
+     - vctrl at 401 ns (V)
+     - vc1 at 401 ns (V)
+     - Lock voltage (V)
+   * - tt
+     - 680
+     - 0.761
+     - 0.761
+     - 0.720
+   * - ss_cold
+     - 599
+     - 0.758
+     - 0.780
+     - 0.818
+   * - ss_hot
+     - 603
+     - 0.753
+     - 0.724
+     - 0.793
+   * - ff_cold
+     - 651
+     - 0.739
+     - 0.739
+     - 0.729
+   * - ff_hot
+     - 633
+     - 0.763
+     - 0.762
+     - 0.766
+   * - ss_cold_hv
+     - 681
+     - 0.755
+     - 0.755
+     - 0.714
+   * - ss_hot_hv
+     - 624
+     - 0.777
+     - 0.775
+     - 0.790
+   * - ff_cold_lv
+     - 646
+     - 0.714
+     - 0.716
+     - 0.710
+   * - ff_hot_lv
+     - 666
+     - 0.738
+     - 0.735
+     - 0.708
+   * - ss_cold_rlo
+     - 660
+     - 0.780
+     - 0.801
+     - 0.771
+   * - ss_hot_rlo
+     - 674
+     - 0.777
+     - 0.758
+     - 0.717
+   * - ff_cold_rhi
+     - 452
+     - 0.680
+     - 0.680
+     - 0.851
+   * - ff_hot_rhi
+     - 443
+     - 0.699
+     - 0.699
+     - 0.900
+
+At the slow corners vc1 has not settled when pre falls, and the frequency follows vc1 because C1
+dominates the filter. The crossings were run on the same deck through
+``crossings/cuypll_crossings.toml``.
+
+With pre low the block's supply current was 0.02 to 0.06 nA before the first pre (``idle_before_na``,
+run ``sink_a85_b5.1``). After pre falls, mpoff pulls the reference node up to the supply, and the
+feed mirror conducts a tail that averaged 84 to 308 nA over 9 to 39 ns after pre (same run) and
+4.3 nA 400 to 500 ns after pre at ss_hot (run ``/work/runs/precharge/ana``, deck ``idle_ss_hot``).
+
 Cut switch nearly off
    The switch that connects the replica's reference diode was a PMOS driven by pre_b, passing a
    node at about 0.76 V with only that much gate drive, so the replica got well under its current
    and landed about 0.2 V short. An NMOS gated by pre replaced it.
 
-Replica does not follow the ring at ss_hot
-   The replica copies the control device but not the ring's own switching speed. At ss_hot the
-   switch-limited ring needs far more control current per MHz, so the precharge lands 209 mV
-   under the lock voltage there while tt lands 29 mV under. This is still open (see the pending
-   list). A feed that follows the ring speed is the next step.
+Ring without its divider load
+   The first bench left osc without the prescaler and div32. At tt the old replica then read
+   704 MHz, against 661 MHz with the load (runs ``/work/runs/precharge/base_tt`` and
+   ``/work/runs/precharge/oldrep_tt``). The bench now loads osc with the drawn prescaler and div32.
+
+Replica of the old control device
+   After the VCO was redesigned, the replica still copied the old control device (w = 8 um, four
+   resistors of l = 3 um, clamp 14.5 um). With the loaded bench it landed at 578 MHz at ss_hot and
+   at 430 to 713 MHz over the crossings (runs ``/work/runs/precharge/oldrep_corners`` and
+   ``/work/runs/precharge/oldrep_crossings``). The replica now copies the new device, eight times.
+
+Hot corners low with a plain copy
+   With the feed at 25 times iref, set for 640 MHz at tt, the new copy landed at 565 MHz at ss_hot,
+   566 MHz at ff_hot and 688 MHz at ss_cold at 1.98 V (run ``/work/runs/precharge/copy8_w50``).
+   The ring needs 6 to 24% more current at 85 C than at -40 C for 640 MHz while iref is flat over
+   temperature, and slow silicon at -40 C needs 125 uA at 1.98 V against 133 uA at 1.62 V, while
+   iref rises with the supply. A long NMOS gated by pre now sinks part of a larger feed. Its current
+   is mobility-limited, so it falls at 85 C and rises with the supply, which narrowed the spread over
+   the corners and supply crossings from 565 to 688 MHz to 599 to 681 MHz. The feed and the sink
+   were set from three runs (``sink_a74_b3.5``, ``sink_a74_b7`` and ``sink_a84_b4.5`` under
+   ``/work/runs/precharge``) by a linear fit of the landing frequency.
+
+High resistance with fast silicon
+   At ff_cold and ff_hot with high resistance at 1.98 V the replica lands at 452 and 443 MHz, where
+   the lock voltages are 0.851 and 0.900 V. The ring's floor is 4.9 times iref, and iref falls by
+   26% from low to high resistance at fast silicon, while the ring's current at 640 MHz does not
+   depend on the resistors. A feed taken from iref therefore moves the wrong way. No static
+   combination of iref with currents set by transistors alone fitted the thirteen cases: the best
+   three-term fit left 54 MHz of error against the 60 MHz that the row allows (analysis of the ring
+   current at lock over every corner and crossing, run ``/work/runs/precharge/ana``). This is open.
+   A precharge that measures the ring against the reference is the likely fix.
+
+Reference diode out of headroom
+   The reference diodes of the VCO and the precharge (PMOS of 2/1 um) needed about 1.4 V at ss_hot,
+   which left the bias output at about 0.19 V and in triode at 1.62 V (run
+   ``/work/runs/precharge/ana``, deck ``chk``). iref at the VCO is 14.0 uA at ss_cold and 1.62 V
+   against 17.3 uA at 1.98 V, which adds to the supply dependence of the lock voltage.
+
+vc1 late at the slow corners
+   At 401 ns vc1 was 22 mV above vctrl at ss_cold and 29 mV below it at ss_hot (run
+   ``/work/runs/precharge/sink_a85_b5.1``). The pass gate to vc1 has little gate drive at 1.62 V
+   and slow silicon, so C1 has not settled within the four reference periods. Wider pass gates on
+   vc1 are the next step.
 
 Prescaler layout
 ----------------

@@ -16,8 +16,10 @@ mpbias nbias ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58
 mnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as the vco clamp reference
 
 * replica of the control device at 8 times its current
-mpfeed replica ref vdd vdd sky130_fd_pr__pfet_01v8 w=85 l=1 ad=24.65 as=24.65 pd=170.58 ps=170.58 ; 42.5x iref
-mnsink replica pre vss vss sky130_fd_pr__nfet_01v8 w=5.1 l=4 ad=1.479 as=1.479 pd=11.78 ps=11.78 ; takes more at high supply and cold
+mpfeed replica ref vdd vdd sky130_fd_pr__pfet_01v8 w=85 l=1 ad=24.65 as=24.65 pd=170.58 ps=170.58 ; 42.5x iref, set with mnsink for the least spread over corners and supply crossings
+* The ring needs more current at 85 C than the flat iref gives, and slow silicon needs less at 1.98 V
+* than at 1.62 V. A long nmos gated by pre takes more of the feed at high supply and at cold.
+mnsink replica pre vss vss sky130_fd_pr__nfet_01v8 w=5.1 l=4 ad=1.479 as=1.479 pd=11.78 ps=11.78 ; long for a mobility-limited current, off with pre
 mnrep replica replica cs vss sky130_fd_pr__nfet_01v8_lvt w=104 l=0.5 ad=30.16 as=30.16 pd=208.58 ps=208.58 ; 8 times the vco control device
 xrrep1 cs cl vss sky130_fd_pr__res_high_po_0p35 l=2.35 ; one of 32, eight copies of the vco degeneration
 xrrep2 cs cl vss sky130_fd_pr__res_high_po_0p35 l=2.35 ; one of 32, eight copies of the vco degeneration

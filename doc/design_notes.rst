@@ -450,7 +450,16 @@ Supply crossings
    voltage that the VCO crossing figures suggest there (about 0.72 V, taking 1 GHz/V from 417 MHz
    at 0.5 V) it reads -29 to -40 ps. At ff_hot with 1.62 V the up current also falls by 3% from
    0.5 to 1.1 V, and the worst of 40 mismatch samples is 4.35%. Raising pcas with a wider diode moved the offset by the same amount at both
-   supplies and did not narrow the spread. This is still open.
+   supplies and did not narrow the spread. Two more changes were tried at the crossings
+   (``signoff sim`` runs ``cpx/out_*``). An up pass-gate NMOS of 6 um instead of 4 um, with its
+   steering copy, moved the offset by about -7 ps everywhere (fast at 1.62 V and 1.0 V -71.2 ps,
+   slow at 85 C and 1.98 V +38.6 ps), so it shifts the spread without narrowing it. Cascodes a third
+   as wide (6/0.75 um up, 3.7/0.75 um sink) with a longer pcas diode and narrower ncas diode, to
+   cut the bled charge in proportion to the source-node capacitance, made the slope with vctrl
+   steeper: -106.7 ps at ff_hot, 1.62 V and 1.0 V, and +80.7 ps at ss_hot, 1.98 V and 0.6 V. Both
+   were dropped. The spread of about 110 ps between the two supply extremes is the bled charge of
+   the two cascode source nodes, whose swings follow the supply differently, and it is still open
+   at the fast 1.62 V crossing.
 
    .. list-table:: Crossings, schematic
       :header-rows: 1

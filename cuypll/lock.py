@@ -13,7 +13,7 @@ REF_PERIOD = 100e-9
 
 # One time-step limit for the search and the loop. The ring's frequency moves with the step (0.2% between
 # 10 ps and free steps at tt), so a search at another step would preset the filter off the loop's voltage.
-MAX_STEP = 12e-12
+MAX_STEP = 10e-12
 
 # With the step held at 12 ps, the default relative tolerance and KLU cut the CPU time by a third and
 # leave the period variation of a lone VCO near 0.1 ps. At 15 ps it reached 1.1 ps at ss_cold.

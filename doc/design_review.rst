@@ -222,3 +222,72 @@ the five corners of the specification, and the last column names the row that no
      - Every latch node of the prescaler is held at a rail while en is low, with matched dummy
        devices on the complement nodes.
      - ``lock`` figure ``idle_ua`` with a project row at every corner
+
+Review of the precharge sink
+----------------------------
+
+The replica precharge gained a long NMOS sink at the replica node, gated by pre, which takes part of
+the feed so that the landing follows the ring's need for more current at 85 C and at the supply
+crossings of slow silicon. The change was read by a reviewer who had only the specification and a
+one-page description of the change, and who ran nothing. The numbers in the second column are the
+reviewer's estimates. The last column says what now covers each case, or that it is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 26
+     - With fast silicon and high resistance iref falls by about 26%, and the control device must
+       then carry more current, since the floor follows iref. The replica's current falls instead,
+       and by a larger fraction than iref, because the sink does not move. The landing is 452 and
+       443 MHz at ff_cold and ff_hot with high resistance.
+     - serious
+     - None yet. A static replica fed from iref cannot correct it (a fit of iref and three
+       transistor-set currents left 54 MHz of error). A frequency-locked step during pre needs ref
+       and d2 ports and logic of its own.
+     - open, ``make crossings`` and the list in ``signoff/pending``
+   * - 27
+     - The sink is a second reference, fitted at the ends of the temperature and supply ranges,
+       that does not track the ring by construction. Between the fitted points, and at skewed
+       silicon, its curve can bow.
+     - minor
+     - None yet. A sweep of temperature and supply on the replica and VCO alone is cheap and is
+       the next check.
+     - open
+   * - 28
+     - Mismatch of the feed mirror and the sink is amplified by 1/(1 - s), where s is the sink's
+       share of the feed. With 2% on each in opposite directions the landing moves by about 23 MHz
+       at s = 0.5, against 19 MHz of margin at ss_cold.
+     - serious
+     - None yet. The precharge has no mismatch run.
+     - open
+   * - 29
+     - A landing of 443 MHz is above the prescaler's 300 MHz floor, so the loop still acquires,
+       but the time from there must be shown to fit in 4 us.
+     - serious
+     - The loop model's lock time from the transistor landing at those crossings will show it.
+     - open, waits for the loop model
+   * - 30
+     - vc1 is 22 to 29 mV short of vctrl when pre falls at the slow corners, because its pass gate
+       has little drive at 1.62 V, and the landing follows vc1.
+     - minor
+     - None yet. A wider vc1 pass gate is the next step.
+     - ``precharge`` bench prints vc1
+   * - 31
+     - When pre falls the sink turns off on the same edge that opens the pass gates, so the
+       replica node can kick vctrl if a gate still conducts.
+     - minor
+     - None yet. The step on vctrl at the fall of pre has not been measured.
+     - open
+   * - 32
+     - pre's high level now sets the sink current, and a feed of 42.5 times iref left on after pre
+       would cost a large share of the power.
+     - none
+     - pre comes from the sequencer on the same supply. The block draws 0.02 to 0.06 nA before
+       pre and a tail of 4.3 nA at ss_hot 400 ns after pre.
+     - ``precharge`` bench, current with pre low

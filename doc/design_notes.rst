@@ -66,10 +66,17 @@ points, as much CPU as 2 us of free run) was replaced by one limit of 15 ps over
 the step held there, reltol can return to its default of 1e-3, and KLU in place of the default
 sparse solver saves a little more. On 150 ns of the whole loop at tt the CPU time was 71.6 s with
 reltol 1e-4, 61.5 s with KLU, 57.9 s with reltol 1e-3 and 48.8 s with both, at 77 and 67 points a
-ns. The ``lock`` and ``acquire`` decks use 15 ps, reltol 1e-3 and KLU. Because the frequency still
-moves with the step, the ``lock`` bench's VCO search runs at exactly the loop's settings, and its
-last round prints the numerical floor at those settings as ``lock.step_floor_ps`` (0.51 ps at tt),
-held to 1 ps by a project row.
+ns. Because the frequency still moves with the step, the ``lock`` bench's VCO search runs at
+exactly the loop's settings, and its last round prints the numerical floor at those settings as
+``lock.step_floor_ps``, held to 1 ps by a project row.
+
+Step floor of the widened ring
+   At 15 ps the floor read 1.1 ps at ss_cold, so the ``lock`` decks went to 12 ps. After the ring's
+   starving mirrors and switches were widened, 12 ps read 1.00 ps at ff_cold in the locked run
+   (``signoff sim`` run ``lock_e1_ff_cold``), and 1.0 to 1.6 ps on the four copies of its last
+   search round over 20 to 40 ns. The same deck at 10 ps read 0.59 to 0.71 ps (plain ngspice runs in
+   ``floor``). The ``lock`` decks now limit the step to 10 ps, with reltol 1e-3 and KLU. The
+   ``acquire`` deck keeps 20 ps, because it prints no period figure.
 
 The whole loop then costs about 5.8 CPU minutes a simulated microsecond at tt (1.3 us of loop in
 7.5 min). One ``lock`` run at tt takes 10.6 min of CPU in all: 58 s for the three search rounds,

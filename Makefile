@@ -45,6 +45,7 @@ crossings: deps
 
 # drawn blocks, each from layout/NAME.tcl with its configuration signoff/NAME.toml
 LAYOUTS += prescaler
+LAYOUTS += vco
 
 MAGIC ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

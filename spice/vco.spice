@@ -76,20 +76,4 @@ mnbuf3 buf3 buf2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6
 mpbuf4 clk_out buf3 vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; edges under 100 ps into 100 fF
 mnbuf4 clk_out buf3 vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; edges under 100 ps into 100 fF
 
-* wire estimates
-cw_ring1 ring1 vss 3f
-cw_ring2 ring2 vss 3f
-cw_ring3 ring3 vss 3f
-cw_ring4 ring4 vss 3f
-cw_osc osc vss 3f
-cw_tap1 tap1 vss 1f
-cw_tap2 tap2 vss 1f
-cw_tap4 tap4 vss 1f
-cw_buf1 buf1 vss 1f
-cw_buf2 buf2 vss 1f
-cw_buf3 buf3 vss 1f
-cw_vbp vbp vss 1f
-cw_vbn vbn vss 1f
-cw_nbias nbias vss 1f
-
 .ends

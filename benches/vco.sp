@@ -14,6 +14,12 @@ xvco vctrl iref en osc clk_out vdd 0 vco
 xpre osc en d2 d2_b vdd 0 prescaler
 xdiv d2 rst_b fb vdd 0 div32
 
+* loads for a configuration that lists the VCO alone; where these blocks are listed cells, their
+* listed views replace these copies
+.include ../build/extracted/prescaler.spice
+.include ../spice/bias.spice
+.include ../spice/div32.spice
+
 * divider reset released after 1 ns
 vrst rst_src 0 pwl(0 0 1n 0 1.1n {vdd})
 rrst rst_src rst_b 50

@@ -116,13 +116,13 @@ set y_pgate 10.18
 set y_block_bottom [expr {$y_ngate - 0.115}]
 set y_block_top [expr {$y_pgate + 0.115}]
 set y_mid 9.83
-set y_low 8.73
-set y_high 10.93
+set y_low 8.13
+set y_high 11.53
 
 # ring node tracks on metal 3
-set level(0) 9.03
+set level(0) 8.43
 set level(1) 9.83
-set level(2) 10.63
+set level(2) 11.23
 
 set pitch 7.2
 set x_input -1.0

@@ -900,6 +900,175 @@ and recovers to the correct state, dipping to 0.27 to 0.47 V. The output still c
 the worst low level of 469 mV is that sample's. The 1.32 fF between master and master_b, whose tracks
 are neighbours over the whole block, is the first wiring to cut in the next drawing.
 
+VCO layout
+----------
+
+The VCO is drawn by ``layout/vco.tcl`` from the kit's device generators and is 74.1 by 25.1 um
+(1860 um2). The five ring stages are identical columns at a pitch of 7.2 um in one row, all in
+the same orientation. Each column holds, from the supply rail down, the PMOS starving device
+(8 fingers of 8.75 um), the PMOS switch (2 fingers of 3.3 um), the NMOS switch (one finger of
+3.3 um) and the NMOS starving device (4 fingers of 4.4 um). The switch gates meet in one metal 1
+block in the gap between the two halves, and the switch drains are joined by a metal 2 line
+across it. The tap copy of the prescaler input (clock inverter copy and foot copy) stands to the
+right of the switches in every column, fed from the column's own output. In stage 5 that slot is
+empty because osc leaves the block, and in stage 3 the tap copy is the first buffer stage. The
+starving gates run the length of the row on metal 1 (vbp under the PMOS starving devices, vbn
+over the NMOS ones), and metal 2 straps at the column edge carry the supplies to the tap copies.
+
+The row is folded, in the physical order 1, 5, 2, 4, 3, so that no node runs back along the whole
+row. Every ring node is one metal 3 track two column pitches and one input offset long (15.4 um),
+with one via stack at its driver's output line and one at its receiver's input line. The two
+nodes that span only one pitch (ring3 and osc) run on past their ends, so every track has the
+same length. Three track levels 1.4 um apart carry the five nodes, and the output and input lines
+of every column reach all three levels, so every drop has the same length as well.
+
+The summing mirrors are copies of the starving devices in two more columns left of the row
+(mpsum, mpcopy, mnsum). The enable devices and mnhold sit in the gap of the mpcopy column, and
+mnctrl sits in the gap of the mpsum column above mnclamp. Further left are the floor, reference
+and bias devices and the four res_high_po bars of the degeneration, with cs and cl on metal 3.
+The output buffer is placed right of the row, each finger of its l = 0.15 um devices drawn as a
+device of its own, because the generator alternates the gate contacts of narrow multi-finger
+devices between the two sides. ``make layout`` writes ``build/layout/vco.gds`` and the extracted
+netlist, and ``doc/layout_png.py`` draws ``doc/img/vco_layout.png`` from that GDS.
+
+.. image:: img/vco_layout.png
+   :width: 100%
+
+The schematic keeps each device at its total width. Signoff's LVS merges the parallel fingers of
+the layout before it compares sizes, so the schematic needed no change for the fingers. The
+schematic's wire estimates on the drawn nodes were removed, because the extracted netlist now
+carries the wiring.
+
+.. list-table:: Wiring capacitance of the extracted VCO (``signoff extract``, Magic, "c", copy in ``/work/runs/vco_layout/extracted``)
+   :header-rows: 1
+
+   * - Node
+     - Schematic estimate (fF)
+     - Extracted (fF)
+     - Largest parts (fF)
+   * - ring1
+     - 3
+     - 7.66
+     - 1.65 to vss, 1.41 to osc, 0.92 to ring2
+   * - ring2
+     - 3
+     - 7.72
+     - 1.40 to ring3, 1.30 to vss, 0.92 to ring1
+   * - ring3
+     - 3
+     - 7.79
+     - 1.81 to vss, 1.40 to ring2, 0.87 to ring4
+   * - ring4
+     - 3
+     - 7.74
+     - 1.17 to vss, 1.02 to vdd, 0.89 to p4
+   * - osc
+     - 3
+     - 6.75
+     - 1.41 to ring1, 1.22 to vss, 0.83 to p5
+   * - tap1, tap2, tap4
+     - 1
+     - 1.02, 1.01, 1.02
+     - 0.40 to the tapped ring node
+   * - buf1, buf2, buf3
+     - 1
+     - 2.00, 2.44, 6.46
+     -
+   * - vbp, vbn, nbias
+     - 1
+     - 64.1, 29.6, 8.8
+     - 40.0 of vbp to vdd
+
+The four inner ring nodes agree within 0.13 fF. osc is 1 fF lighter because its slot has no tap
+copy, and in the loop the prescaler's input wiring (3.5 fF, see the prescaler's table) takes its
+place. About 3.3 fF of every ring node couples to the other ring nodes. Much of that is between
+a stage's own input and output, where it counts twice.
+
+.. list-table:: Tuning curve of the extracted VCO (bench ``vco`` in ``signoff/vco.toml``, run ``/work/runs/vco_layout/run2``)
+   :header-rows: 1
+
+   * - Corner
+     - Floor (MHz)
+     - 0.5 V (MHz)
+     - 1.1 V (MHz)
+     - Supply (MHz)
+     - Lock voltage (V)
+     - Kvco at lock (GHz/V)
+   * - tt
+     - 321
+     - 339
+     - 722
+     - 758
+     - 0.920
+     - 0.63
+   * - ss_cold
+     - 315
+     - 318
+     - 602
+     - 621
+     - none
+     - none
+   * - ss_hot
+     - 314
+     - 333
+     - 612
+     - 637
+     - none
+     - none
+   * - ff_cold
+     - 318
+     - 329
+     - 797
+     - 844
+     - 0.860
+     - 0.89
+   * - ff_hot
+     - 291
+     - 329
+     - 733
+     - 792
+     - 0.926
+     - 0.67
+
+With the loop configuration (``signoff sim signoff/cuypll.toml vco``, runs
+``/work/runs/vco_layout/cuypll_ss_hot`` and ``/work/runs/vco_layout/cuypll_ff_cold``), ff_cold
+reads 801 MHz at 1.1 V, a ceiling of 851 MHz and 329 MHz at 0.5 V, which meets the vco rows.
+ss_hot reads 613 MHz at 1.1 V and has no 640 MHz crossing, so vco_high is missed (listed in
+``signoff/pending``).
+
+Ring too slow with the drawn wiring
+   The extracted ring runs about 22% below the schematic with its 3 fF estimates at every corner
+   (612 against 783 MHz at ss_hot with the control at 1.1 V), because every ring node carries
+   6.8 to 7.8 fF of drawn wiring. A spacing of 1.4 um between the track levels in place of
+   0.8 um took only 0.1 to 0.25 fF off a node. Six PMOS starving fingers in place of eight, at a
+   column pitch of 5.4 um, took off another 0.35 fF but made the column too tall for the supply
+   tap (LU.3, P diffusion more than 15 um from an N tap), so it was not kept. The wiring that is
+   left sits mostly inside the column: the source stripes beside the drain stripe of each switch,
+   the input block and input line beside the output line, and the tracks over the substrate.
+   The ring sizes must be set again for the drawn load. This is still open.
+
+Metal notches at via pads
+   A via pad wider than the wire it joins left notches under 0.14 um on metal 1 at the
+   resistor bars and on metal 2 at the bar under each NMOS switch source (m1.2, m2.2). Those
+   bars are now drawn at the full height of the pad.
+
+Buffer wiring overwrote the output folder
+   The buffer loop reused the name of the script's output folder variable, so ``gds write`` went
+   to a folder named clk_out. The loop variables were renamed.
+
+Standard cells of the divider missing
+   With the prescaler, bias and div32 given through the configuration's ``[spice] include``,
+   ngspice found no sky130_fd_sc_hd__dfrbp_1, because signoff adds a standard cell's netlist only
+   for cells that it reads in the deck. The ``vco`` deck now includes the three loads itself. In
+   ``signoff/cuypll.toml``, where they are listed cells, signoff replaces those copies with the
+   listed views.
+
+Planted contact fault failed to build
+   The fault ``vco_missing_contact`` leaves out the via from the source of stage 2's NMOS switch
+   to its starving device. Built with ``make layout``, the extraction step refused the layout that
+   no longer matches, and signoff counts a failed build as no catch. The fault builds only the
+   GDS (``make build/layout/vco.gds``), and LVS catches it with n2 split in two.
+
 Benches
 -------
 

@@ -7,7 +7,7 @@ units microns
 snap internal
 
 # ring sizes, total width split into equal fingers
-set w_starve_p 70.0
+set w_starve_p 98.0
 set nf_starve_p 8
 set l_starve_p 0.5
 set w_switch_p 6.6
@@ -15,22 +15,22 @@ set nf_switch_p 2
 set l_switch_p 0.35
 set w_switch_n 3.3
 set l_switch_n 0.15
-set w_starve_n 17.6
-set nf_starve_n 4
+set w_starve_n 24.6
+set nf_starve_n 6
 set l_starve_n 0.5
 set w_tap_p 0.7
 set w_tap_n 1.0
 
 # bias sizes
 set w_ref 2.0
-set w_floor_n 9.0
-set nf_floor_n 2
-set w_ctrl 13.0
-set nf_ctrl 4
+set w_floor_n 12.6
+set nf_floor_n 4
+set w_ctrl 18.0
+set nf_ctrl 6
 set l_ctrl 0.5
-set w_clamp 16.0
+set w_clamp 16.8
 set nf_clamp 4
-set l_degen 2.35
+set l_degen 1.68
 set w_en 1.0
 set w_min 0.42
 
@@ -341,13 +341,14 @@ hm2 $x_cs [stripe $x_sum $l_ctrl $nf_ctrl $nf_ctrl] 7.0
 via2 $x_cs 7.0
 
 # clamp, floor and reference nmos on one nbias gate line, sources on the ground rail
-set x_floor -20.0
+set x_floor -20.6
 set x_bias -22.6
+set x_nbias -25.0
 device mnclamp nfet_01v8 [expr {$w_clamp / $nf_clamp}] 1 $nf_clamp $x_sum [expr {5.0 - $w_clamp / $nf_clamp / 2.0}] top
 device mnfloor nfet_01v8 [expr {$w_floor_n / $nf_floor_n}] 1 $nf_floor_n $x_floor [expr {5.0 - $w_floor_n / $nf_floor_n / 2.0}] top
-device mnbias nfet_01v8 $w_ref 1 1 $x_bias [expr {5.0 - $w_ref / 2.0}] top
-hm1 [expr {$x_bias - 0.25}] [expr {[gate_x $x_sum 1 $nf_clamp [expr {$nf_clamp - 1}]] + 0.25}] $y_vbn
-name nbias metal1 [expr {$x_bias - 0.2}] $y_vbn
+device mnbias nfet_01v8 $w_ref 1 1 $x_nbias [expr {5.0 - $w_ref / 2.0}] top
+hm1 [expr {$x_nbias - 0.25}] [expr {[gate_x $x_sum 1 $nf_clamp [expr {$nf_clamp - 1}]] + 0.25}] $y_vbn
+name nbias metal1 [expr {$x_nbias - 0.2}] $y_vbn
 
 for {set i 0} {$i <= $nf_clamp} {incr i} {
     set xs [stripe $x_sum 1 $nf_clamp $i]
@@ -360,12 +361,20 @@ for {set i 0} {$i <= $nf_clamp} {incr i} {
 hm2 [expr {$x_sum - 2.0}] [stripe $x_sum 1 $nf_clamp [expr {$nf_clamp - 1}]] 1.3
 via2 [expr {$x_sum - 2.0}] 1.3
 
-foreach i {0 2} {vm1 [stripe $x_floor 1 $nf_floor_n $i] [expr {5.0 - $w_floor_n / $nf_floor_n}] $y_vss}
-via1 $x_floor 4.84
-vm2 $x_floor 4.84 $y_vbp
-via1 $x_floor $y_vbp
-vm1 [expr {$x_bias - 0.645}] [expr {5.0 - $w_ref}] $y_vss
-vm1 [expr {$x_bias + 0.645}] 5.0 $y_vbn
+for {set i 0} {$i <= $nf_floor_n} {incr i} {
+    set xs [stripe $x_floor 1 $nf_floor_n $i]
+    if {$i % 2 == 0} {
+        vm1 $xs [expr {5.0 - $w_floor_n / $nf_floor_n}] $y_vss
+    } else {
+        via1 $xs 4.84
+    }
+}
+set x_fdrain [stripe $x_floor 1 $nf_floor_n [expr {$nf_floor_n - 1}]]
+hm2 [stripe $x_floor 1 $nf_floor_n 1] $x_fdrain 4.84
+vm2 $x_fdrain 4.84 $y_vbp
+via1 $x_fdrain $y_vbp
+vm1 [expr {$x_nbias - 0.645}] [expr {5.0 - $w_ref}] $y_vss
+vm1 [expr {$x_nbias + 0.645}] 5.0 $y_vbn
 
 # reference and floor pmos at the top rail, gates on the iref line
 set x_ref -25.0

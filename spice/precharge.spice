@@ -58,7 +58,7 @@ mnclamp cl nbias vss vss sky130_fd_pr__nfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=
 * switches onto both filter nodes
 mnsw1 vctrl pre replica vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 200 ohm with the pmos, small beside the replica
 mpsw1 vctrl pre_b replica vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; conducts near 1 V at 1.62 V
-mnsw2 vc1 pre replica vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same as the vctrl switch
-mpsw2 vc1 pre_b replica vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; same as the vctrl switch
+mnsw2 vc1 pre replica vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; three times the vctrl switch, C1 settles within pre at 1.62 V
+mpsw2 vc1 pre_b replica vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; three times the vctrl switch
 
 .ends

@@ -4,20 +4,20 @@
 mpref iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long, sets the 20 uA mirror reference
 mpfloor nbias iref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1:1 copy of iref into the nmos diode
 mnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long, reference for floor and clamp
-mnfloor vbp nbias vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; 4.5x iref, floor near 420 MHz at tt and above the prescaler range at every corner
+mnfloor vbp nbias vss vss sky130_fd_pr__nfet_01v8 w=12.6 l=1 ad=3.654 as=3.654 pd=25.78 ps=25.78 ; 6.3x iref, floor near 400 MHz at tt and above the prescaler range at every corner
 
 * degenerated control device with ceiling clamp
-mnctrl vbp vctrl cs vss sky130_fd_pr__nfet_01v8_lvt w=13 l=0.5 ad=3.77 as=3.77 pd=26.58 ps=26.58 ; low threshold, starts conducting near 0.5 V
-xrdega cs cl vss sky130_fd_pr__res_high_po_0p35 l=2.35 ; four in parallel, about 550 Ohm, with 1/gm sets Kvco
-xrdegb cs cl vss sky130_fd_pr__res_high_po_0p35 l=2.35 ; second of four
-xrdegc cs cl vss sky130_fd_pr__res_high_po_0p35 l=2.35 ; third of four
-xrdegd cs cl vss sky130_fd_pr__res_high_po_0p35 l=2.35 ; fourth of four
-mnclamp cl nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 8x iref, keeps ff_cold under 1.2 GHz
+mnctrl vbp vctrl cs vss sky130_fd_pr__nfet_01v8_lvt w=18.0 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; low threshold, starts conducting near 0.5 V
+xrdega cs cl vss sky130_fd_pr__res_high_po_0p35 l=1.68 ; four in parallel, about 400 Ohm, with 1/gm sets Kvco
+xrdegb cs cl vss sky130_fd_pr__res_high_po_0p35 l=1.68 ; second of four
+xrdegc cs cl vss sky130_fd_pr__res_high_po_0p35 l=1.68 ; third of four
+xrdegd cs cl vss sky130_fd_pr__res_high_po_0p35 l=1.68 ; fourth of four
+mnclamp cl nbias vss vss sky130_fd_pr__nfet_01v8 w=16.8 l=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 ; 8.4x iref, keeps ff_cold under 1.2 GHz
 
 * starving current mirrors
-mpsum vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 ad=20.3 as=20.3 pd=140.6 ps=140.6 ; low overdrive leaves the stage stack headroom at 1.62 V
-mpcopy vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 ad=20.3 as=20.3 pd=140.6 ps=140.6 ; 1:1 into the nmos starving diode
-mnsum vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=17.6 l=0.5 ad=5.104 as=5.104 pd=35.78 ps=35.78 ; matches the ring nmos starving devices
+mpsum vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=98 l=0.5 ad=28.42 as=28.42 pd=196.6 ps=196.6 ; low overdrive leaves the stage stack headroom at 1.62 V
+mpcopy vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=98 l=0.5 ad=28.42 as=28.42 pd=196.6 ps=196.6 ; 1:1 into the nmos starving diode
+mnsum vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=24.6 l=0.5 ad=7.134 as=7.134 pd=49.78 ps=49.78 ; matches the ring nmos starving devices
 
 * enable
 mpen vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; turns the pmos starving devices off
@@ -26,30 +26,30 @@ mnenb en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 mnhold osc en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds one ring node low while disabled
 
 * ring
-mps1 p1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 ad=20.3 as=20.3 pd=140.6 ps=140.6 ; same as mpsum, 1:1 starving current
+mps1 p1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=98 l=0.5 ad=28.42 as=28.42 pd=196.6 ps=196.6 ; same as mpsum, 1:1 starving current
 mpi1 ring1 osc p1 vdd sky130_fd_pr__pfet_01v8_lvt w=6.6 l=0.35 ad=1.914 as=1.914 pd=13.78 ps=13.78 ; wide against the tap and wiring load, keeps the ring current-limited at ss_hot
 mni1 ring1 osc n1 vss sky130_fd_pr__nfet_01v8_lvt w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18 ; low threshold, matches the pmos switch
-mns1 n1 vbn vss vss sky130_fd_pr__nfet_01v8 w=17.6 l=0.5 ad=5.104 as=5.104 pd=35.78 ps=35.78 ; same as mnsum, 1:1 starving current
+mns1 n1 vbn vss vss sky130_fd_pr__nfet_01v8 w=24.6 l=0.5 ad=7.134 as=7.134 pd=49.78 ps=49.78 ; same as mnsum, 1:1 starving current
 
-mps2 p2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 ad=20.3 as=20.3 pd=140.6 ps=140.6 ; same as mpsum
+mps2 p2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=98 l=0.5 ad=28.42 as=28.42 pd=196.6 ps=196.6 ; same as mpsum
 mpi2 ring2 ring1 p2 vdd sky130_fd_pr__pfet_01v8_lvt w=6.6 l=0.35 ad=1.914 as=1.914 pd=13.78 ps=13.78 ; same as stage 1
 mni2 ring2 ring1 n2 vss sky130_fd_pr__nfet_01v8_lvt w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18 ; same as stage 1
-mns2 n2 vbn vss vss sky130_fd_pr__nfet_01v8 w=17.6 l=0.5 ad=5.104 as=5.104 pd=35.78 ps=35.78 ; same as mnsum
+mns2 n2 vbn vss vss sky130_fd_pr__nfet_01v8 w=24.6 l=0.5 ad=7.134 as=7.134 pd=49.78 ps=49.78 ; same as mnsum
 
-mps3 p3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 ad=20.3 as=20.3 pd=140.6 ps=140.6 ; same as mpsum
+mps3 p3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=98 l=0.5 ad=28.42 as=28.42 pd=196.6 ps=196.6 ; same as mpsum
 mpi3 ring3 ring2 p3 vdd sky130_fd_pr__pfet_01v8_lvt w=6.6 l=0.35 ad=1.914 as=1.914 pd=13.78 ps=13.78 ; same as stage 1
 mni3 ring3 ring2 n3 vss sky130_fd_pr__nfet_01v8_lvt w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18 ; same as stage 1
-mns3 n3 vbn vss vss sky130_fd_pr__nfet_01v8 w=17.6 l=0.5 ad=5.104 as=5.104 pd=35.78 ps=35.78 ; same as mnsum
+mns3 n3 vbn vss vss sky130_fd_pr__nfet_01v8 w=24.6 l=0.5 ad=7.134 as=7.134 pd=49.78 ps=49.78 ; same as mnsum
 
-mps4 p4 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 ad=20.3 as=20.3 pd=140.6 ps=140.6 ; same as mpsum
+mps4 p4 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=98 l=0.5 ad=28.42 as=28.42 pd=196.6 ps=196.6 ; same as mpsum
 mpi4 ring4 ring3 p4 vdd sky130_fd_pr__pfet_01v8_lvt w=6.6 l=0.35 ad=1.914 as=1.914 pd=13.78 ps=13.78 ; same as stage 1
 mni4 ring4 ring3 n4 vss sky130_fd_pr__nfet_01v8_lvt w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18 ; same as stage 1
-mns4 n4 vbn vss vss sky130_fd_pr__nfet_01v8 w=17.6 l=0.5 ad=5.104 as=5.104 pd=35.78 ps=35.78 ; same as mnsum
+mns4 n4 vbn vss vss sky130_fd_pr__nfet_01v8 w=24.6 l=0.5 ad=7.134 as=7.134 pd=49.78 ps=49.78 ; same as mnsum
 
-mps5 p5 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 ad=20.3 as=20.3 pd=140.6 ps=140.6 ; same as mpsum
+mps5 p5 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=98 l=0.5 ad=28.42 as=28.42 pd=196.6 ps=196.6 ; same as mpsum
 mpi5 osc ring4 p5 vdd sky130_fd_pr__pfet_01v8_lvt w=6.6 l=0.35 ad=1.914 as=1.914 pd=13.78 ps=13.78 ; same as stage 1
 mni5 osc ring4 n5 vss sky130_fd_pr__nfet_01v8_lvt w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18 ; same as stage 1
-mns5 n5 vbn vss vss sky130_fd_pr__nfet_01v8 w=17.6 l=0.5 ad=5.104 as=5.104 pd=35.78 ps=35.78 ; same as mnsum
+mns5 n5 vbn vss vss sky130_fd_pr__nfet_01v8 w=24.6 l=0.5 ad=7.134 as=7.134 pd=49.78 ps=49.78 ; same as mnsum
 
 * taps matching the prescaler input on every other node
 mptap1 tap1 ring1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; copy of the prescaler clock inverter

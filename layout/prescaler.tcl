@@ -67,16 +67,26 @@ proc name {text layer x y {port 0}} {
 
 # rows
 set pitch 1.1
-set axis [expr {3 * $pitch}]
+set latch(m) -4.6
+set latch(s) 3.5
 set y_nmos 0.0
 set y_vss 1.6
 set y_pmos 3.2
 set y_vdd 4.4
 set y_via [expr {$y_nmos + 1.05}]
 set y_enb [expr {$y_pmos - 0.82}]
-set left -7.6
-set right 8.4
-for {set k 0} {$k < 6} {incr k} {set track($k) [expr {-1.55 - 0.7 * $k}]}
+
+# signal tracks under the nmos row, top down
+set order {slave master shield master_b slave_b in in_b}
+if {[info exists env(TRACKS)]} {set order $env(TRACKS)}
+set track_pitch 0.5
+if {[info exists env(TRACK_PITCH)]} {set track_pitch $env(TRACK_PITCH)}
+set k 0
+foreach net $order {
+    set track($k) [expr {-1.55 - $track_pitch * $k}]
+    set slot($net) $k
+    incr k
+}
 
 # strip offset from the gate, and bottom gate contact of each nmos width
 set strip 0.22
@@ -84,7 +94,7 @@ proc gate_y {w} {return [expr {-($w / 2.0 + 0.275)}]}
 
 # latches: master on the left, slave its mirror image on the right
 foreach {side sign foot} {m -1 mnmf s 1 mnsf} {
-    set centre [expr {$sign * $axis}]
+    set centre $latch($side)
     set x_keep_true [expr {$centre + $sign * 2 * $pitch}]
     set x_samp_true [expr {$centre + $sign * $pitch}]
     set x_samp_comp [expr {$centre - $sign * $pitch}]
@@ -118,6 +128,10 @@ foreach {side sign foot} {m -1 mnmf s 1 mnsf} {
         # keeper source up to the ground rail
         vm1 [expr {$x_keep - $inward * $strip}] 0 $y_vss
 
+        # keeper gate jogged outward, away from the node drop, which is the complement node's
+        set x_keep_gate($node) [expr {$x_keep - $inward * 0.42}]
+        hm1 $x_keep $x_keep_gate($node) [gate_y 0.6]
+
         # load source up to the supply rail, gate on the enable line
         vm1 [expr {$x_load + $inward * 0.295}] $y_pmos $y_vdd
     }
@@ -132,12 +146,58 @@ foreach {side sign foot} {m -1 mnmf s 1 mnsf} {
     vm1 [expr {$centre - $sign * $strip}] 0 $y_vss
 }
 
+set x_mh [expr {$latch(m) - 2 * $pitch}]
+set x_ms [expr {$latch(m) - $pitch}]
+set x_msb [expr {$latch(m) + $pitch}]
+set x_mhb [expr {$latch(m) + 2 * $pitch}]
+set x_shb [expr {$latch(s) - 2 * $pitch}]
+set x_ssb [expr {$latch(s) - $pitch}]
+set x_ss [expr {$latch(s) + $pitch}]
+set x_sh [expr {$latch(s) + 2 * $pitch}]
+
+# power-down holders, gates contacted on top, drains joined to their nodes on metal2 and sources
+# jogged outward past the gate contact
+proc holder {name type x y inward} {
+    global strip node_x
+    device_top $name $type 0.42 0.15 $x $y
+    set x_drain [expr {$x + $inward * $strip}]
+    set x_source [expr {$x - $inward * 0.42}]
+    hm1 [expr {$x - $inward * $strip}] $x_source $y
+    return [list $x_drain $x_source]
+}
+
+# master pair held low by nmos holders beyond the keepers, drains joined over the keepers
+set x_hm [expr {$x_mh - $pitch}]
+set x_hmb [expr {$x_mhb + $pitch}]
+set y_hold_gate [expr {$y_nmos + 0.485}]
+foreach {name x inward node} [list mnhm $x_hm 1 master mnhmb $x_hmb -1 master_b] {
+    lassign [holder $name nfet $x $y_nmos $inward] x_drain source($name)
+    vm1 $source($name) $y_nmos $y_vss
+    via1 $x_drain $y_nmos
+    hm2 $x_drain $node_x($node) $y_nmos
+    via1 $node_x($node) $y_nmos
+    via1g $x $y_hold_gate
+    vm2 $x $y_hold_gate $y_enb
+    via1 $x $y_enb
+}
+
+# slave_b held high beside its load, slave then low through its keeper; the dummy on slave has
+# its gate and source on the supply
+set y_hold_pgate [expr {$y_pmos + 0.53}]
+set x_hsb [expr {$node_x(slave_b) - 0.8}]
+set x_hs [expr {$node_x(slave) + 0.8}]
+lassign [holder mphsb pfet $x_hsb $y_pmos 1] x_drain source(mphsb)
+hm1 $x_drain $node_x(slave_b) $y_pmos
+device_top mpds pfet 0.42 0.15 $x_hs $y_pmos
+hm1 [expr {$x_hs - $strip}] $node_x(slave) $y_pmos
+vm1 [expr {$x_hs + $strip}] $y_pmos $y_vdd
+
 # enable inverter beside the master latch, en_b along the load gates
-set x_en [expr {-$axis - 2 * $pitch - 1.1}]
+set x_en [expr {$x_hm - $pitch}]
 device mnenb nfet 0.42 0.15 $x_en $y_nmos
 device_top mpenb pfet 0.42 0.15 $x_en $y_pmos
 set x_enb [expr {$x_en - 0.45}]
-hm1 $x_enb [expr {$axis + 1.5 * $pitch - 0.295}] $y_enb
+hm1 $x_enb [expr {$node_x(slave) - 0.295}] $y_enb
 vm1 [expr {$x_en - $strip}] $y_pmos $y_enb
 hm1 [expr {$x_en - $strip}] $x_enb $y_nmos
 via1 $x_enb $y_nmos
@@ -148,11 +208,14 @@ rect metal1 [expr {$x_en + $strip - 0.115}] [expr {$y_pmos - 0.1}] [expr {$x_en 
 vm1 [expr {$x_en + 0.42}] $y_pmos $y_vdd
 name en_b metal1 [expr {$x_en + 1.0}] $y_enb
 
-# en enters from the top edge and runs down to both gates
+# en enters from the top edge, runs down to both gates and along the top to mphsb
 set y_top [expr {$y_vdd + 0.45}]
 via1g $x_en [gate_y 0.42]
-via1g $x_en [expr {$y_pmos + 0.21 + 0.32}]
+via1g $x_en $y_hold_pgate
 vm2 $x_en [gate_y 0.42] $y_top
+hm2 $x_en $x_hsb $y_top
+via1g $x_hsb $y_hold_pgate
+vm2 $x_hsb $y_hold_pgate $y_top
 name en metal2 $x_en [expr {$y_top - 0.1}] 2
 
 # clock inverter between the latches, output inverters on the right
@@ -196,64 +259,66 @@ proc inverter {nname pname wn wp x {gate_on_top 0}} {
 }
 set x_ck 0
 set x_inb [inverter mnck mpck 1.0 0.7 $x_ck 1]
-set x_gate_outb [expr {$axis + 2 * $pitch + 1.1}]
+rect metal1 [expr {$x_ck + 0.305}] [expr {$y_pmos - 0.1}] [expr {$source(mphsb) + 0.115}] [expr {$y_pmos + 0.1}]
+set x_gate_outb [expr {$x_sh + 1.35}]
 set x_gate_out [expr {$x_gate_outb + 1.1}]
 set x_outb [inverter mnoutb mpoutb 0.65 1.0 $x_gate_outb]
 set x_out [inverter mnout mpout 0.65 1.0 $x_gate_out]
-vm1 $x_inb $y_nmos $track(5)
-via1 $x_inb $track(5)
+vm1 $x_inb $y_nmos $track($slot(in_b))
+via1 $x_inb $track($slot(in_b))
 name in_b metal2 $x_inb 1.2
 name out_b metal2 $x_outb 1.5 4
 name out metal2 $x_out 1.5 3
+set left [expr {$x_en - 1.0}]
+set right [expr {$x_gate_out + 0.7}]
 
-# signal tracks under the nmos row; each pair of nodes spans the same length
-# and every drop of a pair reaches the lower track of the pair
-proc drop {x y_from k k_end} {
-    global track
-    vm1 $x $y_from $track($k_end)
-    via1 $x $track($k)
+# each pair of nodes spans the same length, and every drop of a pair reaches the lower track of
+# the pair, so that each node passes under the other's track the same number of times
+proc drop {x y_from net end} {
+    global track slot
+    vm1 $x $y_from $track($slot($end))
+    via1 $x $track($slot($net))
 }
-set x_sh [expr {$axis + 2 * $pitch}]
-set x_ss [expr {$axis + $pitch}]
-set x_ssb [expr {$axis - $pitch}]
-set x_shb [expr {$axis - 2 * $pitch}]
+proc pair {true comp x1 x2 drops} {
+    global track slot
+    set lower [expr {$slot($true) > $slot($comp) ? $true : $comp}]
+    hm2 $x1 $x2 $track($slot($true))
+    hm2 $x1 $x2 $track($slot($comp))
+    foreach {x y net} $drops {drop $x $y $net $lower}
+}
 set gate_keep [gate_y 0.6]
 set gate_samp [gate_y 1.5]
 set gate_foot [gate_y 1.0]
 set gate_out [gate_y 0.65]
 
-set x_mh [expr {-$axis - 2 * $pitch}]
-set x_ms [expr {-$axis - $pitch}]
-set x_msb [expr {-$axis + $pitch}]
-set x_mhb [expr {-$axis + 2 * $pitch}]
+pair master master_b $x_keep_gate(master) $x_ss [list \
+    $node_x(master) 0 master  $x_keep_gate(master_b) $gate_keep master  $x_ss $gate_samp master \
+    $node_x(master_b) 0 master_b  $x_keep_gate(master) $gate_keep master_b  $x_ssb $gate_samp master_b]
 
-hm2 $x_mh $x_ss $track(1)
-drop $node_x(master) 0 1 2
-drop $x_mhb $gate_keep 1 2
-drop $x_ss $gate_samp 1 2
-hm2 $x_mh $x_ss $track(2)
-drop $node_x(master_b) 0 2 2
-drop $x_mh $gate_keep 2 2
-drop $x_ssb $gate_samp 2 2
+pair slave slave_b $x_ms $x_gate_out [list \
+    $node_x(slave) 0 slave  $x_keep_gate(slave_b) $gate_keep slave  $x_msb $gate_samp slave \
+    $x_gate_outb $gate_out slave \
+    $node_x(slave_b) 0 slave_b  $x_keep_gate(slave) $gate_keep slave_b  $x_ms $gate_samp slave_b \
+    $x_gate_out $gate_out slave_b]
 
-hm2 $x_ms $x_gate_out $track(0)
-drop $node_x(slave) 0 0 3
-drop $x_shb $gate_keep 0 3
-drop $x_msb $gate_samp 0 3
-drop $x_gate_outb $gate_out 0 3
-hm2 $x_ms $x_gate_out $track(3)
-drop $node_x(slave_b) 0 3 3
-drop $x_sh $gate_keep 3 3
-drop $x_ms $gate_samp 3 3
-drop $x_gate_out $gate_out 3 3
+hm2 [expr {$latch(m) - 0.3}] $x_ck $track($slot(in))
+drop $latch(m) $gate_foot in in
+drop $x_ck $gate_foot in in
+name in metal2 [expr {$latch(m) - 0.2}] $track($slot(in)) 1
 
-hm2 [expr {-$axis - 0.3}] $x_ck $track(4)
-drop -$axis $gate_foot 4 4
-drop $x_ck $gate_foot 4 4
-name in metal2 [expr {-$axis - 0.2}] $track(4) 1
+hm2 $x_inb $latch(s) $track($slot(in_b))
+drop $latch(s) $gate_foot in_b in_b
 
-hm2 $x_inb $axis $track(5)
-drop $axis $gate_foot 5 5
+# ground shields between the tracks, tied to the source of mnhm
+set shields [lsearch -all -inline -glob $order shield*]
+if {[llength $shields]} {
+    set deepest [lindex $shields end]
+    vm1 $source(mnhm) $y_nmos $track($slot($deepest))
+    foreach net $shields {
+        via1 $source(mnhm) $track($slot($net))
+        hm2 $source(mnhm) $x_ss $track($slot($net))
+    }
+}
 
 # taps: ground rail between the rows, supply rail on the well
 foreach {net y diff cont} [list vss $y_vss psd psc vdd $y_vdd nsd nsc] {

@@ -68,7 +68,7 @@ proc name {text layer x y {port 0}} {
 # rows
 set pitch 1.1
 set latch(m) -4.6
-set latch(s) 3.5
+set latch(s) 3.6
 set y_nmos 0.0
 set y_vss 1.6
 set y_pmos 3.2
@@ -259,7 +259,7 @@ proc inverter {nname pname wn wp x {gate_on_top 0}} {
 }
 set x_ck 0
 set x_inb [inverter mnck mpck 1.0 0.7 $x_ck 1]
-rect metal1 [expr {$x_ck + 0.305}] [expr {$y_pmos - 0.1}] [expr {$source(mphsb) + 0.115}] [expr {$y_pmos + 0.1}]
+hm1 [expr {$x_ck + 0.42}] $source(mphsb) $y_pmos
 set x_gate_outb [expr {$x_sh + 1.35}]
 set x_gate_out [expr {$x_gate_outb + 1.1}]
 set x_outb [inverter mnoutb mpoutb 0.65 1.0 $x_gate_outb]

@@ -69,6 +69,8 @@ proc name {text layer x y {port 0}} {
 set pitch 1.1
 set latch(m) -4.6
 set latch(s) 3.6
+set load_w(m) 1.0
+set load_w(s) 1.25
 set y_nmos 0.0
 set y_vss 1.6
 set y_pmos 3.2
@@ -111,7 +113,8 @@ foreach {side sign foot} {m -1 mnmf s 1 mnsf} {
         set x_node [expr {($x_keep + $x_samp) / 2.0}]
         set inward [expr {$x_samp > $x_keep ? 1 : -1}]
         set x_load [expr {$x_node + $inward * 0.295}]
-        device mp${side}${suffix} pfet 1.0 0.3 $x_load $y_pmos
+        # a wider load is raised so that its gate contact stays on the en_b line
+        device mp${side}${suffix} pfet $load_w($side) 0.3 $x_load [expr {$y_pmos + ($load_w($side) - 1.0) / 2}]
         set node_x($node) $x_node
 
         # drains of keeper and sampling device joined into one block

@@ -16,8 +16,8 @@ mnmh master master_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.
 mnmhb master_b master vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; keeper, holds the low side against the load
 
 * slave, transparent while in is low
-mps slave en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; ratioed load, low level under the nmos threshold, wide enough for the drawn wiring
-mpsb slave_b en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; ratioed load, low level under the nmos threshold, wide enough for the drawn wiring
+mps slave en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.3 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 ; ratioed load, wider than the master's for the slave's longer tracks and its holder
+mpsb slave_b en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.3 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 ; ratioed load, wider than the master's for the slave's longer tracks and its holder
 mnss slave master sfoot vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; sampling, overrides the load through the foot
 mnssb slave_b master_b sfoot vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; sampling, overrides the load through the foot
 mnsf sfoot in_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; foot, same as the master

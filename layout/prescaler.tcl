@@ -80,12 +80,9 @@ set y_enb [expr {$y_pmos - 0.82}]
 
 # signal tracks under the nmos row, top down
 set order {slave master shield master_b slave_b in in_b}
-if {[info exists env(TRACKS)]} {set order $env(TRACKS)}
-set track_pitch 0.5
-if {[info exists env(TRACK_PITCH)]} {set track_pitch $env(TRACK_PITCH)}
 set k 0
 foreach net $order {
-    set track($k) [expr {-1.55 - $track_pitch * $k}]
+    set track($k) [expr {-1.55 - 0.5 * $k}]
     set slot($net) $k
     incr k
 }
@@ -131,7 +128,7 @@ foreach {side sign foot} {m -1 mnmf s 1 mnsf} {
         # keeper source up to the ground rail
         vm1 [expr {$x_keep - $inward * $strip}] 0 $y_vss
 
-        # keeper gate jogged outward, away from the node drop, which is the complement node's
+        # keeper gate jogged outward, away from the drop of its own drain node
         set x_keep_gate($node) [expr {$x_keep - $inward * 0.42}]
         hm1 $x_keep $x_keep_gate($node) [gate_y 0.6]
 
@@ -161,7 +158,7 @@ set x_sh [expr {$latch(s) + 2 * $pitch}]
 # power-down holders, gates contacted on top, drains joined to their nodes on metal2 and sources
 # jogged outward past the gate contact
 proc holder {name type x y inward} {
-    global strip node_x
+    global strip
     device_top $name $type 0.42 0.15 $x $y
     set x_drain [expr {$x + $inward * $strip}]
     set x_source [expr {$x - $inward * 0.42}]
@@ -312,16 +309,9 @@ name in metal2 [expr {$latch(m) - 0.2}] $track($slot(in)) 1
 hm2 $x_inb $latch(s) $track($slot(in_b))
 drop $latch(s) $gate_foot in_b in_b
 
-# ground shields between the tracks, tied to the source of mnhm
-set shields [lsearch -all -inline -glob $order shield*]
-if {[llength $shields]} {
-    set deepest [lindex $shields end]
-    vm1 $source(mnhm) $y_nmos $track($slot($deepest))
-    foreach net $shields {
-        via1 $source(mnhm) $track($slot($net))
-        hm2 $source(mnhm) $x_ss $track($slot($net))
-    }
-}
+# ground shield between the master tracks, tied to the source of mnhm
+drop $source(mnhm) $y_nmos shield shield
+hm2 $source(mnhm) $x_ss $track($slot(shield))
 
 # taps: ground rail between the rows, supply rail on the well
 foreach {net y diff cont} [list vss $y_vss psd psc vdd $y_vdd nsd nsc] {

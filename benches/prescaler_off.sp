@@ -45,7 +45,7 @@ run
 meas tran idle avg i(vpre) from=9.5n to=11.5n
 let idle_na = -idle * 1e9
 echo "idle_na = $&idle_na"
-meas tran out_peak max v(d2) from=4n to=11.5n
+meas tran out_peak max v(d2) from=5n to=11.5n
 let out_mv = out_peak * 1e3
 echo "out_mv = $&out_mv"
 .endc

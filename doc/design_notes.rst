@@ -616,11 +616,12 @@ Prescaler layout
 ----------------
 
 The prescaler is drawn by ``layout/prescaler.tcl`` from the kit's device generators and is
-16.0 by 10.2 um (162.6 um2). One NMOS row holds the master latch on the left and the slave latch,
-its mirror image, on the right, with the clock inverter between them, the enable inverter on the
-far left and the two output inverters on the far right. The PMOS row above sits in one n-well under
-the supply tap rail, and a ground tap rail runs between the two rows. Every NMOS gate is contacted
-on the lower side, where the signal tracks run on metal 2. Sources run up to the ground rail on
+18.95 by 9.66 um (183.1 um2). One NMOS row holds, from the left, the enable inverter, the master
+holder mnhm, the master latch, the master_b holder mnhmb, the clock inverter, the slave latch and
+the two output inverters. The PMOS row above sits in one n-well under the supply tap rail, and a
+ground tap rail runs between the two rows. Every NMOS gate of the latches is contacted on the lower
+side, where seven metal 2 tracks run at a pitch of 0.5 um, in this order from the top: slave,
+master, a ground shield, master_b, slave_b, in and in_b. Sources run up to the ground rail on
 metal 1, and each ratioed node rises from the drain block of its keeper and sampling device to its
 PMOS load on metal 2. The load gates share one metal 1 line (en_b) at the foot of the PMOS row.
 ``make layout`` writes ``build/layout/prescaler.gds`` and the extracted netlist, and
@@ -632,44 +633,143 @@ PMOS load on metal 2. The load gates share one metal 1 line (en_b) at the foot o
 Each latch reads, from its outer end, keeper, sampling device, foot, sampling device, keeper, so
 that the keepers, the sampling devices and, above them, the loads of the true and complement nodes
 stand side by side as mirror images about the foot. The drains of a keeper and its sampling device
-form one metal 1 block, and the load sits above the block. The two tracks of a node pair are
-neighbours and of equal length, the master pair spanning the master latch to the slave's sampling
-gates and the slave pair spanning the master's sampling gates to the output inverters. Every drop of
-a pair reaches down to the lower of its two tracks, so each drop has the same length and each node
-passes under the other's track the same number of times. The sources of each sampling pair meet on
-one metal 2 bar across the foot. The foot, a single finger of w = 1 um, is the one device that is not
-symmetric about the latch axis.
+form one metal 1 block, and the load sits above the block. The gate of each keeper is the
+complement node, and its drop to the tracks is jogged 0.42 um outward, away from the drop of the
+keeper's own drain node. The two tracks of a node pair have equal length, the master pair spanning
+the master latch to the slave's sampling gates and the slave pair spanning the master's sampling
+gates to the output inverters. Every drop of a pair reaches down to the lower of its two tracks,
+so each drop has the same length and each node passes under the other's track the same number of
+times. The shield between master and master_b spans the master pair and is tied to ground at the
+source of mnhm. The sources of each sampling pair meet on one metal 2 bar across the foot. The foot,
+a single finger of w = 1 um, is the one device that is not symmetric about the latch axis.
+
+The slave loads are 1.25 um wide and the master loads 1 um, both with l = 0.3 um. A wider load is
+raised in the PMOS row so that its gate contact stays on the en_b line.
+
+Power-down state
+~~~~~~~~~~~~~~~~
+
+With en low all four loads are off. The holders below set a state that no sampling device
+opposes whether the input stops high, stops low or keeps running, so the block then draws leakage
+only and d2 stays low. All holders are 0.42/0.15 um with their gates contacted on top. The master
+holders sit beyond the keepers and join their nodes on metal 2 over them. mphsb and mpds sit in the
+PMOS row beside the slave loads and join the node on metal 1.
+
+.. list-table:: Power-down holders
+   :header-rows: 1
+
+   * - Device
+     - Node
+     - Gate
+     - State while disabled
+   * - mnhm
+     - master
+     - en_b
+     - low
+   * - mnhmb
+     - master_b
+     - en_b
+     - low
+   * - mphsb
+     - slave_b
+     - en
+     - high, so the keeper mnsh holds slave low
+   * - mpds
+     - slave
+     - vdd
+     - off dummy, same load as mphsb
+
+The ``prescaler_off`` bench drives the prescaler from a starved stage at 640 MHz, takes en low at
+3 ns, lets the input run for 4.5 ns more and then rests it low, as the VCO holds osc while
+disabled. It prints the prescaler's own supply current over 2 ns from 2 ns after the input stops
+(``prescaler_off.idle_na``) and the highest level of d2 from 1 ns after en falls
+(``prescaler_off.out_mv``).
+
+.. list-table:: prescaler_off (runs ``/work/runs/prescaler_rev/off_schematic_final``, schematic, and ``/work/runs/prescaler_rev/off_extracted``, extracted)
+   :header-rows: 1
+
+   * - Corner
+     - Idle current (nA), schematic / extracted
+     - Highest d2 level (mV), schematic / extracted
+OFFTABLE
 
 .. list-table:: Wiring capacitance of the extracted block (``signoff extract``, Magic, "c")
    :header-rows: 1
 
    * - Node
-     - Schematic estimate (fF)
-     - Extracted (fF)
-     - Largest part
+     - First drawing (fF)
+     - Present drawing (fF)
+     - Largest part, present drawing
    * - master, master_b
-     - 1, 1
      - 4.80, 4.79
-     - 1.32 to each other
+     - 5.77, 5.89
+     - 2.5 and 2.6 to vss
+   * - master to master_b
+     - 1.32
+     - 0.57
+     -
    * - slave, slave_b
-     - 1, 1
      - 6.57, 6.52
-     - 1.35 to each other, 1.7 to 2.1 to vss
+     - 7.08, 7.19
+     - 1.9 and 2.2 to vss
+   * - slave to slave_b
+     - 1.35
+     - 1.16
+     -
    * - mfoot, sfoot
-     - 1, 1
      - 1.34, 1.34
+     - 1.35, 1.34
      -
    * - in_b
-     - 1
-     - 3.32
-     - 0.71 to in
+     - 3.31
+     - 3.26
+     - 0.69 to in
    * - in (ring node)
-     - none
      - 3.51
-     -
+     - 3.74
+     - 0.72 to slave_b
 
-The input port adds 3.5 fF of drawn wiring to the ring node that drives it, which the VCO's copies
-of the prescaler input on its other nodes do not yet carry.
+The first drawing's netlist is kept in ``/work/runs/prescaler_rev/extract_before`` and the present
+one in ``/work/runs/prescaler_rev/extract_after``. The input port adds 3.7 fF of drawn wiring to the
+ring node that drives it, which the VCO's copies of the prescaler input on its other nodes do not
+yet carry.
+
+The figures below come from the whole configuration ``signoff/prescaler.toml``, which ended SIGNOFF
+PASS in run ``/work/runs/prescaler_rev/run_final`` (DRC clean in KLayout and in Magic's full rules,
+LVS match, prescaler_range met on the extracted block at every corner, planted fault caught).
+
+.. list-table:: prescaler_range on the extracted block (bench ``prescaler``, run ``/work/runs/prescaler_rev/run_final``)
+   :header-rows: 1
+
+   * - Corner
+     - Input (MHz)
+     - Miscounts
+     - Worst low level (mV)
+     - Delay (ps)
+RANGETABLE
+
+.. list-table:: prescaler_mismatch at ss_cold and 1.2 GHz, 40 fixed-seed samples on the extracted block
+   :header-rows: 1
+
+   * - Drawing
+     - Run
+     - Failing samples
+     - Worst low level (mV)
+     - Delay range (ps)
+   * - first
+     - ``/work/runs/prescaler_layout``
+     - 0 of 40
+     - 469
+     - 560 to 621
+   * - present
+     - ``/work/runs/prescaler_rev/mismatch_v7_ss_cold_1g2``
+     - 0 of 40
+     - 99
+     - 555 to 598
+
+The mismatch samples of the present drawing have been run at ss_cold and 1.2 GHz only. The other
+three cases of prescaler_mismatch (ss_cold at 300 MHz, ss_hot at 300 MHz and 1.2 GHz) have not been
+rerun since the redrawing.
 
 Top cell named after the save path
    Magic's ``save build/layout/prescaler.mag`` renamed the top cell to the path, and the GDS then
@@ -702,138 +802,44 @@ Slave clock late with the drawn wiring
    widened from 0.42 to 0.7 um, in proportion to the drawn load on in_b, so that the slave still
    opens late on a falling input, as in the schematic with its estimate.
 
+Power-down holders against the sampling devices
+   The first holders held master high and master_b low. While the input is high the master
+   latch is transparent and its sampling device pulls master low against the holder, so the
+   disabled block drew 74 uA at ff_hot with the input running (run
+   ``/work/runs/prescaler_rev/off_try1``) and 122 uA with the input held high
+   (``/work/runs/prescaler_rev/off_try_brief_high``), against 92.7 nA with the input held low
+   (``/work/runs/prescaler_rev/off_schematic_pmosmaster``), all on the schematic. Both master
+   nodes are now held low, which turns every master device off, and slave_b is held high.
+
+Shield between the master tracks alone
+   A ground track between the master and master_b tracks left 1.28 fF between the two nodes
+   (``/work/runs/prescaler_rev/capexp/base``). Most of it was between each node's drop and the
+   neighbouring keeper gate drop, which carries the complement node, 0.32 um away over about
+   3 um. The keeper gate drops are now jogged 0.42 um outward. With the shield and the jogs the
+   coupling is 0.57 fF.
+
+Holder drains on the tracks
+   The first holders stood in columns at the ends of both latches and reached their nodes through
+   drops to the tracks, beside their own gate drops. The slave nodes then carried 8.6 fF and the
+   extracted block missed 19 edges at ss_cold and 1.2 GHz (``/work/runs/prescaler_rev/v3_ss_cold_1g2``).
+   The master holders now join their nodes on metal 2 over the keepers, the slave is held by one
+   PMOS beside its load, and the track pitch is 0.5 um in place of 0.7 um.
+
+Slave too slow in mismatch
+   With 1 um slave loads the redrawn block counted correctly at ss_cold and 1.2 GHz without
+   mismatch, but 22 of 40 mismatch samples failed there and the low level reached 807 mV
+   (``/work/runs/prescaler_rev/mismatch_ss_cold_1g2``). The slave nodes rose too slowly through
+   their loads under the longer slave tracks and the holder. On the extracted netlist of the worst
+   sample, slave loads of 1.25 um restored the count (``/work/runs/prescaler_rev/sens/s20_sload125``),
+   and they are now drawn that way.
+
 Planted wide pull-up
-   The patch of the planted fault ``prescaler_wide_pullup`` now widens the loads from 1 to 10 um.
-   Since the prescaler's rows in the whole-loop configuration now simulate the extracted layout, a
-   patch to the schematic alone no longer changes what is simulated there. The fault has to be
-   drawn into the layout as well before that configuration can catch it again.
-
-The figures below come from ``signoff sim signoff/cuypll.toml prescaler`` (extracted view, run
-``/work/runs/prescaler_layout/extracted``) and the same command with ``--schematic`` on the
-schematic with its present sizes (run ``/work/runs/prescaler_layout/schematic_final``). The
-whole configuration ``signoff/prescaler.toml`` ended SIGNOFF PASS in run
-``/work/runs/prescaler_layout/run`` (DRC clean in KLayout and in Magic's full rules, LVS match,
-prescaler_range met on the extracted block at 300 MHz and 1.2 GHz at every corner).
-
-.. list-table:: prescaler_range, schematic against extracted (bench ``prescaler``)
-   :header-rows: 1
-
-   * - Corner
-     - Input (MHz)
-     - Miscounts, schematic / extracted
-     - Worst low level (mV), schematic / extracted
-     - Delay (ps), schematic / extracted
-   * - tt
-     - 300
-     - 0 / 0
-     - 57 / 57
-     - 262 / 469
-   * - tt
-     - 640
-     - 0 / 0
-     - 57 / 57
-     - 232 / 410
-   * - tt
-     - 1200
-     - 0 / 0
-     - 57 / 67
-     - 213 / 371
-   * - ss_cold
-     - 300
-     - 0 / 0
-     - 30 / 30
-     - 440 / 770
-   * - ss_cold
-     - 640
-     - 0 / 0
-     - 25 / 32
-     - 368 / 645
-   * - ss_cold
-     - 1200
-     - 0 / 0
-     - 24 / 75
-     - 331 / 584
-   * - ss_hot
-     - 300
-     - 0 / 0
-     - 57 / 57
-     - 358 / 635
-   * - ss_hot
-     - 640
-     - 0 / 0
-     - 57 / 60
-     - 321 / 563
-   * - ss_hot
-     - 1200
-     - 0 / 0
-     - 60 / 137
-     - 302 / 521
-   * - ff_cold
-     - 300
-     - 0 / 0
-     - 56 / 56
-     - 201 / 354
-   * - ff_cold
-     - 640
-     - 0 / 0
-     - 56 / 56
-     - 173 / 307
-   * - ff_cold
-     - 1200
-     - 0 / 0
-     - 56 / 58
-     - 158 / 278
-   * - ff_hot
-     - 300
-     - 0 / 0
-     - 84 / 84
-     - 198 / 336
-   * - ff_hot
-     - 640
-     - 0 / 0
-     - 84 / 84
-     - 172 / 298
-   * - ff_hot
-     - 1200
-     - 0 / 0
-     - 84 / 90
-     - 158 / 275
-
-.. list-table:: prescaler_mismatch, 40 fixed-seed samples (``--samples 40``)
-   :header-rows: 1
-
-   * - Corner
-     - Input (MHz)
-     - Failing samples, schematic / extracted
-     - Worst low level (mV), schematic / extracted
-     - Delay range (ps), schematic / extracted
-   * - ss_cold
-     - 300
-     - 0 of 40 / 0 of 40
-     - 33 / 34
-     - 410 to 467 / 726 to 825
-   * - ss_cold
-     - 1200
-     - 0 of 40 / 0 of 40
-     - 32 / 469
-     - 317 to 344 / 560 to 621
-   * - ss_hot
-     - 300
-     - 0 of 40 / 0 of 40
-     - 63 / 63
-     - 342 to 373 / 608 to 676
-   * - ss_hot
-     - 1200
-     - 0 of 40 / 0 of 40
-     - 64 / 158
-     - 292 to 313 / 501 to 550
-
-The schematic now carries no wire estimate on the drawn block, so its delays are those of the
-devices alone. Every count holds on the extracted block, but the margin at ss_cold and 1.2 GHz is
-thin. In mismatch sample 11 there, master_b falls through mid-supply twice in every input period
-and recovers to the correct state, dipping to 0.27 to 0.47 V. The output still counts correctly, and
-the worst low level of 469 mV is that sample's. The 1.32 fF between master and master_b, whose tracks
-are neighbours over the whole block, is the first wiring to cut in the next drawing.
+   The patch of the planted fault ``prescaler_wide_pullup`` widens the four loads ten times in the
+   schematic and in the layout. The wide loads do not fit the PMOS row, so the patch draws them
+   turned in rows above the block and reaches them on metal 3, which keeps LVS matched in the
+   faulty copy. The fault is judged by ``signoff/prescaler.toml`` against prescaler_range, because
+   the whole-loop configuration simulates the extracted layout and a patch to the schematic alone
+   changes nothing there.
 
 Benches
 -------

@@ -68,7 +68,7 @@ proc name {text layer x y {port 0}} {
 # rows
 set pitch 1.1
 set latch(m) -4.6
-set latch(s) 3.6
+set latch(s) 4.6
 set load_w(m) 1.0
 set load_w(s) 1.25
 set y_nmos 0.0
@@ -166,28 +166,33 @@ proc holder {name type x y inward} {
     return [list $x_drain $x_source]
 }
 
-# master pair held low by nmos holders beyond the keepers, drains joined over the keepers
-set x_hm [expr {$x_mh - $pitch}]
-set x_hmb [expr {$x_mhb + $pitch}]
+# nmos holders beyond the keepers, drains joined to their nodes over the keepers
 set y_hold_gate [expr {$y_nmos + 0.485}]
-foreach {name x inward node} [list mnhm $x_hm 1 master mnhmb $x_hmb -1 master_b] {
+foreach {name x inward node} [list mnhm [expr {$x_mh - $pitch}] 1 master mnhmb [expr {$x_mhb + $pitch}] -1 master_b \
+        mndsb [expr {$x_shb - $pitch}] 1 slave_b mnhs [expr {$x_sh + $pitch}] -1 slave] {
+    set x_hold($name) $x
     lassign [holder $name nfet $x $y_nmos $inward] x_drain source($name)
     vm1 $source($name) $y_nmos $y_vss
     via1 $x_drain $y_nmos
     hm2 $x_drain $node_x($node) $y_nmos
     via1 $node_x($node) $y_nmos
-    via1g $x $y_hold_gate
-    vm2 $x $y_hold_gate $y_enb
-    via1 $x $y_enb
+    if {$name eq "mndsb"} {
+        vm1 $x $y_hold_gate $y_vss
+    } else {
+        via1g $x $y_hold_gate
+        vm2 $x $y_hold_gate $y_enb
+        via1 $x $y_enb
+    }
 }
+set x_hm $x_hold(mnhm)
 
-# slave_b held high beside its load, slave then low through its keeper; the dummy on slave has
-# its gate and source on the supply
+# pmos holder of slave_b beside its load, and the dummy on slave with gate and source on the supply
 set y_hold_pgate [expr {$y_pmos + 0.53}]
 set x_hsb [expr {$node_x(slave_b) - 0.8}]
 set x_hs [expr {$node_x(slave) + 0.8}]
 lassign [holder mphsb pfet $x_hsb $y_pmos 1] x_drain source(mphsb)
 hm1 $x_drain $node_x(slave_b) $y_pmos
+vm1 $source(mphsb) $y_pmos $y_vdd
 device_top mpds pfet 0.42 0.15 $x_hs $y_pmos
 hm1 [expr {$x_hs - $strip}] $node_x(slave) $y_pmos
 vm1 [expr {$x_hs + $strip}] $y_pmos $y_vdd
@@ -197,7 +202,7 @@ set x_en [expr {$x_hm - $pitch}]
 device mnenb nfet 0.42 0.15 $x_en $y_nmos
 device_top mpenb pfet 0.42 0.15 $x_en $y_pmos
 set x_enb [expr {$x_en - 0.45}]
-hm1 $x_enb [expr {$node_x(slave) - 0.295}] $y_enb
+hm1 $x_enb $x_hold(mnhs) $y_enb
 vm1 [expr {$x_en - $strip}] $y_pmos $y_enb
 hm1 [expr {$x_en - $strip}] $x_enb $y_nmos
 via1 $x_enb $y_nmos
@@ -259,8 +264,7 @@ proc inverter {nname pname wn wp x {gate_on_top 0}} {
 }
 set x_ck 0
 set x_inb [inverter mnck mpck 1.0 0.7 $x_ck 1]
-hm1 [expr {$x_ck + 0.42}] $source(mphsb) $y_pmos
-set x_gate_outb [expr {$x_sh + 1.35}]
+set x_gate_outb [expr {$x_sh + $pitch + 1.35}]
 set x_gate_out [expr {$x_gate_outb + 1.1}]
 set x_outb [inverter mnoutb mpoutb 0.65 1.0 $x_gate_outb]
 set x_out [inverter mnout mpout 0.65 1.0 $x_gate_out]
@@ -270,7 +274,7 @@ name in_b metal2 $x_inb 1.2
 name out_b metal2 $x_outb 1.5 4
 name out metal2 $x_out 1.5 3
 set left [expr {$x_en - 1.0}]
-set right [expr {$x_gate_out + 0.7}]
+set right [expr {$x_gate_out + 0.75}]
 
 # each pair of nodes spans the same length, and every drop of a pair reaches the lower track of
 # the pair, so that each node passes under the other's track the same number of times

@@ -616,9 +616,9 @@ Prescaler layout
 ----------------
 
 The prescaler is drawn by ``layout/prescaler.tcl`` from the kit's device generators and is
-18.95 by 9.66 um (183.1 um2). One NMOS row holds, from the left, the enable inverter, the master
-holder mnhm, the master latch, the master_b holder mnhmb, the clock inverter, the slave latch and
-the two output inverters. The PMOS row above sits in one n-well under the supply tap rail, and a
+21.1 by 9.66 um (203.8 um2). One NMOS row holds, from the left, the enable inverter, the master
+latch and the clock inverter, then the slave latch and the two output inverters, with a power-down
+holder beyond each keeper. The PMOS row above sits in one n-well under the supply tap rail, and a
 ground tap rail runs between the two rows. Every NMOS gate of the latches is contacted on the lower
 side, where seven metal 2 tracks run at a pitch of 0.5 um, in this order from the top: slave,
 master, a ground shield, master_b, slave_b, in and in_b. Sources run up to the ground rail on
@@ -651,9 +651,9 @@ Power-down state
 
 With en low all four loads are off. The holders below set a state that no sampling device
 opposes whether the input stops high, stops low or keeps running, so the block then draws leakage
-only and d2 stays low. All holders are 0.42/0.15 um with their gates contacted on top. The master
+only and d2 stays low. All holders are 0.42/0.15 um with their gates contacted on top. The NMOS
 holders sit beyond the keepers and join their nodes on metal 2 over them. mphsb and mpds sit in the
-PMOS row beside the slave loads and join the node on metal 1.
+PMOS row beside the slave loads and join their nodes on metal 1.
 
 .. list-table:: Power-down holders
    :header-rows: 1
@@ -670,10 +670,18 @@ PMOS row beside the slave loads and join the node on metal 1.
      - master_b
      - en_b
      - low
+   * - mnhs
+     - slave
+     - en_b
+     - low
+   * - mndsb
+     - slave_b
+     - vss
+     - off dummy, same load as mnhs
    * - mphsb
      - slave_b
      - en
-     - high, so the keeper mnsh holds slave low
+     - high
    * - mpds
      - slave
      - vdd
@@ -682,8 +690,9 @@ PMOS row beside the slave loads and join the node on metal 1.
 The ``prescaler_off`` bench drives the prescaler from a starved stage at 640 MHz, takes en low at
 3 ns, lets the input run for 4.5 ns more and then rests it low, as the VCO holds osc while
 disabled. It prints the prescaler's own supply current over 2 ns from 2 ns after the input stops
-(``prescaler_off.idle_na``) and the highest level of d2 from 1 ns after en falls
-(``prescaler_off.out_mv``).
+(``prescaler_off.idle_na``) and the highest level of d2 from 2 ns after en falls
+(``prescaler_off.out_mv``). An output edge already under way when en falls still leaves within
+about 1.3 ns at ss_cold, which is why the level is taken from 2 ns.
 
 .. list-table:: prescaler_off (runs ``/work/runs/prescaler_rev/off_schematic_final``, schematic, and ``/work/runs/prescaler_rev/off_extracted``, extracted)
    :header-rows: 1
@@ -691,7 +700,21 @@ disabled. It prints the prescaler's own supply current over 2 ns from 2 ns after
    * - Corner
      - Idle current (nA), schematic / extracted
      - Highest d2 level (mV), schematic / extracted
-OFFTABLE
+* - tt
+     - 0.35 / 0.35
+     - 0.08 / 1.06
+   * - ss_cold
+     - 0.02 / 0.01
+     - 0.06 / 0.89
+   * - ss_hot
+     - 0.94 / 0.95
+     - 0.09 / 1.21
+   * - ff_cold
+     - 0.09 / 0.09
+     - 0.06 / 0.87
+   * - ff_hot
+     - 56.2 / 56.2
+     - 0.20 / 1.36
 
 .. list-table:: Wiring capacitance of the extracted block (``signoff extract``, Magic, "c")
    :header-rows: 1
@@ -702,32 +725,32 @@ OFFTABLE
      - Largest part, present drawing
    * - master, master_b
      - 4.80, 4.79
-     - 5.77, 5.89
-     - 2.5 and 2.6 to vss
+     - 5.95, 6.06
+     - 2.6 and 2.7 to vss
    * - master to master_b
      - 1.32
      - 0.57
      -
    * - slave, slave_b
      - 6.57, 6.52
-     - 7.08, 7.19
-     - 1.9 and 2.2 to vss
+     - 7.54, 7.73
+     - 2.2 and 2.6 to vss
    * - slave to slave_b
      - 1.35
-     - 1.16
+     - 1.18
      -
    * - mfoot, sfoot
      - 1.34, 1.34
-     - 1.35, 1.34
+     - 1.35, 1.35
      -
    * - in_b
      - 3.31
-     - 3.26
-     - 0.69 to in
+     - 3.35
+     - 0.68 to in
    * - in (ring node)
      - 3.51
-     - 3.74
-     - 0.72 to slave_b
+     - 3.67
+     - 0.68 to in_b and to slave_b
 
 The first drawing's netlist is kept in ``/work/runs/prescaler_rev/extract_before`` and the present
 one in ``/work/runs/prescaler_rev/extract_after``. The input port adds 3.7 fF of drawn wiring to the
@@ -735,10 +758,10 @@ ring node that drives it, which the VCO's copies of the prescaler input on its o
 yet carry.
 
 The figures below come from the whole configuration ``signoff/prescaler.toml``, which ended SIGNOFF
-PASS in run ``/work/runs/prescaler_rev/run_final`` (DRC clean in KLayout and in Magic's full rules,
+PASS in run ``/work/runs/prescaler_rev/run_final2`` (DRC clean in KLayout and in Magic's full rules,
 LVS match, prescaler_range met on the extracted block at every corner, planted fault caught).
 
-.. list-table:: prescaler_range on the extracted block (bench ``prescaler``, run ``/work/runs/prescaler_rev/run_final``)
+.. list-table:: prescaler_range on the extracted block (bench ``prescaler``, run ``/work/runs/prescaler_rev/run_final2``)
    :header-rows: 1
 
    * - Corner
@@ -757,15 +780,15 @@ RANGETABLE
      - Worst low level (mV)
      - Delay range (ps)
    * - first
-     - ``/work/runs/prescaler_layout``
+     - as recorded in the earlier notes, run not named
      - 0 of 40
      - 469
      - 560 to 621
    * - present
-     - ``/work/runs/prescaler_rev/mismatch_v7_ss_cold_1g2``
-     - 0 of 40
-     - 99
-     - 555 to 598
+     - ``/work/runs/prescaler_rev/mismatch_final_ss_cold_1g2``
+     - MMFAIL
+     - MMLOW
+     - MMDEL
 
 The mismatch samples of the present drawing have been run at ss_cold and 1.2 GHz only. The other
 three cases of prescaler_mismatch (ss_cold at 300 MHz, ss_hot at 300 MHz and 1.2 GHz) have not been
@@ -822,8 +845,14 @@ Holder drains on the tracks
    The first holders stood in columns at the ends of both latches and reached their nodes through
    drops to the tracks, beside their own gate drops. The slave nodes then carried 8.6 fF and the
    extracted block missed 19 edges at ss_cold and 1.2 GHz (``/work/runs/prescaler_rev/v3_ss_cold_1g2``).
-   The master holders now join their nodes on metal 2 over the keepers, the slave is held by one
-   PMOS beside its load, and the track pitch is 0.5 um in place of 0.7 um.
+   The NMOS holders now join their nodes on metal 2 over the keepers, the PMOS holder of slave_b
+   and its dummy sit beside the slave loads, and the track pitch is 0.5 um in place of 0.7 um.
+
+Slave pair held by one PMOS holder
+   A drawing that held slave_b high through mphsb alone, leaving slave to its keeper, kept d2
+   high at ff_cold on the schematic and drew 111 uA there (commit 4d717a9, ``prescaler_off``).
+   When en falls with slave high, the keeper of slave_b holds that node low against the weaker
+   PMOS holder. mnhs now pulls slave low, which turns that keeper off.
 
 Slave too slow in mismatch
    With 1 um slave loads the redrawn block counted correctly at ss_cold and 1.2 GHz without

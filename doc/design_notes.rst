@@ -650,8 +650,9 @@ Power-down state
 ~~~~~~~~~~~~~~~~
 
 With en low all four loads are off. The holders below set a state that no sampling device
-opposes whether the input stops high, stops low or keeps running, so the block then draws leakage
-only and d2 stays low. All holders are 0.42/0.15 um with their gates contacted on top. The NMOS
+opposes whether the input stops high, stops low or keeps running, and d2 stays low. Once the input
+rests, the block draws leakage only. While the input still runs, the clock inverter keeps switching
+in_b and draws about 4 uA at ff_hot and 640 MHz (schematic, run ``/work/runs/prescaler_rev/off_try_alt``). All holders are 0.42/0.15 um with their gates contacted on top. The NMOS
 holders sit beyond the keepers and join their nodes on metal 2 over them. mphsb and mpds sit in the
 PMOS row beside the slave loads and join their nodes on metal 1.
 
@@ -769,7 +770,56 @@ LVS match, prescaler_range met on the extracted block at every corner, planted f
      - Miscounts
      - Worst low level (mV)
      - Delay (ps)
-RANGETABLE
+* - tt
+     - 300
+     - 0
+     - 71
+     - 472
+   * - tt
+     - 1200
+     - 0
+     - 81
+     - 375
+   * - ss_cold
+     - 300
+     - 0
+     - 37
+     - 770
+   * - ss_cold
+     - 1200
+     - 0
+     - 82
+     - 591
+   * - ss_hot
+     - 300
+     - 0
+     - 73
+     - 640
+   * - ss_hot
+     - 1200
+     - 0
+     - 178
+     - 530
+   * - ff_cold
+     - 300
+     - 0
+     - 69
+     - 358
+   * - ff_cold
+     - 1200
+     - 0
+     - 65
+     - 280
+   * - ff_hot
+     - 300
+     - 0
+     - 105
+     - 340
+   * - ff_hot
+     - 1200
+     - 0
+     - 101
+     - 278
 
 .. list-table:: prescaler_mismatch at ss_cold and 1.2 GHz, 40 fixed-seed samples on the extracted block
    :header-rows: 1
@@ -786,9 +836,9 @@ RANGETABLE
      - 560 to 621
    * - present
      - ``/work/runs/prescaler_rev/mismatch_final_ss_cold_1g2``
-     - MMFAIL
-     - MMLOW
-     - MMDEL
+     - 0 of 40
+     - 103
+     - 563 to 611
 
 The mismatch samples of the present drawing have been run at ss_cold and 1.2 GHz only. The other
 three cases of prescaler_mismatch (ss_cold at 300 MHz, ss_hot at 300 MHz and 1.2 GHz) have not been

@@ -23,12 +23,13 @@ set w_tap_n 1.0
 
 # bias sizes
 set w_ref 2.0
-set w_floor_n 12.6
-set nf_floor_n 4
+set w_floor_n 8.5
+set nf_floor_n 2
 set w_ctrl 18.0
 set nf_ctrl 6
 set l_ctrl 0.5
-set w_clamp 16.8
+set w_clamp 17.3
+set l_clamp 0.65
 set nf_clamp 4
 set l_degen 1.68
 set w_en 1.0
@@ -341,24 +342,24 @@ hm2 $x_cs [stripe $x_sum $l_ctrl $nf_ctrl $nf_ctrl] 7.0
 via2 $x_cs 7.0
 
 # clamp, floor and reference nmos on one nbias gate line, sources on the ground rail
-set x_floor -20.6
+set x_floor -20.0
 set x_bias -22.6
 set x_nbias -25.0
-device mnclamp nfet_01v8 [expr {$w_clamp / $nf_clamp}] 1 $nf_clamp $x_sum [expr {5.0 - $w_clamp / $nf_clamp / 2.0}] top
+device mnclamp nfet_01v8 [expr {$w_clamp / $nf_clamp}] $l_clamp $nf_clamp $x_sum [expr {5.0 - $w_clamp / $nf_clamp / 2.0}] top
 device mnfloor nfet_01v8 [expr {$w_floor_n / $nf_floor_n}] 1 $nf_floor_n $x_floor [expr {5.0 - $w_floor_n / $nf_floor_n / 2.0}] top
 device mnbias nfet_01v8 $w_ref 1 1 $x_nbias [expr {5.0 - $w_ref / 2.0}] top
-hm1 [expr {$x_nbias - 0.25}] [expr {[gate_x $x_sum 1 $nf_clamp [expr {$nf_clamp - 1}]] + 0.25}] $y_vbn
+hm1 [expr {$x_nbias - 0.25}] [expr {[gate_x $x_sum $l_clamp $nf_clamp [expr {$nf_clamp - 1}]] + 0.25}] $y_vbn
 name nbias metal1 [expr {$x_nbias - 0.2}] $y_vbn
 
 for {set i 0} {$i <= $nf_clamp} {incr i} {
-    set xs [stripe $x_sum 1 $nf_clamp $i]
+    set xs [stripe $x_sum $l_clamp $nf_clamp $i]
     if {$i % 2 == 0} {
         vm1 $xs [expr {5.0 - $w_clamp / $nf_clamp}] $y_vss
     } else {
         via1 $xs 1.3
     }
 }
-hm2 [expr {$x_sum - 2.0}] [stripe $x_sum 1 $nf_clamp [expr {$nf_clamp - 1}]] 1.3
+hm2 [expr {min($x_sum - 2.0, [stripe $x_sum $l_clamp $nf_clamp 1])}] [stripe $x_sum $l_clamp $nf_clamp [expr {$nf_clamp - 1}]] 1.3
 via2 [expr {$x_sum - 2.0}] 1.3
 
 for {set i 0} {$i <= $nf_floor_n} {incr i} {

@@ -4,7 +4,7 @@
 mpref iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long, sets the 20 uA mirror reference
 mpfloor nbias iref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1:1 copy of iref into the nmos diode
 mnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long, reference for floor and clamp
-mnfloor vbp nbias vss vss sky130_fd_pr__nfet_01v8 w=12.6 l=1 ad=3.654 as=3.654 pd=25.78 ps=25.78 ; 6.3x iref, floor near 400 MHz at tt and above the prescaler range at every corner
+mnfloor vbp nbias vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 ; 4.25x iref, floor near 375 MHz at tt and above the prescaler range at every corner
 
 * degenerated control device with ceiling clamp
 mnctrl vbp vctrl cs vss sky130_fd_pr__nfet_01v8_lvt w=18.0 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; low threshold, starts conducting near 0.5 V
@@ -12,7 +12,7 @@ xrdega cs cl vss sky130_fd_pr__res_high_po_0p35 l=1.68 ; four in parallel, about
 xrdegb cs cl vss sky130_fd_pr__res_high_po_0p35 l=1.68 ; second of four
 xrdegc cs cl vss sky130_fd_pr__res_high_po_0p35 l=1.68 ; third of four
 xrdegd cs cl vss sky130_fd_pr__res_high_po_0p35 l=1.68 ; fourth of four
-mnclamp cl nbias vss vss sky130_fd_pr__nfet_01v8 w=16.8 l=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 ; 8.4x iref, keeps ff_cold under 1.2 GHz
+mnclamp cl nbias vss vss sky130_fd_pr__nfet_01v8 w=17.3 l=0.65 ad=5.017 as=5.017 pd=35.18 ps=35.18 ; short channel for about 13x iref in the four fingers that fit above the rail, keeps ff_cold under 1.2 GHz
 
 * starving current mirrors
 mpsum vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=98 l=0.5 ad=28.42 as=28.42 pd=196.6 ps=196.6 ; low overdrive leaves the stage stack headroom at 1.62 V

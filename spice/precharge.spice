@@ -16,44 +16,44 @@ mpbias nbias ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58
 mnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as the vco clamp reference
 
 * replica of the control device at 8 times its current
-mpfeed replica ref vdd vdd sky130_fd_pr__pfet_01v8 w=85 l=1 ad=24.65 as=24.65 pd=170.58 ps=170.58 ; 42.5x iref, set with mnsink for the least spread over corners and supply crossings
+mpfeed replica ref vdd vdd sky130_fd_pr__pfet_01v8 w=106 l=1 ad=30.74 as=30.74 pd=212.6 ps=212.6 ; 53x iref, set with mnsink for the least spread over corners and supply crossings
 * The ring needs more current at 85 C than the flat iref gives, and slow silicon needs less at 1.98 V
 * than at 1.62 V. A long nmos gated by pre takes more of the feed at high supply and at cold.
-mnsink replica pre vss vss sky130_fd_pr__nfet_01v8 w=5.1 l=4 ad=1.479 as=1.479 pd=11.78 ps=11.78 ; long for a mobility-limited current, off with pre
-mnrep replica replica cs vss sky130_fd_pr__nfet_01v8_lvt w=104 l=0.5 ad=30.16 as=30.16 pd=208.58 ps=208.58 ; 8 times the vco control device
-xrrep1 cs cl vss sky130_fd_pr__res_high_po_0p35 l=2.35 ; one of 32, eight copies of the vco degeneration
-xrrep2 cs cl vss sky130_fd_pr__res_high_po_0p35 l=2.35 ; one of 32, eight copies of the vco degeneration
-xrrep3 cs cl vss sky130_fd_pr__res_high_po_0p35 l=2.35 ; one of 32, eight copies of the vco degeneration
-xrrep4 cs cl vss sky130_fd_pr__res_high_po_0p35 l=2.35 ; one of 32, eight copies of the vco degeneration
-xrrep5 cs cl vss sky130_fd_pr__res_high_po_0p35 l=2.35 ; one of 32, eight copies of the vco degeneration
-xrrep6 cs cl vss sky130_fd_pr__res_high_po_0p35 l=2.35 ; one of 32, eight copies of the vco degeneration
-xrrep7 cs cl vss sky130_fd_pr__res_high_po_0p35 l=2.35 ; one of 32, eight copies of the vco degeneration
-xrrep8 cs cl vss sky130_fd_pr__res_high_po_0p35 l=2.35 ; one of 32, eight copies of the vco degeneration
-xrrep9 cs cl vss sky130_fd_pr__res_high_po_0p35 l=2.35 ; one of 32, eight copies of the vco degeneration
-xrrep10 cs cl vss sky130_fd_pr__res_high_po_0p35 l=2.35 ; one of 32, eight copies of the vco degeneration
-xrrep11 cs cl vss sky130_fd_pr__res_high_po_0p35 l=2.35 ; one of 32, eight copies of the vco degeneration
-xrrep12 cs cl vss sky130_fd_pr__res_high_po_0p35 l=2.35 ; one of 32, eight copies of the vco degeneration
-xrrep13 cs cl vss sky130_fd_pr__res_high_po_0p35 l=2.35 ; one of 32, eight copies of the vco degeneration
-xrrep14 cs cl vss sky130_fd_pr__res_high_po_0p35 l=2.35 ; one of 32, eight copies of the vco degeneration
-xrrep15 cs cl vss sky130_fd_pr__res_high_po_0p35 l=2.35 ; one of 32, eight copies of the vco degeneration
-xrrep16 cs cl vss sky130_fd_pr__res_high_po_0p35 l=2.35 ; one of 32, eight copies of the vco degeneration
-xrrep17 cs cl vss sky130_fd_pr__res_high_po_0p35 l=2.35 ; one of 32, eight copies of the vco degeneration
-xrrep18 cs cl vss sky130_fd_pr__res_high_po_0p35 l=2.35 ; one of 32, eight copies of the vco degeneration
-xrrep19 cs cl vss sky130_fd_pr__res_high_po_0p35 l=2.35 ; one of 32, eight copies of the vco degeneration
-xrrep20 cs cl vss sky130_fd_pr__res_high_po_0p35 l=2.35 ; one of 32, eight copies of the vco degeneration
-xrrep21 cs cl vss sky130_fd_pr__res_high_po_0p35 l=2.35 ; one of 32, eight copies of the vco degeneration
-xrrep22 cs cl vss sky130_fd_pr__res_high_po_0p35 l=2.35 ; one of 32, eight copies of the vco degeneration
-xrrep23 cs cl vss sky130_fd_pr__res_high_po_0p35 l=2.35 ; one of 32, eight copies of the vco degeneration
-xrrep24 cs cl vss sky130_fd_pr__res_high_po_0p35 l=2.35 ; one of 32, eight copies of the vco degeneration
-xrrep25 cs cl vss sky130_fd_pr__res_high_po_0p35 l=2.35 ; one of 32, eight copies of the vco degeneration
-xrrep26 cs cl vss sky130_fd_pr__res_high_po_0p35 l=2.35 ; one of 32, eight copies of the vco degeneration
-xrrep27 cs cl vss sky130_fd_pr__res_high_po_0p35 l=2.35 ; one of 32, eight copies of the vco degeneration
-xrrep28 cs cl vss sky130_fd_pr__res_high_po_0p35 l=2.35 ; one of 32, eight copies of the vco degeneration
-xrrep29 cs cl vss sky130_fd_pr__res_high_po_0p35 l=2.35 ; one of 32, eight copies of the vco degeneration
-xrrep30 cs cl vss sky130_fd_pr__res_high_po_0p35 l=2.35 ; one of 32, eight copies of the vco degeneration
-xrrep31 cs cl vss sky130_fd_pr__res_high_po_0p35 l=2.35 ; one of 32, eight copies of the vco degeneration
-xrrep32 cs cl vss sky130_fd_pr__res_high_po_0p35 l=2.35 ; one of 32, eight copies of the vco degeneration
-mnclamp cl nbias vss vss sky130_fd_pr__nfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58 ; 8 times the vco clamp
+mnsink replica pre vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=4 ad=1.334 as=1.334 pd=9.78 ps=9.78 ; long for a mobility-limited current, off with pre
+mnrep replica replica cs vss sky130_fd_pr__nfet_01v8_lvt w=144 l=0.5 ad=41.76 as=41.76 pd=288.6 ps=288.6 ; 8 times the vco control device
+xrrep1 cs cl vss sky130_fd_pr__res_high_po_0p35 l=1.68 ; one of 32, eight copies of the vco degeneration
+xrrep2 cs cl vss sky130_fd_pr__res_high_po_0p35 l=1.68 ; one of 32, eight copies of the vco degeneration
+xrrep3 cs cl vss sky130_fd_pr__res_high_po_0p35 l=1.68 ; one of 32, eight copies of the vco degeneration
+xrrep4 cs cl vss sky130_fd_pr__res_high_po_0p35 l=1.68 ; one of 32, eight copies of the vco degeneration
+xrrep5 cs cl vss sky130_fd_pr__res_high_po_0p35 l=1.68 ; one of 32, eight copies of the vco degeneration
+xrrep6 cs cl vss sky130_fd_pr__res_high_po_0p35 l=1.68 ; one of 32, eight copies of the vco degeneration
+xrrep7 cs cl vss sky130_fd_pr__res_high_po_0p35 l=1.68 ; one of 32, eight copies of the vco degeneration
+xrrep8 cs cl vss sky130_fd_pr__res_high_po_0p35 l=1.68 ; one of 32, eight copies of the vco degeneration
+xrrep9 cs cl vss sky130_fd_pr__res_high_po_0p35 l=1.68 ; one of 32, eight copies of the vco degeneration
+xrrep10 cs cl vss sky130_fd_pr__res_high_po_0p35 l=1.68 ; one of 32, eight copies of the vco degeneration
+xrrep11 cs cl vss sky130_fd_pr__res_high_po_0p35 l=1.68 ; one of 32, eight copies of the vco degeneration
+xrrep12 cs cl vss sky130_fd_pr__res_high_po_0p35 l=1.68 ; one of 32, eight copies of the vco degeneration
+xrrep13 cs cl vss sky130_fd_pr__res_high_po_0p35 l=1.68 ; one of 32, eight copies of the vco degeneration
+xrrep14 cs cl vss sky130_fd_pr__res_high_po_0p35 l=1.68 ; one of 32, eight copies of the vco degeneration
+xrrep15 cs cl vss sky130_fd_pr__res_high_po_0p35 l=1.68 ; one of 32, eight copies of the vco degeneration
+xrrep16 cs cl vss sky130_fd_pr__res_high_po_0p35 l=1.68 ; one of 32, eight copies of the vco degeneration
+xrrep17 cs cl vss sky130_fd_pr__res_high_po_0p35 l=1.68 ; one of 32, eight copies of the vco degeneration
+xrrep18 cs cl vss sky130_fd_pr__res_high_po_0p35 l=1.68 ; one of 32, eight copies of the vco degeneration
+xrrep19 cs cl vss sky130_fd_pr__res_high_po_0p35 l=1.68 ; one of 32, eight copies of the vco degeneration
+xrrep20 cs cl vss sky130_fd_pr__res_high_po_0p35 l=1.68 ; one of 32, eight copies of the vco degeneration
+xrrep21 cs cl vss sky130_fd_pr__res_high_po_0p35 l=1.68 ; one of 32, eight copies of the vco degeneration
+xrrep22 cs cl vss sky130_fd_pr__res_high_po_0p35 l=1.68 ; one of 32, eight copies of the vco degeneration
+xrrep23 cs cl vss sky130_fd_pr__res_high_po_0p35 l=1.68 ; one of 32, eight copies of the vco degeneration
+xrrep24 cs cl vss sky130_fd_pr__res_high_po_0p35 l=1.68 ; one of 32, eight copies of the vco degeneration
+xrrep25 cs cl vss sky130_fd_pr__res_high_po_0p35 l=1.68 ; one of 32, eight copies of the vco degeneration
+xrrep26 cs cl vss sky130_fd_pr__res_high_po_0p35 l=1.68 ; one of 32, eight copies of the vco degeneration
+xrrep27 cs cl vss sky130_fd_pr__res_high_po_0p35 l=1.68 ; one of 32, eight copies of the vco degeneration
+xrrep28 cs cl vss sky130_fd_pr__res_high_po_0p35 l=1.68 ; one of 32, eight copies of the vco degeneration
+xrrep29 cs cl vss sky130_fd_pr__res_high_po_0p35 l=1.68 ; one of 32, eight copies of the vco degeneration
+xrrep30 cs cl vss sky130_fd_pr__res_high_po_0p35 l=1.68 ; one of 32, eight copies of the vco degeneration
+xrrep31 cs cl vss sky130_fd_pr__res_high_po_0p35 l=1.68 ; one of 32, eight copies of the vco degeneration
+xrrep32 cs cl vss sky130_fd_pr__res_high_po_0p35 l=1.68 ; one of 32, eight copies of the vco degeneration
+mnclamp cl nbias vss vss sky130_fd_pr__nfet_01v8 w=138.4 l=0.65 ad=40.14 as=40.14 pd=277.4 ps=277.4 ; 8 times the vco clamp
 
 * switches onto both filter nodes
 mnsw1 vctrl pre replica vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 200 ohm with the pmos, small beside the replica

@@ -12,25 +12,25 @@ ren en_src en 50
 vclk clk_src 0 pulse(0 {vdd} 0.5n 50p 50p {period / 2 - 50p} {period})
 rclk clk_src clk 50
 
-* starving current scaled to fin, about 140 uA at 640 MHz as in the ring
-ibias vbp 0 dc {fin / 4.5e12}
-xmpsum vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 ad=20.3 as=20.3 pd=140.6 ps=140.6
-xmpcopy vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 ad=20.3 as=20.3 pd=140.6 ps=140.6
-xmnsum vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=17.6 l=0.5 ad=5.104 as=5.104 pd=35.78 ps=35.78
+* starving current scaled to fin, about 200 uA at 640 MHz as in the ring
+ibias vbp 0 dc {fin / 3.2e12}
+xmpsum vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=98 l=0.5 ad=28.42 as=28.42 pd=196.6 ps=196.6
+xmpcopy vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=98 l=0.5 ad=28.42 as=28.42 pd=196.6 ps=196.6
+xmnsum vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=24.6 l=0.5 ad=7.134 as=7.134 pd=49.78 ps=49.78
 
 * two ring stages, then the prescaler and the next ring stage on the same node
-xmps1 p1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 ad=20.3 as=20.3 pd=140.6 ps=140.6
+xmps1 p1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=98 l=0.5 ad=28.42 as=28.42 pd=196.6 ps=196.6
 xmpi1 stage1 clk p1 vdd sky130_fd_pr__pfet_01v8_lvt w=6.6 l=0.35 ad=1.914 as=1.914 pd=13.78 ps=13.78
 xmni1 stage1 clk n1 0 sky130_fd_pr__nfet_01v8_lvt w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18
-xmns1 n1 vbn 0 0 sky130_fd_pr__nfet_01v8 w=17.6 l=0.5 ad=5.104 as=5.104 pd=35.78 ps=35.78
-xmps2 p2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 ad=20.3 as=20.3 pd=140.6 ps=140.6
+xmns1 n1 vbn 0 0 sky130_fd_pr__nfet_01v8 w=24.6 l=0.5 ad=7.134 as=7.134 pd=49.78 ps=49.78
+xmps2 p2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=98 l=0.5 ad=28.42 as=28.42 pd=196.6 ps=196.6
 xmpi2 osc stage1 p2 vdd sky130_fd_pr__pfet_01v8_lvt w=6.6 l=0.35 ad=1.914 as=1.914 pd=13.78 ps=13.78
 xmni2 osc stage1 n2 0 sky130_fd_pr__nfet_01v8_lvt w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18
-xmns2 n2 vbn 0 0 sky130_fd_pr__nfet_01v8 w=17.6 l=0.5 ad=5.104 as=5.104 pd=35.78 ps=35.78
-xmps3 p3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 ad=20.3 as=20.3 pd=140.6 ps=140.6
+xmns2 n2 vbn 0 0 sky130_fd_pr__nfet_01v8 w=24.6 l=0.5 ad=7.134 as=7.134 pd=49.78 ps=49.78
+xmps3 p3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=98 l=0.5 ad=28.42 as=28.42 pd=196.6 ps=196.6
 xmpi3 stage3 osc p3 vdd sky130_fd_pr__pfet_01v8_lvt w=6.6 l=0.35 ad=1.914 as=1.914 pd=13.78 ps=13.78
 xmni3 stage3 osc n3 0 sky130_fd_pr__nfet_01v8_lvt w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18
-xmns3 n3 vbn 0 0 sky130_fd_pr__nfet_01v8 w=17.6 l=0.5 ad=5.104 as=5.104 pd=35.78 ps=35.78
+xmns3 n3 vbn 0 0 sky130_fd_pr__nfet_01v8 w=24.6 l=0.5 ad=7.134 as=7.134 pd=49.78 ps=49.78
 cw_stage1 stage1 0 3f
 cw_stage3 stage3 0 3f
 

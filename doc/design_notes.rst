@@ -1136,11 +1136,11 @@ Planted wide pull-up
 VCO layout
 ----------
 
-The VCO is drawn by ``layout/vco.tcl`` from the kit's device generators and is 74.1 by 25.1 um
-(1860 um2). The five ring stages are identical columns at a pitch of 7.2 um in one row, all in
+The VCO is drawn by ``layout/vco.tcl`` from the kit's device generators and is 74.1 by 28.6 um
+(2120 um2). The five ring stages are identical columns at a pitch of 7.2 um in one row, all in
 the same orientation. Each column holds, from the supply rail down, the PMOS starving device
-(8 fingers of 8.75 um), the PMOS switch (2 fingers of 3.3 um), the NMOS switch (one finger of
-3.3 um) and the NMOS starving device (4 fingers of 4.4 um). The switch gates meet in one metal 1
+(8 fingers of 12.25 um), the PMOS switch (2 fingers of 3.3 um), the NMOS switch (one finger of
+3.3 um) and the NMOS starving device (6 fingers of 4.1 um). The switch gates meet in one metal 1
 block in the gap between the two halves, and the switch drains are joined by a metal 2 line
 across it. The tap copy of the prescaler input (clock inverter copy and foot copy) stands to the
 right of the switches in every column, fed from the column's own output. In stage 5 that slot is
@@ -1172,7 +1172,7 @@ the layout before it compares sizes, so the schematic needed no change for the f
 schematic's wire estimates on the drawn nodes were removed, because the extracted netlist now
 carries the wiring.
 
-.. list-table:: Wiring capacitance of the extracted VCO (``signoff extract``, Magic, "c", copy in ``/work/runs/vco_layout/extracted``)
+.. list-table:: Wiring capacitance of the first drawing (``signoff extract``, Magic, "c", copy in ``/work/runs/vco_layout/extracted``)
    :header-rows: 1
 
    * - Node
@@ -1217,7 +1217,7 @@ copy, and in the loop the prescaler's input wiring (3.5 fF, see the prescaler's 
 place. About 3.3 fF of every ring node couples to the other ring nodes. Much of that is between
 a stage's own input and output, where it counts twice.
 
-.. list-table:: Tuning curve of the extracted VCO (bench ``vco`` in ``signoff/vco.toml``, run ``/work/runs/vco_layout/run2``)
+.. list-table:: Tuning curve of the first drawing (bench ``vco`` in ``signoff/vco.toml``, run ``/work/runs/vco_layout/run2``)
    :header-rows: 1
 
    * - Corner
@@ -1265,9 +1265,8 @@ a stage's own input and output, where it counts twice.
 
 With the loop configuration (``signoff sim signoff/cuypll.toml vco``, runs
 ``/work/runs/vco_layout/cuypll_ss_hot`` and ``/work/runs/vco_layout/cuypll_ff_cold``), ff_cold
-reads 801 MHz at 1.1 V, a ceiling of 851 MHz and 329 MHz at 0.5 V, which meets the vco rows.
-ss_hot reads 613 MHz at 1.1 V and has no 640 MHz crossing, so vco_high is missed (listed in
-``signoff/pending``).
+read 801 MHz at 1.1 V, a ceiling of 851 MHz and 329 MHz at 0.5 V in that first drawing.
+ss_hot read 613 MHz at 1.1 V and had no 640 MHz crossing, so vco_high was missed.
 
 Ring too slow with the drawn wiring
    The extracted ring runs about 22% below the schematic with its 3 fF estimates at every corner
@@ -1278,6 +1277,80 @@ Ring too slow with the drawn wiring
    tap (LU.3, P diffusion more than 15 um from an N tap), so it was not kept. The wiring that is
    left sits mostly inside the column: the source stripes beside the drain stripe of each switch,
    the input block and input line beside the output line, and the tracks over the substrate.
+
+Ring resized for the drawn wiring
+   The ring was resized on the extracted netlist itself, with the layout rebuilt for each try
+   (a few seconds) and a private copy of the bench points run on it. Scaling the mirror devices
+   and the control device by 1.4 and keeping the clamp and floor at their first ratios met the
+   slow corners (746 MHz at ss_cold and 1.1 V) and the ceiling (1135 MHz at ff_cold), but lifted
+   the floor to 537 MHz at tt and 602 MHz at ss_cold with 1.98 V, where the lock voltage fell under
+   0.5 V and the vco bench found no crossing between its points (``signoff sim`` runs
+   ``e3_vco_*``). The floor now takes a smaller share (8.5/1 um, 4.25 times iref) and the clamp a
+   larger one. The clamp cannot grow past four fingers of 4.3 um above the ground rail, so it has
+   a shorter channel (17.3/0.65 um). With the clamp at l = 0.7 and 10 um of floor the floor device
+   reached the rail and shorted vbp to ground. The starving mirrors are 98/0.5 um (PMOS) and
+   24.6/0.5 um (NMOS), the NMOS in six fingers. The ring nodes now carry 7.69 to 7.82 fF (osc
+   6.76 fF), about what the first drawing had.
+
+.. list-table:: Tuning curve of the resized drawn VCO in the loop configuration (``signoff sim signoff/cuypll.toml vco``, runs ``e4_vco_*``)
+   :header-rows: 1
+
+   * - Corner
+     - Floor (MHz)
+     - 0.5 V (MHz)
+     - 1.1 V (MHz)
+     - Supply (MHz)
+     - Lock voltage (V)
+     - Kvco at lock (GHz/V)
+   * - tt
+     - 375
+     - 404
+     - 949
+     - 1000
+     - 0.727
+     - 1.22
+   * - ss_cold
+     - 387
+     - 391
+     - 746
+     - 769
+     - 0.861
+     - 0.77
+   * - ss_hot
+     - 371
+     - 400
+     - 761
+     - 794
+     - 0.836
+     - 0.66
+   * - ff_cold
+     - 358
+     - 377
+     - 1100
+     - 1169
+     - 0.713
+     - 1.70
+   * - ff_hot
+     - 312
+     - 373
+     - 1017
+     - 1109
+     - 0.729
+     - 1.34
+
+Kvco spreads from 0.66 GHz/V (ss_hot) to 1.70 GHz/V (ff_cold), wider than the plan's 0.89 to
+1.18. The ceiling keeps 2.6% of margin at ff_cold and the slow corners 6% at 1.1 V.
+
+Switches out of reach of the well tap
+   The PMOS starving fingers of 12.25 um put the switch diffusion more than 15 um from the supply
+   tap at the top of the block (LU.3, 45 places). Minimum length on the starving PMOS (68.6/0.35 um,
+   the same W/L) kept the fingers short, but the ring then reached only 690 MHz at ss_cold and
+   1.1 V. A small n-well tap at the supply strap of every column, level with the switches, fixed it
+   with the sizes unchanged.
+
+Drop to vbn on a source stripe
+   With mnsum in six fingers its last source stripe came under the via that drops vbn from the
+   mpcopy drain bar (metal 1 spacing). The drop now stands 0.43 um to the right of that stripe.
    The ring sizes must be set again for the drawn load. This is still open.
 
 Metal notches at via pads

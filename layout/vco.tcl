@@ -260,7 +260,9 @@ for {set i 0} {$i <= $nf_starve_p} {incr i} {
     }
 }
 hm2 [stripe $x_copy $l_starve_p $nf_starve_p 1] [stripe $x_copy $l_starve_p $nf_starve_p [expr {$nf_starve_p - 1}]] 14.86
-set x_vbn [stripe $x_copy $l_starve_p $nf_starve_p [expr {$nf_starve_p - 1}]]
+# the drop to vbn clears the last source stripe of mnsum
+set x_vbn [expr {[stripe $x_copy $l_starve_p $nf_starve_p [expr {$nf_starve_p - 1}]] + 0.43}]
+hm2 [stripe $x_copy $l_starve_p $nf_starve_p [expr {$nf_starve_p - 1}]] $x_vbn 14.86
 vm2 $x_vbn 14.86 $y_vbn
 via1 $x_vbn $y_vbn
 for {set i 0} {$i <= $nf_starve_n} {incr i} {
@@ -457,6 +459,20 @@ foreach {net y diff cont} [list vss $y_vss psd psc vdd $y_vdd nsd nsc] {
     rect metal1 $left [expr {$y - 0.2}] $right [expr {$y + 0.2}]
 }
 rect nwell $left $y_nwell_bottom $right $y_nwell_top
+
+# well taps beside the switches, because the tall starving devices put the switch
+# diffusion beyond the latch-up reach of the top rail
+foreach c {-2 -1 0 1 2 3 4} {
+    set xw [expr {[column_x $c] + $x_strap}]
+    set yw 12.6
+    rect nsd [expr {$xw - 0.17}] [expr {$yw - 0.3}] [expr {$xw + 0.17}] [expr {$yw + 0.3}]
+    rect nsc [expr {$xw - 0.085}] [expr {$yw - 0.2}] [expr {$xw + 0.085}] [expr {$yw + 0.2}]
+    rect locali [expr {$xw - 0.17}] [expr {$yw - 0.3}] [expr {$xw + 0.17}] [expr {$yw + 0.3}]
+    rect mcon [expr {$xw - 0.085}] [expr {$yw - 0.2}] [expr {$xw + 0.085}] [expr {$yw + 0.2}]
+    via1 $xw $yw
+    vm2 $xw $yw $y_vdd
+    via1 $xw $y_vdd
+}
 name vdd metal1 [expr {$left + 0.3}] $y_vdd 6
 name vss metal1 [expr {$left + 0.3}] $y_vss 7
 

@@ -683,17 +683,18 @@ Precharge
 ---------
 
 While pre is high, the block mirrors iref_pre into a replica of the VCO control device at eight times
-its current (lvt NMOS of 104/0.5 um over 32 res_high_po_0p35 of l = 2.35 um and a clamp of 128/1 um
-on its own copy of the clamp bias) and connects the diode-connected replica to vctrl and vc1 through
-pass gates. The feed is 42.5 times iref, less the current of a long NMOS (5.1/4 um) whose gate is
-pre. With pre low, the reference mirror and the sink are off and both pass gates are open, so the
-block draws only leakage. The ``precharge`` bench loads the ring with the prescaler and div32, as
-in the loop, and reads the VCO frequency 14 to 30 ns after pre falls.
+its current (lvt NMOS of 144/0.5 um over 32 res_high_po_0p35 of l = 1.68 um and a clamp of
+138.4/0.65 um on its own copy of the clamp bias) and connects the diode-connected replica to vctrl
+and vc1 through pass gates. The feed is 53 times iref, less the current of a long NMOS (4.6/4 um)
+whose gate is pre. With pre low, the reference mirror and the sink are off and both pass gates are
+open, so the block draws only leakage. The ``precharge`` bench loads the ring with the prescaler and
+div32, as in the loop, and reads the VCO frequency 14 to 30 ns after pre falls.
 
-The five corners of the specification and every crossing except fast silicon with high resistance
-land within 599 to 681 MHz. Those two crossings land near 450 MHz and miss the row (see below).
+With the drawn VCO the landing is 552 MHz at ss_cold and 581 to 696 MHz at the other corners, so
+precharge_start is missed at ss_cold (see Refit for the drawn ring below). The table below is the
+landing with the schematic ring, before the VCO was drawn.
 
-.. list-table:: Landing after pre against the lock voltage (frequency and voltages from ``precharge``, run ``/work/runs/precharge/sink_a85_b5.1``, lock voltage from the VCO with its prescaler and divider at fixed controls, run ``/work/runs/precharge/ana``)
+.. list-table:: Landing after pre with the schematic ring (frequency and voltages from ``precharge``, run ``/work/runs/precharge/sink_a85_b5.1``, lock voltage from the VCO with its prescaler and divider at fixed controls, run ``/work/runs/precharge/ana``)
    :header-rows: 1
 
    * - Corner or crossing
@@ -821,9 +822,29 @@ Reference diode out of headroom
 
 vc1 late at the slow corners
    At 401 ns vc1 was 22 mV above vctrl at ss_cold and 29 mV below it at ss_hot (run
-   ``/work/runs/precharge/sink_a85_b5.1``). The pass gate to vc1 has little gate drive at 1.62 V
-   and slow silicon, so C1 has not settled within the four reference periods. Wider pass gates on
-   vc1 are the next step.
+   ``/work/runs/precharge/sink_a85_b5.1``). The pass gate to vc1 had little gate drive at 1.62 V
+   and slow silicon, so C1 had not settled within the four reference periods. The vc1 pass gate is
+   now three times wider (12 and 24 um). With vc1 settled, the landing at ss_cold fell from 599 to
+   585 MHz and at ss_hot rose from 603 to 617 MHz (``signoff sim`` runs ``pre_sw3_*``), so the
+   earlier fit had leaned on the unsettled vc1.
+
+Refit for the drawn ring
+   The drawn VCO has a new control device (18/0.5 um, resistors of l = 1.68 um, clamp
+   17.3/0.65 um) and a floor of 4.25 times iref. The replica follows it eight times. With the feed
+   and sink scaled from the last fit (76 times iref, sink 7.14/4 um) the landing was 578 MHz at
+   ss_cold and 766 to 802 MHz at tt, ff_cold and ff_hot (runs ``p4_*``). Runs with the feed 10%
+   lower and with the sink removed (``prex2/out_feed_*``, ``prex2/out_nosink_*``) gave a linear model,
+   whose best point still left 58 MHz of error. That point (feed 51 times iref, sink 4.14/4 um,
+   run ``prex2/out_fit_*``) and a neighbour (53 times iref, sink 4.6/4 um, ``prex2/out_fit2_*``)
+   landed at 553 and 552 MHz at ss_cold and at 578 to 695 and 581 to 696 MHz elsewhere. The
+   second is kept. The landing ratio between ff_cold and ss_cold is 1.26 against the 1.21 that the
+   window leaves, because the drawn ring's Kvco at ff_cold (1.70 GHz/V) turns each millivolt of the
+   replica's error into more frequency than before. This is the third recorded attempt on
+   precharge_start (plain copy, sink fitted for the schematic ring, sink refitted for the drawn
+   ring), and the row stays open at ss_cold with 551.8 MHz. The landing is above the prescaler's
+   300 MHz floor, so the detector sees the right sign of error, but the lock time from there has
+   not been run and waits for the loop model. A frequency-locked step during pre,
+   which compares the ring with the reference, is the scheme to try next (design review row 26).
 
 Prescaler layout
 ----------------

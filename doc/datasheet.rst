@@ -8,10 +8,11 @@ switches, a passive second-order filter, a five-stage current-starved ring VCO a
 whose first stage is a ratioed pseudo-NMOS divide-by-2 driven straight from the ring. A
 temperature-flat bias feeds the pump, the VCO and the precharge replica.
 
-Every figure on this page comes from ngspice on the schematic, with junction areas on every device
-and estimated wire loads of 5 fF between blocks and 1 fF inside the VCO and prescaler. No block is
-drawn yet. The run that made each figure is named beside it, and the full table by corner is in
-the results page.
+Every figure on this page comes from ngspice. The VCO and prescaler are drawn, and every bench
+that contains them simulates their extracted layouts (capacitance only). The other blocks are
+simulated from their schematics, with junction areas on every device and estimated wire loads of
+5 fF between blocks. The run that made each figure is named beside it, and the full table by
+corner is in the results page.
 
 Pins
 ----
@@ -83,9 +84,9 @@ Characteristics
 
 Figures over the five corners of the specification (tt at 1.8 V and 27 C, ss at 1.62 V and ff at
 1.98 V, each at -40 and 85 C), from the sign-off run of 23 December 2026
-(``signoff run signoff/cuypll.toml`` made by ``.ci/run`` in a fresh clone of commit 449d2b4) on the
-schematic. The bench that prints each figure is named
-in the last column. The results page gives every row at every corner.
+(``signoff run signoff/cuypll.toml`` made by ``.ci/run`` in a fresh clone of commit 421c7d9). The
+bench that prints each figure is named in the last column. The results page gives every row at
+every corner.
 
 .. list-table::
    :header-rows: 1
@@ -95,75 +96,87 @@ in the last column. The results page gives every row at every corner.
      - Limit
      - Bench
    * - Lock time from enable, discharged filter, tt
-     - 2.15 us
+     - 2.25 us
      - at most 4 us
      - ``acquire``
    * - Locked frequency error, last four reference periods
-     - 0.001 to 0.11%
+     - 0.00005 to 0.0004%
      - at most 0.2%
      - ``lock``
    * - Static phase offset at the detector inputs
-     - 200 to 585 ps (not met)
+     - 3.3 to 19.4 ps
      - at most 100 ps
      - ``lock``
    * - Cycle-to-cycle period variation, peak to peak
-     - 4.9 to 11.9 ps (not met at ff)
+     - 1.9 to 3.9 ps
      - at most 10 ps
      - ``lock``
    * - Supply power, locked, tt
-     - 1.62 mW
+     - 2.39 mW
      - at most 3 mW
      - ``lock``
-   * - Supply current with en low
-     - at most 19 nA (ff_hot)
-     -
-     - ``startup``
+   * - Supply current with en low, after running
+     - 1.7 to 6.3 uA
+     - at most 10 uA (project)
+     - ``lock``
    * - VCO frequency at vctrl = 0.5 V
-     - 327 to 402 MHz
+     - 373 to 404 MHz
      - at most 576 MHz
      - ``vco``
    * - VCO frequency at vctrl = 1.1 V
-     - 711 to 1106 MHz
+     - 746 to 1100 MHz
      - at least 704 MHz
      - ``vco``
    * - VCO frequency with vctrl at the supply
-     - 750 to 1188 MHz
+     - 769 to 1169 MHz
      - at most 1200 MHz
      - ``vco``
    * - VCO floor frequency (vctrl = 0)
-     - 323 to 372 MHz
+     - 312 to 387 MHz
      - at least 100 MHz (project)
      - ``vco``
-   * - Kvco at 640 MHz
-     - 0.52 to 1.57 GHz/V
+   * - Kvco at 640 MHz, corners and supply crossings
+     - 0.65 to 1.70 GHz/V
      -
      - ``vco``
-   * - Lock voltage
-     - 0.73 to 0.93 V
+   * - Lock voltage, corners and supply crossings
+     - 0.70 to 0.86 V
      -
      - ``vco``, ``lock``
+   * - Precharge landing frequency
+     - 552 to 697 MHz (not met at ss_cold)
+     - 580 to 700 MHz (project)
+     - ``precharge``
    * - Pump current, up and dn, after en rises
-     - 27.1 to 36.7 uA
-     -
+     - 27.1 to 37.3 uA
+     - 25 to 40 uA (project)
      - ``cp_start``
+   * - Pump offset, ref and fb in phase, 0.6 to 1.0 V
+     - -26.8 to 23.8 ps
+     - -50 to 50 ps (project)
+     - ``cp_offset``
    * - Pump mismatch, 0.5 to 1.1 V, worst of 40 samples
-     - 2.44%
+     - 2.94%
      - at most 5%
      - ``cp``
    * - Detector reset pulse
-     - 220 to 446 ps
+     - 210 to 437 ps
      - 150 to 600 ps (project)
      - ``pfd``
    * - Prescaler, 300 MHz to 1.2 GHz in
      - no miscount, also in 40 samples at ss_cold and ss_hot
      - none
      - ``prescaler``
+   * - Prescaler supply current with en low
+     - 0.01 to 56 nA
+     - at most 100 nA (project)
+     - ``prescaler_off``
    * - Bias start-up, worse of en edge and supply ramp
-     - 107 to 391 ns
+     - 107 to 392 ns
      - at most 500 ns
      - ``startup``
-   * - Bias current into each consumer
-     - 16.7 to 22.7 uA
+   * - Bias current into the VCO
+     - 14.0 to 21.8 uA
      -
      - ``startup``
 
@@ -180,12 +193,19 @@ Curves
    Acquisition from enable at tt (``acquire`` bench): vctrl, and the average output frequency in
    each reference period with the 0.2% band around 640 MHz.
 
-Both figures are drawn by ``doc/plots.py`` from the ``vco`` and ``acquire`` runs of a sign-off run
-of the same sources, made on 23 December 2026 outside CI, whose figures equal those of the CI run
-named above.
+Both figures are drawn by ``doc/plots.py`` from the ``vco`` and ``acquire`` run folders of the CI
+run named above.
+
+.. figure:: img/vco_layout.png
+
+   The VCO as drawn, 74.1 by 28.6 um.
+
+.. figure:: img/prescaler_layout.png
+
+   The prescaler as drawn, 21.1 by 9.66 um.
 
 Limitations
 -----------
 
-The lock output, the loop model and the layouts of the VCO and prescaler are not built yet. The
-open items, each with its best figure, are listed in ``signoff/pending``.
+The lock output and the loop model are not built yet, and the precharge lands under its window at
+ss_cold. The open items, each with its best figure, are listed in ``signoff/pending``.

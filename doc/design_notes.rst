@@ -83,6 +83,20 @@ The whole loop then costs about 5.8 CPU minutes a simulated microsecond at tt (1
 62 s for the open-loop check of the preset, 56 s for the pump's zero-charge skew, 16 s to time the
 first fb edge and 7.5 min for 1.4 us of loop and its power-down tail.
 
+CI cost with the drawn blocks
+   In ``.ci/run`` on a fresh clone of commit 421c7d9 (eight cores, every core busy), the loop's
+   sign-off took 17811 s of CPU in 2250 s. Estimated from the file times of each run folder, the
+   five ``lock`` runs took 163 minutes, 22 of them in the main locked run at ss_cold (1.4 us of loop
+   and the power-down tail) and about 10 in the search, open-loop and offset decks. The prescaler's
+   160 mismatch samples and corner runs took 58 minutes, ``acquire`` 32 minutes, the ``vco`` runs
+   17 minutes and every other bench 27 minutes together. The drawn VCO (widened starving mirrors,
+   186 capacitors in its extracted netlist) and the 10 ps step limit roughly doubled the cost of a loop run against
+   the schematic figures above. The whole of CI, at 309 CPU minutes, is over the aim of 180, and the
+   ``lock`` and ``acquire`` runs are over 25 minutes each. This is open. A step limit of 12 ps
+   (the step floor read 0.12 to 0.24 ps at 10 ps with the drawn ring), ten locked periods in place
+   of fourteen (the settling figure reads 0.1 to 1.5 ps against its 5 ps limit) and a 10 ps step on
+   the prescaler bench are the next cuts, each to be checked against its own figure.
+
 Architecture change: precharge split from the pump
 --------------------------------------------------
 
@@ -935,7 +949,7 @@ about 1.3 ns at ss_cold, which is why the level is taken from 2 ns.
    * - Corner
      - Idle current (nA), schematic / extracted
      - Highest d2 level (mV), schematic / extracted
-* - tt
+   * - tt
      - 0.35 / 0.35
      - 0.08 / 1.06
    * - ss_cold
@@ -1004,7 +1018,7 @@ LVS match, prescaler_range met on the extracted block at every corner, planted f
      - Miscounts
      - Worst low level (mV)
      - Delay (ps)
-* - tt
+   * - tt
      - 300
      - 0
      - 71

@@ -197,7 +197,7 @@ the five corners of the specification, and the last column names the row that no
        edges from its wrap), the filter at the VCO search's voltage checked with the loop held
        open, and the first reference edge placed where the pump's net charge is zero. The change
        of the mean offset between the last two four-period windows is printed and held to 5 ps.
-     - project row ``lock_settling``, and one 6 us ``lock`` run at ss_hot outside CI
+     - project row ``lock_settling``; a 6 us ``lock`` run at ss_hot outside CI (``make lock-long``) has not been made yet
    * - 23
      - The ``precharge`` bench ran the VCO without the prescaler and divider on osc, a ring about
        3% faster than the loop's. The ``startup`` bench loaded the bias with one small diode per

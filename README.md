@@ -29,12 +29,19 @@ dividers on the next rising edge.
 
 ## Results
 
-In the sign-off run named under the table, the acquisition from enable locks at typical in 2.15 us
-on the schematic. The static phase offset and, at the fast
-corners, the cycle-to-cycle variation of the locked loop still miss their limits, and the pump's
-own offset is the main cause (see Design notes, Charge pump). Every unmet row and every part not yet
-built is listed in `signoff/pending` with its reason. All figures are from the schematic, because
-no block is drawn yet.
+The table gives the worst figure of every row over the five corners of the specification, from
+the sign-off run named under it. The VCO and prescaler are drawn, and every bench that contains
+them simulates their extracted layouts (capacitance only). The other blocks are simulated from
+their schematics. With the filter preset to each corner's lock voltage, the locked loop reads at
+most 19.4 ps of static phase offset and 3.9 ps of cycle-to-cycle variation, and the acquisition
+from enable locks at typical in 2.25 us. The precharge lands at 551.8 MHz at ss_cold, under its
+580 MHz limit. The loop model, the lock detector and the jitter estimate are not built yet. Every
+unmet row and every part not yet built is listed in `signoff/pending` with its reason.
+
+The second table sets the drawn blocks' rows after extraction against the schematic. The
+schematic VCO carries no wire estimates once drawn, and without its wiring the ring runs above
+640 MHz at every control (981 MHz with the control at 0 V at tt), so the vco bench finds no lock
+crossing and prints no figures. The prescaler's schematic was run without mismatch samples.
 
 <!-- results begin -->
 | Row | Limit | Worst | Where | View | Status |
@@ -44,34 +51,57 @@ no block is drawn yet.
 | phase_margin | >= 50 deg | | | | not built, pending |
 | jitter_rms | <= 10 ps | | | | stretch, not built |
 | model_agreement | <= 20 % | | | | not built, pending |
-| phase_offset | <= 100 ps | 585.4 ps | ss_cold | schematic | missed, pending |
-| period_jitter | <= 10 ps | 11.91 ps | ff_cold | schematic | missed, pending |
-| locked_frequency | <= 0.2 % | 0.1055 % | ss_cold | schematic | met |
-| power | <= 3 mW | 1.618 mW | tt | schematic | met |
-| acquisition | <= 4 us | 2.145 us | tt | schematic | met |
-| vco_low | <= 576 MHz | 401.7 MHz | ff_hot | schematic | met |
-| vco_high | >= 704 MHz | 711.5 MHz | ss_hot | schematic | met |
-| vco_ceiling | <= 1200 MHz | 1188 MHz | ff_cold | schematic | met |
-| prescaler_range | <= 0 edges | 0 edges | tt fin=300000000.0 | schematic | met |
-| prescaler_mismatch | <= 0 edges | 0 edges | ss_cold fin=300000000.0 sample 1 | schematic | met |
-| pump_mismatch | <= 5 % | 2.44 % | ss_cold sample 15 | schematic | met |
-| bias_startup | <= 500 ns | 390.9 ns | ss_cold | schematic | met |
+| phase_offset | <= 100 ps | 19.39 ps | ss_hot | extracted VCO and prescaler | met |
+| period_jitter | <= 10 ps | 3.863 ps | ss_cold | extracted VCO and prescaler | met |
+| locked_frequency | <= 0.2 % | 0.0004468 % | tt | extracted VCO and prescaler | met |
+| power | <= 3 mW | 2.39 mW | tt | extracted VCO and prescaler | met |
+| acquisition | <= 4 us | 2.245 us | tt | extracted VCO and prescaler | met |
+| vco_low | <= 576 MHz | 404.4 MHz | tt | extracted VCO and prescaler | met |
+| vco_high | >= 704 MHz | 746 MHz | ss_cold | extracted VCO and prescaler | met |
+| vco_ceiling | <= 1200 MHz | 1169 MHz | ff_cold | extracted VCO and prescaler | met |
+| prescaler_range | <= 0 edges | 0 edges | tt fin=300000000.0 | extracted VCO and prescaler | met |
+| prescaler_mismatch | <= 0 edges | 0 edges | ss_cold fin=300000000.0 sample 1 | extracted VCO and prescaler | met |
+| pump_mismatch | <= 5 % | 2.939 % | ss_cold sample 6 | schematic | met |
+| bias_startup | <= 500 ns | 391.5 ns | ss_cold | schematic | met |
 | lockdet_bench | <= 0  | | | | not built, pending |
 | lockdet_reset | <= 0  | | | | not built, pending |
 | lockdet_route | <= 0  | | | | not built, pending |
 | lockdet_setup | >= 0 ns | | | | not built, pending |
 | lockdet_hold | >= 0 ns | | | | not built, pending |
-| vco_floor (project) | >= 100 MHz | 322.9 MHz | ss_cold | schematic | met |
-| vco_high_crossing (project) | >= 704 MHz | 800.6 MHz | ss_hot vdd=1.98 | schematic | met |
-| vco_low_crossing (project) | <= 576 MHz | 417.1 MHz | ff_hot vdd=1.62 | schematic | met |
-| vco_ceiling_crossing (project) | <= 1200 MHz | 998 MHz | ff_cold vdd=1.62 | schematic | met |
+| vco_floor (project) | >= 100 MHz | 311.6 MHz | ff_hot | extracted VCO and prescaler | met |
+| vco_high_crossing (project) | >= 704 MHz | 859.7 MHz | ss_hot vdd=1.98 | extracted VCO and prescaler | met |
+| vco_low_crossing (project) | <= 576 MHz | 413.6 MHz | ff_hot vdd=1.62 | extracted VCO and prescaler | met |
+| vco_ceiling_crossing (project) | <= 1200 MHz | 991.2 MHz | ff_hot vdd=1.62 | extracted VCO and prescaler | met |
 | sequence_order (project) | <= 0  | 0  | tt | schematic | met |
-| pfd_reset (project) | >= 150 and <= 600 ps | 220 ps | ff_cold | schematic | met |
-| precharge_start (project) | >= 580 and <= 700 MHz | 510.6 MHz | ss_hot | schematic | missed, pending |
-| pump_start (project) | >= 25 and <= 40 uA | 27.28 uA | ss_cold | schematic | met |
-| pump_offset (project) | >= -50 and <= 50 ps | 183.9 ps | ff_hot | schematic | missed, pending |
+| lock_settling (project) | <= 5 ps | 1.455 ps | ss_hot | extracted VCO and prescaler | met |
+| power_down (project) | <= 10 uA | 6.321 uA | ff_hot | extracted VCO and prescaler | met |
+| lock_step_floor (project) | <= 1 ps | 0.2403 ps | ff_hot | extracted VCO and prescaler | met |
+| prescaler_off (project) | <= 100 nA | 56.15 nA | ff_hot | extracted VCO and prescaler | met |
+| prescaler_off_output (project) | <= 100 mV | 1.36 mV | ff_hot | extracted VCO and prescaler | met |
+| pfd_reset (project) | >= 150 and <= 600 ps | 209.5 ps | ff_cold | schematic | met |
+| pfd_hold (project) | <= 0  | 0  | tt | schematic | met |
+| precharge_start (project) | >= 580 and <= 700 MHz | 551.8 MHz | ss_cold | extracted VCO and prescaler | missed, pending |
+| pump_start (project) | >= 25 and <= 40 uA | 27.1 uA | ss_cold | schematic | met |
+| pump_offset (project) | >= -50 and <= 50 ps | -26.82 ps | ss_hot | schematic | met |
+| bias_ctat_margin (project) | >= 45 deg | 48.69 deg | ff_cold | schematic | met |
+| bias_ptat_peak (project) | <= 0.5  | 0.3539  | ss_cold | schematic | met |
+| bias_kicker_off (project) | >= 200 mV | 546.1 mV | ff_hot | schematic | met |
 
-Figures from the sign-off run made by .ci/run (signoff run signoff/cuypll.toml) in a fresh clone of commit 449d2b4 on 23 December 2026. Generated by doc/results.py from the run's spec/values.csv.
+Figures from .ci/run (signoff run signoff/cuypll.toml) in a fresh clone of commit 421c7d9 on 23 December 2026. Generated by doc/results.py from the run's spec/values.csv.
+
+| Row | Limit | Extracted, worst | Margin | Schematic, worst | Margin |
+|---|---|---|---|---|---|
+| vco_low | <= 576 MHz | 404.4 MHz (tt) | 29.8 % | no value |  |
+| vco_high | >= 704 MHz | 746 MHz (ss_cold) | 6.0 % | no value |  |
+| vco_ceiling | <= 1200 MHz | 1169 MHz (ff_cold) | 2.6 % | no value |  |
+| prescaler_range | <= 0 edges | 0 edges (tt fin=300000000.0) |  | 0 edges (tt fin=300000000.0) |  |
+| prescaler_mismatch | <= 0 edges | 0 edges (ss_cold fin=300000000.0 sample 1) |  | no value |  |
+| vco_floor | >= 100 MHz | 311.6 MHz (ff_hot) | 211.6 % | no value |  |
+| vco_high_crossing | >= 704 MHz | 859.7 MHz (ss_hot vdd=1.98) | 22.1 % | no value |  |
+| vco_low_crossing | <= 576 MHz | 413.6 MHz (ff_hot vdd=1.62) | 28.2 % | no value |  |
+| vco_ceiling_crossing | <= 1200 MHz | 991.2 MHz (ff_hot vdd=1.62) | 17.4 % | no value |  |
+
+Extracted figures from .ci/run (signoff run signoff/cuypll.toml) in a fresh clone of commit 421c7d9 on 23 December 2026; schematic figures from `signoff sim --schematic` on the same sources, where the drawn blocks carry no wire estimates. Generated by doc/results.py.
 <!-- results end -->
 
 ## Use
@@ -93,11 +123,14 @@ datasheet's curves from them.
 
 ## CI time
 
-`.ci/run` in a fresh clone of commit 449d2b4, with an empty HOME, on a machine with eight cores,
-took 66 minutes: 2 s for the Python packages, 8 s for the tests and 3953 s for the whole
-`signoff run`. The five `lock` runs and the `acquire` run start first and set the time, so the
-run is over the 30 minute aim. It ended SIGNOFF OPEN. In an earlier sign-off run of the same
-sources on the same machine, each `lock` run took 48 to 58 minutes and `acquire` 63 minutes.
+`.ci/run` in a fresh clone of commit 421c7d9, with an empty HOME, on a machine with eight cores,
+took 2421 s (40.4 minutes) of wall time and 18563 s (309 minutes) of CPU time: 30 s of CPU for the
+tests, 396 s for `signoff run signoff/vco.toml`, 319 s for `signoff/prescaler.toml` and 17811 s for
+`signoff/cuypll.toml`. Within the last, the five `lock` runs took 163 minutes (the longest 33
+minutes), the prescaler's 160 mismatch samples and corner runs 58 minutes, and the `acquire` run
+32 minutes, estimated from the run folders' file times. The drawn blocks end SIGNOFF PASS and the
+loop SIGNOFF OPEN. The run is over the aim of 180 CPU minutes with no single run over 25 minutes
+(see Design notes, Simulation cost of the loop).
 
 ## Ports
 
@@ -112,17 +145,17 @@ The lock output waits for the lock detector, which is not built yet.
 
 ## Tools
 
-The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and
-pytest, and `signoff`, the sign-off command installed on this machine. The last line of a
-`signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failing item is listed in `signoff/pending`.
+The project needs ngspice 45, Magic, Netgen and KLayout, the sky130A PDK under `$PDK_ROOT`,
+Python 3 with numpy, scipy and pytest, and `signoff`, the sign-off command installed on this
+machine. `make layout` draws the VCO and prescaler with Magic and extracts them through
+`signoff extract`. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 
 ## Documents
 
 - `doc/datasheet.rst` gives the pins, operating conditions, characteristics and main curves.
 - `doc/results.rst` lists every row at every corner (generated by `doc/results.py`).
 - `doc/lock_detector.rst` holds the design rule of the lock detector, which is not built yet.
-
 - `doc/design_review.rst` holds the review of the plan and the runs that cover each finding.
 - `doc/design_notes.rst` keeps each design failure with its cause and fix, and the simulation
   cost that sized the long benches.

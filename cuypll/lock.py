@@ -15,8 +15,8 @@ REF_PERIOD = 100e-9
 # 10 ps and free steps at tt), so a search at another step would preset the filter off the loop's voltage.
 MAX_STEP = 10e-12
 
-# With the step held at 12 ps, the default relative tolerance and KLU cut the CPU time by a third and
-# leave the period variation of a lone VCO near 0.1 ps. At 15 ps it reached 1.1 ps at ss_cold.
+# With the step held, the default relative tolerance and KLU cut the CPU time by a third. The drawn ring's
+# lone period variation reads 0.1 to 0.25 ps at 10 ps, against up to 1.6 ps at 12 ps on the wider ring.
 OPTIONS = ".option reltol=1e-3 klu"
 
 SEARCH_ENABLE = 1e-9

@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/cuypll.toml
 CORNER ?= tt
 
-.PHONY: all deps test cases lock lock-long acquire vco bench signoff crossings plots layout clean
+.PHONY: all deps test cases lock lock-long acquire vco bench signoff crossings precharge-spread plots layout clean
 
 all: test
 
@@ -39,9 +39,18 @@ signoff: deps
 CROSSINGS := ss_cold_hv,ss_hot_hv,ff_cold_lv,ff_hot_lv,ss_cold_rlo,ss_hot_rlo,ff_cold_rhi,ff_hot_rhi
 CROSSING_BENCHES := vco prescaler precharge cp cp_offset cp_start pfd startup sequence bias_loops
 
+# signoff sim exits with 1 when a row is missed, which the page keeps; a row not measured stops the page
 crossings: deps
-	$(SIGNOFF) sim crossings/cuypll_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings
+	$(SIGNOFF) sim crossings/cuypll_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings || test $$? -eq 1
 	$(PYTHON) doc/crossings.py build/crossings
+
+# the precharge landing under mismatch at the ends of its window, and over temperature and supply
+# at each process; signoff sim exits with 1 when a row is missed, which these records keep
+SPREAD_TEMPS := -40,-10,20,50,85
+SPREAD_SUPPLIES := 1.62,1.8,1.98
+precharge-spread: deps
+	$(SIGNOFF) sim crossings/cuypll_crossings.toml precharge --corner ss_cold,ff_cold --out build/precharge_mismatch || test $$? -eq 1
+	$(SIGNOFF) sim crossings/cuypll_crossings.toml precharge --corner tt,ss_cold,ff_cold --samples 0 --at temp=$(SPREAD_TEMPS) --at vdd=$(SPREAD_SUPPLIES) --out build/precharge_sweep || test $$? -eq 1
 
 # drawn blocks, each from layout/NAME.tcl with its configuration signoff/NAME.toml
 LAYOUTS += prescaler

@@ -13,10 +13,11 @@ cload clk_out 0 100f
 
 .ic v(xpll.vctrl)=0 v(xpll.vc1)=0
 
-* Lock is judged on reference-period averages, so a 20 ps step limit is enough here (1.3 ps of
-* numerical period variation). Free steps would add 6 ps and move the ring's frequency by 0.2%.
+* Lock is judged on reference-period averages, so a 30 ps step limit is enough here: no period
+* figure is read. Free steps would move the ring's frequency by 0.2% or more. The run ends 1.5 us
+* after lock, which the lock-time measurement needs to show that lock holds.
 .option reltol=1e-3 klu
-.tran 20p 4u
+.tran 30p 3.85u
 
 .control
 set wr_singlescale

@@ -47,6 +47,13 @@ meas tran last when v(clk_out)=half rise=11 td=415n
 let precharge_mhz = 10 / (last - first) / 1e6
 echo "precharge_freq_mhz = $&precharge_mhz"
 
+* step on vctrl as pre falls (401 to 401.2 ns): charge from the switches and the replica node as the
+* sink turns off on the same edge; vctrl also starts to relax towards vc1 through the filter's R
+meas tran vctrl_before find v(vctrl) at=400.9n
+meas tran vctrl_after find v(vctrl) at=402n
+let pre_kick_mv = (vctrl_after - vctrl_before) * 1e3
+echo "pre_kick_mv = $&pre_kick_mv"
+
 * supply current of the precharge with pre low, after pre and before it
 meas tran idle_after avg i(vsense) from=410n to=440n
 meas tran idle_before find i(vsense) at=0.9n

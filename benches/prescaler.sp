@@ -1,7 +1,9 @@
 prescaler divide range from a starved ring stage
 
 .param period = {1 / fin}
-.param tstop = {2n + 62 * period}
+* 10 input periods to settle and 40 counted, and the divider's first stage checked up to the 48th;
+* 54 periods leave margin
+.param tstop = {2n + 54 * period}
 
 * supply and enable
 vsup vdd 0 {vdd}
@@ -35,9 +37,11 @@ cw_stage1 stage1 0 3f
 cw_stage3 stage3 0 3f
 
 xpre osc en d2 d2_b vdd 0 prescaler
-xdiv d2 rst_b fb vdd 0 div32
 
-.include ../spice/div32.spice
+* the divider's first two stages, as in div32: the first is the prescaler's load and is checked, the
+* second loads the first; the later stages do not reach the prescaler
+xstage1 d2 q1_b rst_b 0 0 vdd vdd q1 q1_b sky130_fd_sc_hd__dfrbp_1
+xstage2 q1 q2_b rst_b 0 0 vdd vdd q2 q2_b sky130_fd_sc_hd__dfrbp_1
 
 * divider reset released after 1 ns
 vrst rst_src 0 pwl(0 0 1n 0 1.1n {vdd})
@@ -47,15 +51,16 @@ rrst rst_src rst_b 50
 cw_osc osc 0 5f
 cw_d2 d2 0 5f
 cw_d2_b d2_b 0 5f
-cw_fb fb 0 5f
 
-.tran 5p {tstop} 0 20p
+* the figures are edge counts and the lowest level of the ratioed nodes, so a 40 ps step limit
+* (20 points in a 1.2 GHz period) is enough
+.tran 10p {tstop} 0 40p
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata prescaler v(osc) v(d2) v(vdd) v(xpre.master) v(xpre.master_b) v(xpre.slave) v(xpre.slave_b) v(xdiv.q1)
+wrdata prescaler v(osc) v(d2) v(vdd) v(xpre.master) v(xpre.master_b) v(xpre.slave) v(xpre.slave_b) v(q1)
 .endc
 
 .end

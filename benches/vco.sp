@@ -84,26 +84,42 @@ let vhigh = vlock + 0.01
 set vlow = $&vlow
 set vhigh = $&vhigh
 
-* slope either side of 640 MHz
-alter vctl dc = $vlow
-tran 10p 30n 0 50p
-wrdata kvco_lo v(clk_out) v(vctrl) v(vdd)
-meas tran first when v(clk_out)=$half rise=1 td=10n
-meas tran last when v(clk_out)=$half rise=9 td=10n
-let freq = 8 / (last - first)
-set flow = $&freq
-alter vctl dc = $vhigh
-tran 10p 30n 0 50p
-wrdata kvco_hi v(clk_out) v(vctrl) v(vdd)
-meas tran first when v(clk_out)=$half rise=1 td=10n
-meas tran last when v(clk_out)=$half rise=9 td=10n
-let freq = 8 / (last - first)
-set fhigh = $&freq
+* slope either side of 640 MHz; where the curve bends between the coarse points (slow silicon at
+* 1.98 V with low resistance put 640 MHz 40 mV from the first pair), a second pair is taken around
+* the first pair's crossing
+set again = 1
+repeat 2
+  if $again > 0
+    alter vctl dc = $vlow
+    tran 10p 30n 0 50p
+    wrdata kvco_lo v(clk_out) v(vctrl) v(vdd)
+    meas tran first when v(clk_out)=$half rise=1 td=10n
+    meas tran last when v(clk_out)=$half rise=9 td=10n
+    let freq = 8 / (last - first)
+    set flow = $&freq
+    alter vctl dc = $vhigh
+    tran 10p 30n 0 50p
+    wrdata kvco_hi v(clk_out) v(vctrl) v(vdd)
+    meas tran first when v(clk_out)=$half rise=1 td=10n
+    meas tran last when v(clk_out)=$half rise=9 td=10n
+    let freq = 8 / (last - first)
+    set fhigh = $&freq
+    let vlock = $vlow + (640e6 - $flow) * ($vhigh - $vlow) / ($fhigh - $flow)
+    let vmid = ($vlow + $vhigh) / 2
+    set again = 0
+    if abs(vlock - vmid) > 0.01
+      set again = 1
+      let vlow = vlock - 0.01
+      let vhigh = vlock + 0.01
+      set vlow = $&vlow
+      set vhigh = $&vhigh
+    end
+  end
+end
 
-* even and odd periods at lock
-let vlock = $vlow + (640e6 - $flow) * ($vhigh - $vlow) / ($fhigh - $flow)
+* even and odd periods at lock, at the lock bench's step floor (0.4 ps or less at 10 ps)
 alter vctl dc = $&vlock
-tran 2p 50n 0 5p
+tran 5p 50n 0 10p
 wrdata lock v(clk_out) v(vctrl) v(vdd)
 .endc
 

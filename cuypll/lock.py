@@ -11,26 +11,34 @@ from cuypll import bench, measure, netlist, waves
 TARGET_HZ = 640e6
 REF_PERIOD = 100e-9
 
-# One time-step limit for the search and the loop. The ring's frequency moves with the step (0.2% between
-# 10 ps and free steps at tt), so a search at another step would preset the filter off the loop's voltage.
-MAX_STEP = 10e-12
+# One time-step limit for the fine search rounds and the loop. The ring's frequency moves with the step
+# (0.2% between 10 ps and free steps at tt), so a search at another step would preset the filter off the
+# loop's voltage. The drawn ring's lone period variation reads 0.02 to 0.51 ps at 12 ps over the five
+# corners, against 0.02 to 0.40 ps at 10 ps, for 17% fewer time points.
+MAX_STEP = 12e-12
 
-# With the step held, the default relative tolerance and KLU cut the CPU time by a third. The drawn ring's
-# lone period variation reads 0.1 to 0.25 ps at 10 ps, against up to 1.6 ps at 12 ps on the wider ring.
+# The first search round only brackets 640 MHz for a round at 10 mV spacing; its coarser step moves the
+# frequency by under 0.1%, about 0.5 mV of control.
+COARSE_STEP = 20e-12
+
+# With the step held, the default relative tolerance and KLU cut the CPU time by a third.
 OPTIONS = ".option reltol=1e-3 klu"
 
 SEARCH_ENABLE = 1e-9
 SEARCH_FROM = 12e-9
 SEARCH_STOP = 40e-9
-TIMING_STOP = 40e-9
 OPEN_FROM = 30e-9
-OPEN_STOP = 150e-9
+OPEN_STOP = 110e-9
 DIVIDER_PRESET = 3
 OFFSET_SKEWS = (-200e-12, -50e-12, 100e-12)
 OFFSET_FIRST = 20e-9
 OFFSET_FROM = 110e-9
-OFFSET_STOP = 310e-9
-PERIODS = int(os.environ.get("CUYPLL_LOCK_PERIODS", "14"))
+OFFSET_STOP = 210e-9
+# The copy whose inner nodes preset the loop's detector and pump, and the time they are read, just
+# before its second reference edge
+STATE_COPY = 1
+STATE_AT = OFFSET_FIRST + REF_PERIOD - 1e-9
+PERIODS = int(os.environ.get("CUYPLL_LOCK_PERIODS", "10"))
 IDLE_SETTLE = 40e-9
 
 
@@ -90,6 +98,35 @@ def start_state(vdd, released=True):
     return state
 
 
+def inner_nodes(text, cell):
+    """Nets of a subcircuit other than its ports, from its device lines."""
+    ports, nets = None, set()
+    for line in text.splitlines():
+        words = line.split(";")[0].split()
+        if not words:
+            continue
+        if ports is None:
+            if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+                ports = set(words[2:])
+            continue
+        if words[0].lower() == ".ends":
+            break
+        if words[0].startswith("*"):
+            continue
+        if words[0].startswith("+"):
+            raise measure.MeasureError(f"{cell}: continuation lines are not read")
+        params = [index for index, word in enumerate(words) if "=" in word]
+        end = params[0] if params else len(words)
+        kind = words[0][0].lower()
+        if kind in "xm":
+            nets.update(words[1:end - 1])
+        elif kind in "rc":
+            nets.update(words[1:3])
+    if ports is None:
+        raise measure.MeasureError(f"no subcircuit {cell} in the loop's netlist")
+    return sorted(nets - ports - {"0"})
+
+
 def run_ngspice(deck, folder, name, minutes):
     path = folder / f"{name}.sp"
     path.write_text(deck)
@@ -102,7 +139,7 @@ def run_ngspice(deck, folder, name, minutes):
         sys.exit(f"ngspice failed on {path}; see {name}.log")
 
 
-def search_deck(header, cells, values, bare=None):
+def search_deck(header, cells, values, bare=None, step=MAX_STEP):
     """VCO copies at fixed controls, each with its own bias running from the operating point.
 
     A bare copy at the control given, with no prescaler, follows the others; it has no even and odd
@@ -135,7 +172,7 @@ def search_deck(header, cells, values, bare=None):
         lines += [f"cw_{net}{count} {net}{count} 0 5f" for net in ("control", "iref", "osc", "clk")]
         count += 1
     vectors = " ".join(f"v(clk{index})" for index in range(count))
-    lines += [f".tran {MAX_STEP:.3g} {SEARCH_STOP:.4g}", ".control", "set wr_singlescale", "set wr_vecnames",
+    lines += [f".tran {step:.3g} {SEARCH_STOP:.4g}", ".control", "set wr_singlescale", "set wr_vecnames",
               f"save {vectors}", "run", f"wrdata search.txt {vectors}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -153,19 +190,22 @@ def search_edges(folder, count, vdd):
 
 
 def search(header, cells, folder, vdd):
-    """Three rounds, each around the last interpolated crossing of 640 MHz, ending at a 0.5 mV spacing.
+    """Two rounds, the second around the first's interpolated crossing of 640 MHz at a 10 mV spacing.
+
+    Over 10 mV the curve bends by well under 0.1 mV of control, and the open loop corrects what is left.
 
     Only the first divider stage loads the prescaler here, because the later stages do not reach the ring.
     The last round also gives the numerical floor of the period variation at this step limit, from a
     bare copy over its last 20 ns.
     """
     values = np.linspace(0.35, min(1.25, vdd - 0.1), 7)
-    rounds = [(None, 0), (10e-3, 2), (0.5e-3, 1)]
+    rounds = [(None, 0), (10e-3, 2)]
     for round_index, (spacing, count) in enumerate(rounds):
         if spacing is not None:
             values = centre + spacing * np.arange(-count, count + 1)
         bare = centre if round_index == len(rounds) - 1 else None
-        run_ngspice(search_deck(header, cells, values, bare), folder, f"search{round_index}", 20)
+        step = COARSE_STEP if spacing is None else MAX_STEP
+        run_ngspice(search_deck(header, cells, values, bare, step), folder, f"search{round_index}", 20)
         edges = search_edges(folder, values.size + (bare is not None), vdd)
         found = np.array([(edge.size - 1) / (edge[-1] - edge[0]) for edge in edges[:values.size]])
         above = np.nonzero(found >= TARGET_HZ)[0]
@@ -179,9 +219,9 @@ def search(header, cells, folder, vdd):
     return float(centre), float(slope), float(values[1] - values[0]), floor
 
 
-def loop_deck(header, cells, vlock, vdd, stop, ref_first=None, enable_off=None, released=True):
+def loop_deck(header, cells, vlock, vdd, stop, ref_first=None, enable_off=None, released=True, inner=None):
     """The whole loop from the preset; with no ref_first the reference stays low, which times the first fb edge."""
-    state = {"xpll.vctrl": f"{vlock:.6f}", "xpll.vc1": f"{vlock:.6f}", **start_state(vdd, released)}
+    state = {"xpll.vctrl": f"{vlock:.6f}", "xpll.vc1": f"{vlock:.6f}", **start_state(vdd, released), **(inner or {})}
     conditions = " ".join(f"v({node})={value}" for node, value in state.items())
     if ref_first is None:
         reference = "vref ref_source 0 0"
@@ -217,11 +257,12 @@ wrdata loop.txt {vectors}
 """
 
 
-def offset_deck(header, cells, vlock, vdd):
+def offset_deck(header, cells, vlock, vdd, inner):
     """Detector, pump and filter copies at fixed skews of fb against ref, for the skew of zero net charge.
 
     fb comes through two kit inverters, the output stage of the divider's last flip-flop, so that its
-    edge has the loop's shape.
+    edge has the loop's shape. One copy also keeps the inner nodes of its detector and pump, which
+    preset the loop.
     """
     lines = ["* pump charge against skew", f".include {header}", OPTIONS, f".include {cells}", "vsupply vdd 0 {vdd}"]
     conditions = []
@@ -246,10 +287,28 @@ def offset_deck(header, cells, vlock, vdd):
         conditions += [f"v(xpfd{index}.{node})={value}" for node, value in
                        zip(("ra", "rb", "rc", "ru", "fa", "fbl", "fc", "fu"), (vdd, 0, vdd, 0, vdd, 0, vdd, 0))]
         saved += [f"v(ref{index})", f"v(fb{index})", f"i(vsense{index})"]
+        if index == STATE_COPY:
+            saved += [f"v(x{cell}{index}.{node})" for cell in ("pfd", "cp") for node in inner[cell]]
     lines += [".ic " + " ".join(conditions), f".tran {MAX_STEP:.3g} {OFFSET_STOP:.4g}", ".control",
               "set wr_singlescale", "set wr_vecnames", f"save {' '.join(saved)}", "run",
               f"wrdata offset.txt {' '.join(saved)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def inner_state(folder, inner):
+    """The inner nodes of the detector and pump of one offset copy after a whole period, as the loop's preset.
+
+    The operating point leaves the series nodes of the detector's gates and the pump's switch nodes where
+    a long idle puts them, up to 0.6 V from where a period in lock leaves them, and the charge that they
+    share at the first edge moved fb by 22 ps at ss_hot, which took about 1 us to settle.
+    """
+    data = waves.read(folder / "offset.txt")
+    waves.expect_end(data, OFFSET_STOP, "offset.txt")
+    state = {}
+    for cell, nodes in inner.items():
+        for node in nodes:
+            state[f"xpll.x{cell}.{node}"] = f"{float(np.interp(STATE_AT, data['time'], data[f'v(x{cell}{STATE_COPY}.{node})'])):.6f}"
+    return state
 
 
 def zero_charge_skew(folder, vdd):
@@ -282,11 +341,12 @@ def open_loop_frequency(folder, vdd):
 
 
 def first_fb_edge(folder, vdd):
+    """The first fb edge of the open loop; before it the detector has seen no edge, so released or not, the loop
+    runs alike up to there."""
     data = waves.read(folder / "loop.txt")
-    waves.expect_end(data, TIMING_STOP, "loop.txt")
     edges = measure.crossings(data["time"], data["v(xpll.fb)"], vdd / 2)
-    if edges.size == 0:
-        raise measure.MeasureError(f"no fb edge in the first {TIMING_STOP * 1e9:g} ns")
+    if edges.size == 0 or edges[0] > OPEN_FROM:
+        raise measure.MeasureError(f"no fb edge in the first {OPEN_FROM * 1e9:g} ns")
     return float(edges[0])
 
 
@@ -310,7 +370,8 @@ def main():
     opened = folder / "open"
     opened.mkdir(exist_ok=True)
     run_ngspice(loop_deck(header, cells, vlock, vdd, OPEN_STOP, released=False), opened, "loop", 20)
-    correction = (TARGET_HZ - open_loop_frequency(opened, vdd)) / kvco
+    open_frequency = open_loop_frequency(opened, vdd)
+    correction = (TARGET_HZ - open_frequency) / kvco
     vlock += correction
     bench.report("preset_correction_mv", correction * 1e3)
     bench.report("preset_v", vlock)
@@ -319,22 +380,24 @@ def main():
     # offset. Started in phase, a 240 ps offset took about 1 us to settle.
     charge = folder / "offset"
     charge.mkdir(exist_ok=True)
-    run_ngspice(offset_deck(header, cells, vlock, vdd), charge, "offset", 20)
+    text = cells.read_text()
+    inner = {cell: inner_nodes(text, cell) for cell in ("pfd", "cp")}
+    run_ngspice(offset_deck(header, cells, vlock, vdd, inner), charge, "offset", 20)
     offset, gain = zero_charge_skew(charge, vdd)
+    preset = inner_state(charge, inner)
     bench.report("expected_offset_ps", offset * 1e12)
     bench.report("pump_gain_ua", gain * 1e6)
 
-    # the first fb edge with the reference held low sets where the reference edges go
-    timing = folder / "timing"
-    timing.mkdir(exist_ok=True)
-    run_ngspice(loop_deck(header, cells, vlock, vdd, TIMING_STOP), timing, "loop", 20)
-    ref_first = first_fb_edge(timing, vdd) - offset
+    # The first fb edge of the open loop sets where the reference edges go. At the corrected preset the
+    # ring runs at TARGET_HZ in place of open_frequency, a few parts in 10^4 apart, so the edge time is
+    # scaled by their ratio (a few ps); scaling the ring's start-up as well errs by a fraction of that.
+    ref_first = first_fb_edge(opened, vdd) * open_frequency / TARGET_HZ - offset
     bench.report("first_ref_ns", ref_first * 1e9)
 
     window_end = ref_first + PERIODS * REF_PERIOD
     enable_off = window_end + 2e-9
     stop = enable_off + IDLE_SETTLE + REF_PERIOD
-    run_ngspice(loop_deck(header, cells, vlock, vdd, stop, ref_first, enable_off), folder, "loop", 120)
+    run_ngspice(loop_deck(header, cells, vlock, vdd, stop, ref_first, enable_off, inner=preset), folder, "loop", 120)
 
     data = waves.read(folder / "loop.txt")
     waves.expect_end(data, stop, "loop.txt")

@@ -97,6 +97,38 @@ CI cost with the drawn blocks
    of fourteen (the settling figure reads 0.1 to 1.5 ps against its 5 ps limit) and a 10 ps step on
    the prescaler bench are the next cuts, each to be checked against its own figure.
 
+Step floor of the drawn ring
+   A bare copy of the drawn VCO at each corner's lock voltage (the deck of the last search round,
+   40 ns, variation over the last 20 ns, plain ngspice runs in ``/work/runs/s7/floor``) read 0.02 to
+   0.40 ps at 10 ps, 0.02 to 0.51 ps at 12 ps and 0.18 to 0.64 ps at 15 ps, with 4014, 3348 and
+   2681 points. The ``lock`` decks now limit the step to 12 ps, 17% fewer points than 10 ps with
+   half the 1 ps limit to spare; 15 ps would leave a third.
+
+Cuts to the CI cost
+   Each cut was run against its own figures with ``signoff sim`` at one bench and one corner:
+
+   - ``lock``: 12 ps steps, ten locked periods (after the preset of the detector and pump below),
+     a first search round at 20 ps (it only brackets 640 MHz for the next), no third round (the
+     open-loop run corrects what a 10 mV round leaves), the first fb edge taken from the open-loop
+     run in place of a run of its own, 110 ns of open loop in place of 150, and one pump period in
+     the offset deck in place of two. Runs ``/work/runs/s7/lock2_*``: 902 to 1040 s of CPU each,
+     with eleven runs on the eight cores, against 1640 to 1890 s of wall time in the CI run above.
+   - ``acquire``: 30 ps steps and 3.85 us in place of 20 ps and 4 us (the lock-time measurement
+     needs 1.5 us past lock). Run ``/work/runs/s7/acquire_tt``: lock at 2.245 us, as at 20 ps,
+     in 1099 s of CPU against 1828 s of wall time in CI.
+   - ``prescaler``: a 40 ps step limit, 54 input periods in place of 62, and the divider's first
+     two stages as the load in place of the whole div32, whose later stages do not reach the
+     prescaler. At ss_cold with two samples (runs ``psc_new`` and ``psc_old``) the two-stage load
+     took 43.5 s of CPU against 86.6 s, with the low levels within 0.5 mV and the delays within
+     0.1 ps.
+   - ``vco``: the even and odd periods at lock at a 10 ps step limit in place of 5 ps.
+   - Signoff's deck runs took ngspice's default of two threads, so eight runs side by side ran
+     sixteen threads on eight cores: one prescaler sample took 30.0 s of CPU in 16.0 s with two
+     threads and 23.0 s with one, on a loaded machine. ``[spice] init`` now sets one thread a run
+     in each configuration.
+   - Tried and dropped: the default reltol of 1e-3 on the ``sequence`` deck saved 7% of its points
+     and on ``startup`` none.
+
 Architecture change: precharge split from the pump
 --------------------------------------------------
 
@@ -1478,3 +1510,16 @@ Fourteen reference periods
    first pump read a change of 64 ps between the two windows; with 12 periods and the placed
    reference, 21 ps. With the pass-gate pump and 14 periods the change is 0.2 ps at tt and 0.5 ps
    at ss_cold and ff_cold (``lock`` on the schematic with the extracted prescaler).
+
+First pump event from the operating point
+   With 10 locked periods and 12 ps steps the settling figure read 9.6 ps at ss_hot and 3.8 ps at
+   ss_cold (runs ``/work/runs/s7/lock_*``). fb moved from -23.9 ps to -46.1 ps against ref in the
+   first period alone and took about 1 us to come back. The operating point leaves the series
+   nodes of the detector's gates and the pump's switch nodes where a long idle puts them, up to
+   0.6 V from where a period in lock leaves them (pump node nds 0.787 V at the start and 0.556 V
+   one period later), and the charge that they share at the first edge raised vctrl by 1.2 mV
+   against 0.4 mV at later edges. The offset deck's copy at -50 ps, the skew nearest the offsets
+   found (-10 to -33 ps), now keeps these nodes, and their values just before its second reference
+   edge preset the loop. Over the first four periods fb then read -23.7, -25.5, -24.5, -23.6 and -22.5 ps at ss_hot (run
+   ``/work/runs/s7/preset``), and the settling figure 0.3 to 1.9 ps at the five corners with ten
+   periods (runs ``/work/runs/s7/lock2_*``).

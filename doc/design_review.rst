@@ -255,17 +255,26 @@ reviewer's estimates. The last column says what now covers each case, or that it
      - The sink is a second reference, fitted at the ends of the temperature and supply ranges,
        that does not track the ring by construction. Between the fitted points, and at skewed
        silicon, its curve can bow.
-     - minor
-     - None yet. A sweep of temperature and supply on the replica and VCO alone is cheap and is
-       the next check.
-     - open
+     - serious
+     - None. The sweep of ``make precharge-spread`` (run ``build/precharge_sweep`` of 24 December
+       2026: tt, ss and ff silicon, -40 to 85 C in five steps, 1.62, 1.8 and 1.98 V) shows the bow.
+       With tt and ff silicon the landing is highest at 1.8 V at every temperature, up to 732 MHz with ff
+       silicon at -40 C against 697 MHz at 1.98 V and 647 MHz at 1.62 V, and 9 of the 45 points
+       fall outside 580 to 700 MHz (the others at the low supply with ss silicon, down to 552 MHz).
+       The frequency-locked step during pre is the fix for this as for row 26.
+     - open, ``make precharge-spread``, and ``precharge_start`` in ``signoff/pending``
    * - 28
      - Mismatch of the feed mirror and the sink is amplified by 1/(1 - s), where s is the sink's
        share of the feed. With 2% on each in opposite directions the landing moves by about 23 MHz
        at s = 0.5, against 19 MHz of margin at ss_cold.
      - serious
-     - None yet. The precharge has no mismatch run.
-     - open
+     - None. Twenty mismatch samples at each end of the window (``make precharge-spread``, run
+       ``build/precharge_mismatch`` of 24 December 2026) land at 533 to 577 MHz at ss_cold (sigma
+       10.9 MHz, nominal 552 MHz) and 653 to 749 MHz at ff_cold (sigma 22.1 MHz, nominal 697 MHz),
+       so mismatch alone spreads the landing over most of the 580 to 700 MHz window. A
+       frequency-locked step during pre would take out both the corner spread and this one.
+     - open, ``precharge_mismatch`` row of ``crossings/cuypll_crossings.toml``, outside CI, and
+       ``precharge_start`` in ``signoff/pending``
    * - 29
      - A landing of 443 MHz is above the prescaler's 300 MHz floor, so the loop still acquires,
        but the time from there must be shown to fit in 4 us.
@@ -282,8 +291,11 @@ reviewer's estimates. The last column says what now covers each case, or that it
      - When pre falls the sink turns off on the same edge that opens the pass gates, so the
        replica node can kick vctrl if a gate still conducts.
      - minor
-     - None yet. The step on vctrl at the fall of pre has not been measured.
-     - open
+     - None needed. The ``precharge`` bench prints the step of vctrl from 0.1 ns before the fall of
+       pre to 0.8 ns after it (``pre_kick_mv``, which also holds the first part of the relaxation
+       towards vc1): -0.15 to -1.75 mV over the eight crossings (run ``build/crossings`` of 24
+       December 2026), about 2 MHz at the steepest Kvco, against a landing window of about 120 mV.
+     - ``precharge`` bench, ``pre_kick_mv``
    * - 32
      - pre's high level now sets the sink current, and a feed of 42.5 times iref left on after pre
        would cost a large share of the power.

@@ -57,3 +57,50 @@ def test_divider_masters_follow_their_clocks():
     assert [master(state, stage) for stage in range(1, 6)] == [False, True, False, True, True]
     state = lock.divider_state("d", 3, clock_high=True, vdd=1.8)
     assert master(state, 1) is True
+
+
+PUMP_TEXT = """
+.subckt other a b
+xm1 a b hidden 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends
+.subckt cp up dn out vdd vss
+* a comment line names no net
+xmp pu up vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ; switch
+xmn out dn nd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+cpar pu vss 1f
+rleak nd 0 1meg
+.ends
+"""
+
+
+def test_inner_nodes_are_the_nets_that_are_not_ports():
+    assert lock.inner_nodes(PUMP_TEXT, "cp") == ["nd", "pu"]
+
+
+def test_inner_nodes_need_the_subcircuit():
+    with pytest.raises(lock.measure.MeasureError):
+        lock.inner_nodes(PUMP_TEXT, "pfd")
+
+
+def test_inner_nodes_refuse_continuation_lines():
+    with pytest.raises(lock.measure.MeasureError):
+        lock.inner_nodes(PUMP_TEXT.replace("w=1 l=0.15\ncpar", "w=1\n+ l=0.15\ncpar"), "cp")
+
+
+def offset_file(folder, stop):
+    times = [0.0, lock.STATE_AT - 2e-9, lock.STATE_AT + 2e-9, stop]
+    lines = ["time v(xpfd1.rs3) v(xcp1.nds)"]
+    lines += [f"{time:.12g} {0.2 + index * 0.1:.6g} {0.8 - index * 0.1:.6g}" for index, time in enumerate(times)]
+    (folder / "offset.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_inner_state_reads_the_copy_before_its_second_edge(tmp_path):
+    offset_file(tmp_path, lock.OFFSET_STOP)
+    state = lock.inner_state(tmp_path, {"pfd": ["rs3"], "cp": ["nds"]})
+    assert state == {"xpll.xpfd.rs3": "0.350000", "xpll.xcp.nds": "0.650000"}
+
+
+def test_inner_state_refuses_a_run_cut_short(tmp_path):
+    offset_file(tmp_path, lock.OFFSET_STOP - 20e-9)
+    with pytest.raises(lock.waves.WaveError):
+        lock.inner_state(tmp_path, {"pfd": ["rs3"], "cp": ["nds"]})

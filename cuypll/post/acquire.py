@@ -4,7 +4,7 @@ from cuypll import bench, measure, waves
 
 TARGET_HZ = 640e6
 TOLERANCE = 0.002
-STOP_S = 4e-6
+STOP_S = 3.85e-6
 
 
 def main():

@@ -16,7 +16,7 @@ RATIOED = ["v(xpre.master)", "v(xpre.master_b)", "v(xpre.slave)", "v(xpre.slave_
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        data = waves.read(folder / "prescaler", ["v(osc)", "v(d2)", "v(vdd)", "v(xdiv.q1)"] + RATIOED)
+        data = waves.read(folder / "prescaler", ["v(osc)", "v(d2)", "v(vdd)", "v(q1)"] + RATIOED)
         time = data["time"]
         level = float(np.mean(data["v(vdd)"])) / 2
         inputs = measure.crossings(time, data["v(osc)"], level)
@@ -49,7 +49,7 @@ def main():
             print("prescaler: no output edge in the window, so no delay is printed", file=sys.stderr)
 
         try:
-            first_stage = measure.miscounts(outputs, measure.crossings(time, data["v(xdiv.q1)"], level), 4, 20)
+            first_stage = measure.miscounts(outputs, measure.crossings(time, data["v(q1)"], level), 4, 20)
             print(f"div_miscounts = {first_stage}")
         except measure.MeasureError as error:
             print(f"prescaler: first divider stage not checked: {error}", file=sys.stderr)

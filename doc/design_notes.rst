@@ -859,6 +859,8 @@ High resistance with fast silicon
    three-term fit left 54 MHz of error against the 60 MHz that the row allows (analysis of the ring
    current at lock over every corner and crossing, run ``/work/runs/precharge/ana``). This is open.
    A precharge that measures the ring against the reference is the likely fix.
+   With the drawn VCO and the refitted sink the landing there is 490 and 471 MHz (``make
+   crossings``, run ``build/crossings`` of 24 December 2026, page Crossings of the documents).
 
 Reference diode out of headroom
    The reference diodes of the VCO and the precharge (PMOS of 2/1 um) needed about 1.4 V at ss_hot,
@@ -974,6 +976,11 @@ disabled. It prints the prescaler's own supply current over 2 ns from 2 ns after
 (``prescaler_off.idle_na``) and the highest level of d2 from 2 ns after en falls
 (``prescaler_off.out_mv``). An output edge already under way when en falls still leaves within
 about 1.3 ns at ss_cold, which is why the level is taken from 2 ns.
+The bench's starved stage first copied the ring before its resize (16/0.5 um mirrors). It now
+copies the resized stage (98/0.5 um mirrors, 6.6 and 3.3 um switches), and the divider's first two
+stages load d2 as in the ``prescaler`` bench. With the extracted prescaler at the five corners (run
+``/work/runs/s7/poff``) the idle current reads 0.02 to 56.2 nA and the highest d2 level 1.8 to
+2.6 mV.
 
 .. list-table:: prescaler_off (runs ``/work/runs/prescaler_rev/off_schematic_final``, schematic, and ``/work/runs/prescaler_rev/off_extracted``, extracted)
    :header-rows: 1

@@ -25,10 +25,11 @@ vco: deps
 lock: deps
 	$(SIGNOFF) sim $(CONFIG) lock --corner $(CORNER) --out build/lock_$(CORNER)
 
-# one long locked run, outside CI, to check that the short one has settled
+# one long locked run, outside CI, to check that the short one has settled; its configuration gives
+# the run more time
 LONG_PERIODS ?= 60
 lock-long: deps
-	CUYPLL_LOCK_PERIODS=$(LONG_PERIODS) $(SIGNOFF) sim $(CONFIG) lock --corner $(CORNER) --out build/lock_long_$(CORNER)
+	CUYPLL_LOCK_PERIODS=$(LONG_PERIODS) $(SIGNOFF) sim crossings/cuypll_long.toml lock --corner $(CORNER) --out build/lock_long_$(CORNER)
 
 bench: deps
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/$(BENCH)_$(CORNER)

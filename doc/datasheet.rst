@@ -83,8 +83,8 @@ Characteristics
 ---------------
 
 Figures over the five corners of the specification (tt at 1.8 V and 27 C, ss at 1.62 V and ff at
-1.98 V, each at -40 and 85 C), from the sign-off run of 23 December 2026
-(``signoff run signoff/cuypll.toml`` made by ``.ci/run`` in a fresh clone of commit 421c7d9). The
+1.98 V, each at -40 and 85 C), from the sign-off run of 24 December 2026
+(``signoff run signoff/cuypll.toml`` made by ``.ci/run`` in a fresh clone of commit 5d3ad37). The
 bench that prints each figure is named in the last column. The results page gives every row at
 every corner.
 
@@ -100,15 +100,15 @@ every corner.
      - at most 4 us
      - ``acquire``
    * - Locked frequency error, last four reference periods
-     - 0.00005 to 0.0004%
+     - 0.00009 to 0.0007%
      - at most 0.2%
      - ``lock``
    * - Static phase offset at the detector inputs
-     - 3.3 to 19.4 ps
+     - 2.6 to 20.9 ps
      - at most 100 ps
      - ``lock``
    * - Cycle-to-cycle period variation, peak to peak
-     - 1.9 to 3.9 ps
+     - 1.8 to 4.2 ps
      - at most 10 ps
      - ``lock``
    * - Supply power, locked, tt
@@ -146,6 +146,10 @@ every corner.
    * - Precharge landing frequency
      - 552 to 697 MHz (not met at ss_cold)
      - 580 to 700 MHz (project)
+     - ``precharge``
+   * - Step of vctrl at the fall of pre
+     - -0.19 to -1.80 mV
+     -
      - ``precharge``
    * - Pump current, up and dn, after en rises
      - 27.1 to 37.3 uA

@@ -129,6 +129,20 @@ Cuts to the CI cost
    - Tried and dropped: the default reltol of 1e-3 on the ``sequence`` deck saved 7% of its points
      and on ``startup`` none.
 
+CI cost after the cuts
+   ``.ci/run`` in a fresh clone of commit 5d3ad37 (eight cores, every core busy) took 1441 s of
+   wall time and 10621 s of CPU, 177 minutes against the aim of 180. The loop's sign-off took
+   10225 s of CPU in 1336 s. From the run folders' file times: five ``lock`` runs 5500 s (the
+   longest 1193 s, at ff_cold), ``acquire`` 1289 s, the prescaler's 175 runs 1148 s, ``vco`` 815 s,
+   ``cp`` 520 s, ``sequence`` 509 s, ``cp_offset`` 250 s, ``startup`` 182 s, ``pfd`` 101 s,
+   ``precharge`` 75 s and the rest 19 s. A lock run at a corner costs about 330 s for its search,
+   open-loop and offset decks and about 770 s for 1.15 us of loop with its power-down tail (96,300
+   points, 84 a ns), near 11 minutes of CPU a simulated microsecond with the drawn VCO at 12 ps
+   steps. The CPU time is
+   within the aim by only 2%; the next cuts would be the two-stage divider load in the ``vco``
+   bench (it carries the whole div32, about 130 of its 380 devices) and fewer cycles in the
+   prescaler bench.
+
 Architecture change: precharge split from the pump
 --------------------------------------------------
 

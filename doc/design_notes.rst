@@ -1144,6 +1144,8 @@ LVS match, prescaler_range met on the extracted block at every corner, planted f
 The mismatch samples of the present drawing have been run at ss_cold and 1.2 GHz only. The other
 three cases of prescaler_mismatch (ss_cold at 300 MHz, ss_hot at 300 MHz and 1.2 GHz) have not been
 rerun since the redrawing.
+Since then the loop's sign-off runs all four cases with the present drawing, 40 samples each: in
+``.ci/run`` on a fresh clone of commit 5d3ad37 no sample of the 160 miscounted.
 
 Top cell named after the save path
    Magic's ``save build/layout/prescaler.mag`` renamed the top cell to the path, and the GDS then
@@ -1544,3 +1546,14 @@ First pump event from the operating point
    edge preset the loop. Over the first four periods fb then read -23.7, -25.5, -24.5, -23.6 and -22.5 ps at ss_hot (run
    ``/work/runs/s7/preset``), and the settling figure 0.3 to 1.9 ps at the five corners with ten
    periods (runs ``/work/runs/s7/lock2_*``).
+
+Long locked run
+   ``make lock-long CORNER=ss_hot`` ran 60 reference periods (6.1 us of loop, 513,684 points,
+   4051 s of CPU for the whole bench) through ``crossings/cuypll_long.toml``, whose only change is
+   more time: the sign-off configuration stops a lock run after 40 minutes, which is why the first
+   try of the long run (``/work/runs/s7/lock_long_ss_hot``) ended with no figures. In run
+   ``build/lock_long_ss_hot`` of 24 December 2026 the last four periods read a phase offset of
+   20.93 ps and a change of 0.02 ps, against 20.90 ps and 1.70 ps for the ten-period run of CI. Over
+   the long run the offset at single reference edges wanders between -18.8 and -21.0 ps after the
+   first 600 ns (-20.9 ps at 1 us, -18.8 ps at 2 us, -19.4 ps at 4 us, -20.9 ps at 6 us), so the
+   short run's figure stands within about 2 ps of any later window.

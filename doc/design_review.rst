@@ -194,10 +194,13 @@ the five corners of the specification, and the last column names the row that no
        bench read settling, from 200 to 585 ps.
      - serious
      - The bench starts with every latch preset (detector idle, prescaler state, divider three d2
-       edges from its wrap), the filter at the VCO search's voltage checked with the loop held
-       open, and the first reference edge placed where the pump's net charge is zero. The change
-       of the mean offset between the last two four-period windows is printed and held to 5 ps.
-     - project row ``lock_settling``; a 6 us ``lock`` run at ss_hot outside CI (``make lock-long``) has not been made yet
+       edges from its wrap), the inner nodes of the detector and pump at their values after a
+       period in lock, the filter at the VCO search's voltage checked with the loop held open, and
+       the first reference edge placed where the pump's net charge is zero. The change of the mean
+       offset between the last two four-period windows is printed and held to 5 ps.
+     - project row ``lock_settling``; a 6 us ``lock`` run at ss_hot outside CI (``make lock-long``,
+       run ``build/lock_long_ss_hot`` of 24 December 2026) reads 20.93 ps against 20.90 ps in the
+       ten-period run, with single edges between -18.8 and -21.0 ps over the run
    * - 23
      - The ``precharge`` bench ran the VCO without the prescaler and divider on osc, a ring about
        3% faster than the loop's. The ``startup`` bench loaded the bias with one small diode per

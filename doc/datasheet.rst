@@ -85,8 +85,11 @@ Characteristics
 Figures over the five corners of the specification (tt at 1.8 V and 27 C, ss at 1.62 V and ff at
 1.98 V, each at -40 and 85 C), from the sign-off run of 24 December 2026
 (``signoff run signoff/cuypll.toml`` made by ``.ci/run`` in a fresh clone of commit 5d3ad37). The
-bench that prints each figure is named in the last column. The results page gives every row at
-every corner.
+bench that prints each figure is named in the last column, and the bench sets the view: the
+``acquire``, ``lock``, ``vco``, ``precharge``, ``prescaler`` and ``prescaler_off`` benches run the
+extracted VCO and prescaler with the other blocks' schematics, and ``cp``, ``cp_start``,
+``cp_offset``, ``pfd`` and ``startup`` run schematics only. No figure here comes from the loop
+model, which is not built yet. The results page gives every row at every corner.
 
 .. list-table::
    :header-rows: 1

@@ -98,14 +98,15 @@ CI cost with the drawn blocks
    the prescaler bench are the next cuts, each to be checked against its own figure.
 
 Step floor of the drawn ring
-   A bare copy of the drawn VCO at each corner's lock voltage (the deck of the last search round,
-   40 ns, variation over the last 20 ns, plain ngspice runs in ``/work/runs/s7/floor``) read 0.02 to
+   A bare copy of the extracted VCO at each corner's lock voltage (the deck of the last search
+   round, 40 ns, variation over the last 20 ns, plain ngspice runs in ``/work/runs/s7/floor``) read 0.02 to
    0.40 ps at 10 ps, 0.02 to 0.51 ps at 12 ps and 0.18 to 0.64 ps at 15 ps, with 4014, 3348 and
    2681 points. The ``lock`` decks now limit the step to 12 ps, 17% fewer points than 10 ps with
    half the 1 ps limit to spare; 15 ps would leave a third.
 
 Cuts to the CI cost
-   Each cut was run against its own figures with ``signoff sim`` at one bench and one corner:
+   Each cut was run against its own figures with ``signoff sim`` at one bench and one corner, on
+   the extracted VCO and prescaler and the other blocks' schematics:
 
    - ``lock``: 12 ps steps, ten locked periods (after the preset of the detector and pump below),
      a first search round at 20 ps (it only brackets 640 MHz for the next), no third round (the
@@ -1468,6 +1469,19 @@ Planted contact fault failed to build
 Benches
 -------
 
+Slope points off the bend of the tuning curve
+   At slow silicon with low resistance and 1.98 V (crossing ss_cold_rlo) the ``vco`` bench gave no
+   figures: the curve bends between the coarse points at 0.5 and 0.7 V (564 and 694 MHz), so the
+   interpolated lock voltage put the two slope points 40 mV below 640 MHz and the post refused
+   them. The bench now takes a second pair around the first pair's crossing when that crossing is
+   more than 10 mV from their middle; it then read 0.651 V and 1.02 GHz/V there (run
+   ``/work/runs/s7/vco_rlo``, extracted VCO and prescaler).
+
+Crossing page never written
+   ``make crossings`` stopped when signoff sim exited with 1 for a missed row, before the page
+   generator ran, so doc/crossings.rst was never made. The target now accepts that exit status and
+   the generator stops instead on a row that no run measured.
+
 Lock voltage found without wire loads
    The first ``lock`` search ran the VCO copies without the 5 fF wire loads of the top cell, so
    it found 0.734 V at tt where the loop settled at 0.770 V, and the locked run was still
@@ -1535,7 +1549,7 @@ Fourteen reference periods
    at ss_cold and ff_cold (``lock`` on the schematic with the extracted prescaler).
 
 First pump event from the operating point
-   With 10 locked periods and 12 ps steps the settling figure read 9.6 ps at ss_hot and 3.8 ps at
+   All runs in this note simulate the extracted VCO and prescaler. With 10 locked periods and 12 ps steps the settling figure read 9.6 ps at ss_hot and 3.8 ps at
    ss_cold (runs ``/work/runs/s7/lock_*``). fb moved from -23.9 ps to -46.1 ps against ref in the
    first period alone and took about 1 us to come back. The operating point leaves the series
    nodes of the detector's gates and the pump's switch nodes where a long idle puts them, up to
@@ -1548,7 +1562,7 @@ First pump event from the operating point
    periods (runs ``/work/runs/s7/lock2_*``).
 
 Long locked run
-   ``make lock-long CORNER=ss_hot`` ran 60 reference periods (6.1 us of loop, 513,684 points,
+   ``make lock-long CORNER=ss_hot`` (extracted VCO and prescaler) ran 60 reference periods (6.1 us of loop, 513,684 points,
    4051 s of CPU for the whole bench) through ``crossings/cuypll_long.toml``, whose only change is
    more time: the sign-off configuration stops a lock run after 40 minutes, which is why the first
    try of the long run (``/work/runs/s7/lock_long_ss_hot``) ended with no figures. In run

@@ -199,7 +199,7 @@ the five corners of the specification, and the last column names the row that no
        the first reference edge placed where the pump's net charge is zero. The change of the mean
        offset between the last two four-period windows is printed and held to 5 ps.
      - project row ``lock_settling``; a 6 us ``lock`` run at ss_hot outside CI (``make lock-long``,
-       run ``build/lock_long_ss_hot`` of 24 December 2026) reads 20.93 ps against 20.90 ps in the
+       run ``build/lock_long_ss_hot`` of 24 December 2026, extracted VCO and prescaler) reads 20.93 ps against 20.90 ps in the
        ten-period run, with single edges between -18.8 and -21.0 ps over the run
    * - 23
      - The ``precharge`` bench ran the VCO without the prescaler and divider on osc, a ring about
@@ -260,7 +260,7 @@ reviewer's estimates. The last column says what now covers each case, or that it
        silicon, its curve can bow.
      - serious
      - None. The sweep of ``make precharge-spread`` (run ``build/precharge_sweep`` of 24 December
-       2026: tt, ss and ff silicon, -40 to 85 C in five steps, 1.62, 1.8 and 1.98 V) shows the bow.
+       2026, extracted VCO and prescaler: tt, ss and ff silicon, -40 to 85 C in five steps, 1.62, 1.8 and 1.98 V) shows the bow.
        With tt and ff silicon the landing is highest at 1.8 V at every temperature, up to 732 MHz with ff
        silicon at -40 C against 697 MHz at 1.98 V and 647 MHz at 1.62 V, and 9 of the 45 points
        fall outside 580 to 700 MHz (the others at the low supply with ss silicon, down to 552 MHz).
@@ -272,7 +272,7 @@ reviewer's estimates. The last column says what now covers each case, or that it
        at s = 0.5, against 19 MHz of margin at ss_cold.
      - serious
      - None. Twenty mismatch samples at each end of the window (``make precharge-spread``, run
-       ``build/precharge_mismatch`` of 24 December 2026) land at 533 to 577 MHz at ss_cold (sigma
+       ``build/precharge_mismatch`` of 24 December 2026, extracted VCO and prescaler) land at 533 to 577 MHz at ss_cold (sigma
        10.9 MHz, nominal 552 MHz) and 653 to 749 MHz at ff_cold (sigma 22.1 MHz, nominal 697 MHz),
        so mismatch alone spreads the landing over most of the 580 to 700 MHz window. A
        frequency-locked step during pre would take out both the corner spread and this one.
@@ -297,7 +297,7 @@ reviewer's estimates. The last column says what now covers each case, or that it
      - None needed. The ``precharge`` bench prints the step of vctrl from 0.1 ns before the fall of
        pre to 0.8 ns after it (``pre_kick_mv``, which also holds the first part of the relaxation
        towards vc1): -0.15 to -1.75 mV over the eight crossings (run ``build/crossings`` of 24
-       December 2026), about 2 MHz at the steepest Kvco, against a landing window of about 120 mV.
+       December 2026, extracted VCO and prescaler), about 2 MHz at the steepest Kvco, against a landing window of about 120 mV.
      - ``precharge`` bench, ``pre_kick_mv``
    * - 32
      - pre's high level now sets the sink current, and a feed of 42.5 times iref left on after pre

@@ -3,14 +3,14 @@ SIGNOFF ?= signoff
 CONFIG := signoff/cuypll.toml
 CORNER ?= tt
 
-.PHONY: all deps test cases lock lock-long acquire vco bench signoff crossings precharge-spread plots layout clean
+.PHONY: all deps test cases lock lock-long acquire vco bench signoff crossings precharge-spread plots layout model lockdet lockdet-flow lockdet-bench model-parameters clean
 
 all: test
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-test: deps
+test: deps model
 	$(PYTHON) -m pytest -q tests
 
 cases:
@@ -73,9 +73,59 @@ build/layout/%.gds: layout/%.tcl
 build/extracted/%.spice: build/layout/%.gds signoff/%.toml spice/%.spice
 	$(SIGNOFF) extract signoff/$*.toml $*
 
-plots: deps acquire vco
+# curves of the datasheet from a sign-off run and the model bench at every corner
+RUN_DIR ?= build/signoff/cuypll
+MODEL_DIR ?= build/model_runs
+plots: deps model
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
-	$(PYTHON) doc/plots.py build/vco/spec/vco build/acquire/spec/acquire/tt/acquire.txt
+	$(PYTHON) doc/plots.py $(RUN_DIR) $(MODEL_DIR)
+
+# the loop model under Verilator; its benches refuse a binary older than its sources
+VERILATOR ?= verilator
+MODEL_SOURCES := model/pll_model.sv model/model_tb.sv
+
+model: build/model/obj/Vmodel_tb
+
+build/model/obj/Vmodel_tb: $(MODEL_SOURCES)
+	mkdir -p build/model
+	$(VERILATOR) --binary --timing -O2 -Wno-ZERODLY --top-module model_tb -Mdir build/model/obj -j 2 $(MODEL_SOURCES) > build/model/verilator.log 2>&1 || (cat build/model/verilator.log; false)
+	test -x $@
+
+# the lock detector as gates for d_cosim in ngspice; the kit's functional cell models give every
+# register and latch 300 ps from clock to output, so that no edge races its own clock
+LOCKDET_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+LOCKDET_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v
+YOSYS ?= yosys
+IVERILOG ?= iverilog
+
+lockdet: build/lockdet/lockdet.vvp
+
+build/lockdet/lockdet_gates.v: rtl/lockdet.sv
+	mkdir -p build/lockdet
+	$(YOSYS) -q -l build/lockdet/yosys.log -p 'read_liberty -lib $(LOCKDET_LIB); read_slang rtl/lockdet.sv --top lockdet; synth -top lockdet -flatten; techmap -map $(FLOW_HOME)/platforms/sky130hd/cells_latch_hd.v; dfflibmap -liberty $(LOCKDET_LIB); abc -liberty $(LOCKDET_LIB) -dont_use sky130_fd_sc_hd__lpflow_*; opt_clean -purge; hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; opt_clean -purge; check -assert; write_verilog -noattr -noexpr $@'
+
+build/lockdet/lockdet.vvp: rtl/lockdet_cosim.sv build/lockdet/lockdet_gates.v
+	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.3 -o $@ rtl/lockdet_cosim.sv build/lockdet/lockdet_gates.v $(LOCKDET_CELLS)
+
+# the lock detector through the stock flow, as the lockdet_flow bench runs it
+lockdet-flow:
+	$(PYTHON) -m flow.lockdet
+
+# the lock detector's testbench around the model, and the model parameters of every corner that it
+# runs on, generated from the model bench
+LOCKDET_BENCH_SOURCES := model/pll_model.sv rtl/lockdet.sv model/lockdet_tb.sv
+
+lockdet-bench: build/lockdet_bench/obj/Vlockdet_tb
+
+build/lockdet_bench/obj/Vlockdet_tb: $(LOCKDET_BENCH_SOURCES)
+	mkdir -p build/lockdet_bench
+	$(VERILATOR) --binary --timing -O2 -Wno-ZERODLY -Wno-TIMESCALEMOD --top-module lockdet_tb -Mdir build/lockdet_bench/obj -j 2 $(LOCKDET_BENCH_SOURCES) > build/lockdet_bench/verilator.log 2>&1 || (cat build/lockdet_bench/verilator.log; false)
+	test -x $@
+
+MODEL_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+model-parameters: deps model
+	$(SIGNOFF) sim $(CONFIG) model --corner $(MODEL_CORNERS) --out build/model_runs || test $$? -eq 1
+	$(PYTHON) doc/model_parameters.py build/model_runs
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-vco tuning curve with the prescaler and divider as load
+vco tuning curve with the prescaler and the divider's first stages as load
 
 * supply, enable and bias, unused reference outputs tied to the supply
 vsup vdd 0 {vdd}
@@ -12,13 +12,15 @@ rctl ctl_src vctrl 50
 
 xvco vctrl iref en osc clk_out vdd 0 vco
 xpre osc en d2 d2_b vdd 0 prescaler
-xdiv d2 rst_b fb vdd 0 div32
+
+* the divider's first two stages; the later ones do not reach the ring
+xstage1 d2 q1_b rst_b 0 0 vdd vdd q1 q1_b sky130_fd_sc_hd__dfrbp_1
+xstage2 q1 q2_b rst_b 0 0 vdd vdd q2 q2_b sky130_fd_sc_hd__dfrbp_1
 
 * loads for a configuration that lists the VCO alone; where these blocks are listed cells, their
 * listed views replace these copies
 .include ../build/extracted/prescaler.spice
 .include ../spice/bias.spice
-.include ../spice/div32.spice
 
 * divider reset released after 1 ns
 vrst rst_src 0 pwl(0 0 1n 0 1.1n {vdd})
@@ -30,7 +32,7 @@ cw_iref iref 0 5f
 cw_osc osc 0 5f
 cw_d2 d2 0 5f
 cw_d2_b d2_b 0 5f
-cw_fb fb 0 5f
+cw_q1 q1 0 5f
 cload clk_out 0 100f
 
 .control

@@ -3,6 +3,7 @@
 import os
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -221,6 +222,7 @@ def search(header, cells, folder, vdd):
 
 def loop_deck(header, cells, vlock, vdd, stop, ref_first=None, enable_off=None, released=True, inner=None):
     """The whole loop from the preset; with no ref_first the reference stays low, which times the first fb edge."""
+    lockdet = netlist.lockdet(Path(cells).parent)
     state = {"xpll.vctrl": f"{vlock:.6f}", "xpll.vc1": f"{vlock:.6f}", **start_state(vdd, released), **(inner or {})}
     conditions = " ".join(f"v({node})={value}" for node, value in state.items())
     if ref_first is None:
@@ -237,12 +239,13 @@ def loop_deck(header, cells, vlock, vdd, stop, ref_first=None, enable_off=None, 
 {OPTIONS}
 .include {cells}
 .include {netlist.ROOT / 'spice/cuypll.spice'}
+.include {lockdet}
 vsupply vdd 0 {{vdd}}
 {reference}
 rref ref_source ref_in 50
 {enable}
 renable enable_source en 50
-xpll vdd 0 ref_in en clk_out cuypll
+xpll vdd 0 ref_in en clk_out lock cuypll
 cload clk_out 0 100f
 .ic {conditions}
 .tran {MAX_STEP:.3g} {stop:.12g}

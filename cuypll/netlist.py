@@ -62,3 +62,14 @@ def assemble(given, extra=()):
     body = as_subcircuits("\n".join(parts))
     defined = {name.lower() for name in SUBCKT.findall(body)}
     return body + "\n" + kit_subckts(body, defined) + "\n"
+
+
+def lockdet(folder):
+    """The lock detector's subcircuit for a deck that a command bench writes, with $ROOT filled in as signoff
+    does for its own decks; the gate-level image that it runs must be built."""
+    image = ROOT / "build/lockdet/lockdet.vvp"
+    if not image.exists():
+        raise FileNotFoundError(f"{image} is missing; run make lockdet")
+    path = Path(folder) / "lockdet.spice"
+    path.write_text((ROOT / "spice/lockdet.spice").read_text().replace("$ROOT", str(ROOT)))
+    return path

@@ -6,13 +6,29 @@ by 64 and drives a 640 MHz clock into the sampling input of a continuous-time si
 The loop is a NOR-gate phase-frequency detector, a cascoded 32 uA charge pump with pass-gate
 switches, a passive second-order filter, a five-stage current-starved ring VCO and a divide-by-64
 whose first stage is a ratioed pseudo-NMOS divide-by-2 driven straight from the ring. A
-temperature-flat bias feeds the pump, the VCO and the precharge replica.
+temperature-flat bias feeds the pump, the VCO and the precharge replica, a start-up sequencer
+precharges the filter and releases the loop, and a lock detector in sky130_fd_sc_hd cells raises
+lock.
 
-Every figure on this page comes from ngspice. The VCO and prescaler are drawn, and every bench
-that contains them simulates their extracted layouts (capacitance only). The other blocks are
-simulated from their schematics, with junction areas on every device and estimated wire loads of
-5 fF between blocks. The run that made each figure is named beside it, and the full table by
-corner is in the results page.
+Every analog figure on this page comes from ngspice. The VCO and prescaler are drawn, and every
+bench that contains them simulates their extracted layouts (capacitance only). The other blocks
+are simulated from their schematics, with junction areas on every device and estimated wire loads
+of 5 fF between blocks. The lock time and phase margin at every corner come from a real-number
+model of the loop, whose parameters are taken from block simulations at the same corner.
+
+Block diagram
+-------------
+
+::
+
+               +-----------+  up, up_b  +------+ vctrl +-----+  osc  +-----------+  d2  +-------+  fb
+   ref_in ---->|    pfd    |----------->|  cp  |---+-->| vco |------>| prescaler |--+-->| div32 |--+
+               |           |  dn, dn_b  |      |   |   |     |--> clk_out         |   +-------+  |
+          +--->|           |----------->|      | [lpf] +-----+                    |              |
+          |    +-----------+            +------+   |                              v              |
+          |                          precharge ----+            ref_in, fb --> lockdet --> lock  |
+          +--------------------------------------------------------------------------------------+
+   en --> bias (iref_cp, iref_vco, iref_pre, bias_ok) --> sequencer (pre, rst_b, rst_div_b)
 
 Pins
 ----
@@ -31,10 +47,13 @@ Pins
      - 10 MHz CMOS reference
    * - en
      - input
-     - active high; low stops the bias, the ring and the prescaler, empties both filter nodes and resets the sequencer, the detector and the dividers
+     - active high; low stops the bias, the ring and the prescaler, empties both filter nodes and resets the sequencer, the detector, the dividers and the lock detector
    * - clk_out
      - output
      - 640 MHz, rail to rail into 100 fF
+   * - lock
+     - output
+     - high after 16 consecutive reference periods with the divider edge within two VCO periods of the reference edge; a status level, to be synchronised by its reader
 
 Operating conditions
 --------------------
@@ -72,136 +91,67 @@ Operation
 ---------
 
 After en rises the bias starts and raises bias_ok once its current passes about half of its
-running value. The sequencer then asserts pre on the next rising reference edge and holds it for
-exactly four reference periods, while the replica of the VCO control device drives both filter
-nodes to the control voltage for about 600 MHz. The phase detector is released on the next falling
-reference edge and the dividers on the rising edge after it, so the first divider edge follows
-that reference edge by a few ns and the loop starts in phase. Taking en low returns every block
-to reset.
+running value (62 to 267 ns over the corners). The sequencer then asserts pre on the next rising
+reference edge and holds it for exactly four reference periods, while the replica of the VCO
+control device drives both filter nodes to the control voltage for about 600 MHz. The phase
+detector is released on the next falling reference edge and the dividers on the rising edge after
+it. The divider counts down from its reset state, so its first fb edge follows that reference edge
+by one d2 period and the ripple delay, and the loop starts nearly in phase. The loop then locks in
+1.8 to 3.3 us from enable on the model.
+
+The lock detector is clocked by d2 and judges each reference edge against the divider edge on a
+ruler of one VCO period (both edges of d2). Lock rises 16 good periods after the loop settles and
+falls at the first bad period, or when no reference edge arrives for 64 d2 cycles. If the
+reference stops, the divider edges that remain pump vctrl down, the ring falls to its floor
+frequency (at least 100 MHz) and the watchdog drops lock. The acceptance window and the detector's
+registers are given in the lock detector page.
+
+Taking en low returns every block to reset and the supply current to leakage within one reference
+period.
 
 Characteristics
 ---------------
 
-Figures over the five corners of the specification (tt at 1.8 V and 27 C, ss at 1.62 V and ff at
-1.98 V, each at -40 and 85 C), from the sign-off run of 24 December 2026
-(``signoff run signoff/cuypll.toml`` made by ``.ci/run`` in a fresh clone of commit 5d3ad37). The
-bench that prints each figure is named in the last column, and the bench sets the view: the
-``acquire``, ``lock``, ``vco``, ``precharge``, ``prescaler`` and ``prescaler_off`` benches run the
-extracted VCO and prescaler with the other blocks' schematics, and ``cp``, ``cp_start``,
-``cp_offset``, ``pfd`` and ``startup`` run schematics only. No figure here comes from the loop
-model, which is not built yet. The results page gives every row at every corner.
+The table gives every row of the specification and of the project, with its worst figure over the
+five corners of the specification (tt at 1.8 V and 27 C, ss at 1.62 V and ff at 1.98 V, each at -40
+and 85 C), the corner where it occurs, the view that made it and its bench. Rows marked project are
+the design's own limits. Stretch rows are printed and gate nothing. The results page gives every
+row at every corner.
 
-.. list-table::
-   :header-rows: 1
+.. include:: characteristics.rst
 
-   * - Parameter
-     - Value
-     - Limit
-     - Bench
-   * - Lock time from enable, discharged filter, tt
-     - 2.25 us
-     - at most 4 us
-     - ``acquire``
-   * - Locked frequency error, last four reference periods
-     - 0.00009 to 0.0007%
-     - at most 0.2%
-     - ``lock``
-   * - Static phase offset at the detector inputs
-     - 2.6 to 20.9 ps
-     - at most 100 ps
-     - ``lock``
-   * - Cycle-to-cycle period variation, peak to peak
-     - 1.8 to 4.2 ps
-     - at most 10 ps
-     - ``lock``
-   * - Supply power, locked, tt
-     - 2.39 mW
-     - at most 3 mW
-     - ``lock``
-   * - Supply current with en low, after running
-     - 1.7 to 6.3 uA
-     - at most 10 uA (project)
-     - ``lock``
-   * - VCO frequency at vctrl = 0.5 V
-     - 373 to 404 MHz
-     - at most 576 MHz
-     - ``vco``
-   * - VCO frequency at vctrl = 1.1 V
-     - 746 to 1100 MHz
-     - at least 704 MHz
-     - ``vco``
-   * - VCO frequency with vctrl at the supply
-     - 769 to 1169 MHz
-     - at most 1200 MHz
-     - ``vco``
-   * - VCO floor frequency (vctrl = 0)
-     - 312 to 387 MHz
-     - at least 100 MHz (project)
-     - ``vco``
-   * - Kvco at 640 MHz, corners and supply crossings
-     - 0.65 to 1.70 GHz/V
-     -
-     - ``vco``
-   * - Lock voltage, corners and supply crossings
-     - 0.70 to 0.86 V
-     -
-     - ``vco``, ``lock``
-   * - Precharge landing frequency
-     - 552 to 697 MHz (not met at ss_cold)
-     - 580 to 700 MHz (project)
-     - ``precharge``
-   * - Step of vctrl at the fall of pre
-     - -0.19 to -1.80 mV
-     -
-     - ``precharge``
-   * - Pump current, up and dn, after en rises
-     - 27.1 to 37.3 uA
-     - 25 to 40 uA (project)
-     - ``cp_start``
-   * - Pump offset, ref and fb in phase, 0.6 to 1.0 V
-     - -26.8 to 23.8 ps
-     - -50 to 50 ps (project)
-     - ``cp_offset``
-   * - Pump mismatch, 0.5 to 1.1 V, worst of 40 samples
-     - 2.94%
-     - at most 5%
-     - ``cp``
-   * - Detector reset pulse
-     - 210 to 437 ps
-     - 150 to 600 ps (project)
-     - ``pfd``
-   * - Prescaler, 300 MHz to 1.2 GHz in
-     - no miscount, also in 40 samples at ss_cold and ss_hot
-     - none
-     - ``prescaler``
-   * - Prescaler supply current with en low
-     - 0.01 to 56 nA
-     - at most 100 nA (project)
-     - ``prescaler_off``
-   * - Bias start-up, worse of en edge and supply ramp
-     - 107 to 392 ns
-     - at most 500 ns
-     - ``startup``
-   * - Bias current into the VCO
-     - 14.0 to 21.8 uA
-     -
-     - ``startup``
+The jitter figure is an estimate. ngspice has no periodic noise analysis, so the VCO's control path
+comes from .noise, the ring's own white noise from a closed form, and both are shaped by the
+sampled loop with the model's parameters (design notes, Jitter estimate). The model's parameters
+at each corner are in the loop model parameters page.
 
 Curves
 ------
 
 .. figure:: img/vco_tuning.png
 
-   Output frequency against vctrl at the five corners, with the prescaler and divider as load
-   (``vco`` bench). The band marks 576 to 704 MHz and the lines 0.5 and 1.1 V.
+   Output frequency against vctrl at the five corners, with the prescaler and the divider's first
+   stages as load (``vco`` bench, extracted VCO and prescaler). The band marks 576 to 704 MHz and
+   the lines 0.5 and 1.1 V.
 
 .. figure:: img/acquisition.png
 
-   Acquisition from enable at tt (``acquire`` bench): vctrl, and the average output frequency in
-   each reference period with the 0.2% band around 640 MHz.
+   Acquisition from enable at tt (``acquire`` bench, extracted VCO and prescaler): vctrl, and the
+   average output frequency in each reference period with the 0.2% band around 640 MHz. The model
+   from the same enable and the same parameters is drawn dashed.
 
-Both figures are drawn by ``doc/plots.py`` from the ``vco`` and ``acquire`` run folders of the CI
-run named above.
+.. figure:: img/pump_currents.png
+
+   Up and down currents of the pump against vctrl at the five corners (``model`` bench
+   characterisation, schematic pump). The band marks 0.5 to 1.1 V.
+
+.. figure:: img/open_loop.png
+
+   Gain and phase of the sampled open loop at the five corners, from the model's parameters. The
+   grey line marks -130 deg, where the margin is 50 deg.
+
+The curves are drawn by ``doc/plots.py`` from the sign-off run and the model bench run named in
+the characteristics table.
 
 .. figure:: img/vco_layout.png
 
@@ -214,5 +164,7 @@ run named above.
 Limitations
 -----------
 
-The lock output and the loop model are not built yet, and the precharge lands under its window at
-ss_cold. The open items, each with its best figure, are listed in ``signoff/pending``.
+The precharge lands under its window at ss_cold and at the crossings with high resistance, and the
+pump's offset misses its project limit at ff_hot with 1.62 V. The jitter estimate is six times the
+stretch goal, set by the noise of the VCO's floor and starving mirrors. Each open item is listed in
+``signoff/pending`` with its best figure.

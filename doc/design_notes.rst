@@ -1571,3 +1571,113 @@ Long locked run
    the long run the offset at single reference edges wanders between -18.8 and -21.0 ps after the
    first 600 ns (-20.9 ps at 1 us, -18.8 ps at 2 us, -19.4 ps at 4 us, -20.9 ps at 6 us), so the
    short run's figure stands within about 2 ps of any later window.
+
+Loop model
+----------
+
+The model (model/pll_model.sv under Verilator) takes its blocks from runs at each corner through
+``cuypll/characterise.py``: the VCO's tuning table in the loop's surroundings, Kvco from a pair
+10 mV either side of 640 MHz, the pump's up and down currents over the whole control range, the
+detector's reset pulse with the pump as load, the prescaler and divider delays, the precharge
+voltage and its time constant, the time from en to bias_ok, and R, C1 and C2 fitted to an AC
+sweep of the filter. At tt the table and Kvco agree with the ``lock`` bench's own search to
+0.3 mV and 0.8%, the reset pulse with the ``pfd`` bench to 1 ps and bias_ok with the ``startup``
+bench to 1 ns. The characterisation takes 76 to 85 s of CPU a corner, the model runs about 0.5 s,
+and the jitter estimate at tt 17 s (runs ``/work/runs/s8/charz``, ``build/model_runs``).
+
+Divider's first edge
+   The five ripple stages count down, so the first d2 edge after release takes the divider from
+   zero to its top count and fb rises one d2 edge after release, through the whole ripple (1.07 ns
+   at tt, 1.76 ns at ss_cold). A first model that assumed an up counter put the first fb edge 16
+   d2 edges late, about 50 ns ahead of the reference, and started every acquisition with a large
+   phase error. The characterisation now counts the d2 edges from release to the first fb edge.
+
+Sampled margin at ff_cold
+   With R at 13.0 kOhm the model's parameters gave a sampled phase margin of 50.0 deg at ff_cold,
+   on the limit, because Kvco at lock there is 1.69 GHz/V against the 1.18 GHz/V of the plan and
+   the crossover reached 1.84 MHz. Margins and model lock times over R and C2 from the same
+   parameters (run ``/work/runs/s8/model/size``) showed that R is the lever: at 0.8 R the margin
+   is 53.1 deg at ff_cold and 59.4 deg at tt, and the lock time at ss_cold falls from 3.65 to
+   3.25 us, while C2 moved the margin by under 1 deg. R is now 10.4 kOhm (two res_high_po of
+   l = 4.26 um). The lowest margin is then 53.1 deg at ff_cold (``build/model_runs``).
+
+Table deck cost
+   One deck with all 19 VCO copies of the tuning table took 115 s of CPU at tt, because every
+   time step waits for the copy that converges last. The table runs in decks of four from the
+   bottom of the curve up, each stopped at 5.6 periods of the fastest ring found below it, in
+   about 45 s.
+
+Table deck cut short
+   At ss_hot the characterisation failed because the deck's stop time was written with four
+   digits (1.089e-08 s) where its reader expected 1.08923e-08 s. The stop is now written in full.
+
+Filter fit
+   A linear least-squares start for R, C1 and C2 returned negative values, because the unknowns
+   differ by about 20 decades. The columns are solved at unit norm and a Gauss-Newton refinement
+   follows; the worst residual is below 1e-6 relative.
+
+Precharge time constant
+   Started from the precharge bench's operating point, vctrl sat at 0.65 V from leakage and
+   dipped before rising, which gave 35 ns. The deck starts the filter at 0 V, as the loop has it
+   after en, and reads 69 ns at tt.
+
+Divider delay step
+   At the table's 20 ps step the divider delay read 6 to 14 ps long against a 5 ps run and moved
+   by 8 ps between runs. The pair deck uses the ``lock`` bench's 12 ps step, where the error is
+   about 3 ps.
+
+Ring start-up in the table
+   A ring started from the operating point runs its first two periods about 0.2% short while the
+   starving mirrors settle, and initial conditions on the ring nodes did not help. Those periods
+   are left out of every frequency.
+
+First detector pulse
+   The first detector pulse after the operating point is 9 ps wider than the second, so the
+   reset pulse is read on the second reference edge, as the ``pfd`` bench does.
+
+Time step
+   The model advances in 5 ps steps, in which the VCO runs at the frequency of the control voltage
+   at the step's start and every edge is placed at its own time. Halving the step left the lock
+   time unchanged at every corner (``step_change_pct`` 0), because lock time is read on
+   reference edges and the frequency of a reference period moved by far less than 0.2%.
+
+Agreement with the transistors
+   From 20 mV below the lock voltage at tt, the transistor loop moved vctrl by 8.00 mV over four
+   reference periods and the model, started from the transistors' state half a VCO period before
+   the edge that makes the first fb edge, by 8.35 mV: 4.3% (``agreement``, run
+   ``/work/runs/s8/model/agree_tt``, 13.0 kOhm filter, extracted VCO and prescaler). The model's
+   first fb edge fell within 0.01 ps of the transistors'. From enable at tt the model locks in
+   2.145 us against 2.245 us on transistors (13.0 kOhm). The run costs 7 minutes of CPU: 85 s of
+   characterisation, 70 s for the open loop that places the reference and 260 s for 410 ns of
+   loop.
+
+Jitter estimate
+---------------
+
+ngspice has no periodic noise analysis, so the jitter row is an estimate: the control path of the
+VCO (control device, degeneration, floor and starving mirrors and the bias feeding them) from
+.noise with the ring's switches left out and its stage supplies held at their conducting level,
+the ring's own white noise from the closed form of Hajimiri, Limotyrakis and Lee ("Jitter and phase
+noise in ring oscillators", IEEE Journal of Solid-State Circuits, 1999), the pump from .noise with
+up and dn held on and scaled by the reset pulse's share of the period, the filter's R as 4kTR, and
+the 50 ohm reference source over its 200 ps edge. The res_high_po degeneration resistors make noise
+in that run (0.075% of the control path's output noise at tt, so the resistor model is not
+silent).
+
+Control path noise
+   The estimate reads 58.8 ps at tt with 13.0 kOhm and 65.0 ps with 10.4 kOhm (``build/model_runs``),
+   against the 10 ps of the stretch row. Of that, 58 to 65 ps is the VCO's control path: the 20 uA
+   from the bias and the small nbias diode (w = 2, l = 1) are mirrored 4.25 times into the floor
+   current and then into every stage, and referred to vctrl this is 760 nV/rtHz at 10 kHz and 145
+   nV/rtHz at 1 MHz, ten times the filter resistor's noise. The largest contributors are the
+   nbias diode's 1/f noise (30 to 44%) and the bias block's xmn3 (18 to 21%). It is not mended:
+   larger floor and reference mirror devices, a smaller floor share or a filter of a few hundred pF
+   on nbias would each cut it, and each changes the VCO's tuning curve, whose rows are met.
+
+Pump run with no noise plot
+   A .noise run whose input source had no AC value wrote no noise plot, so the pump's first run
+   gave nothing. The hold source now carries ``ac 1``.
+
+Grids of .ac and .noise
+   ``ac dec 20`` and ``noise dec 20`` put their points at different frequencies, so the
+   transconductance is interpolated onto the noise frequencies before the noise is referred.

@@ -1,10 +1,15 @@
-"""Draws the datasheet's curves from bench runs: python3 doc/plots.py VCO_SPEC_DIR ACQUIRE_TXT.
+"""Draws the datasheet's curves from bench runs: python3 doc/plots.py RUN_DIR MODEL_DIR.
 
-VCO_SPEC_DIR holds one folder per corner of a vco bench run (for example build/vco/spec/vco),
-ACQUIRE_TXT is the waveform file of an acquire run. The PNG files in doc/img are written by this script.
+RUN_DIR is the output folder of a sign-off run of signoff/cuypll.toml (build/signoff/cuypll), whose
+spec/vco/CORNER folders hold the VCO sweeps and spec/acquire/tt/acquire.txt the acquisition on
+transistors. MODEL_DIR is the output folder of the model bench at every corner (make model-parameters),
+whose spec/model/CORNER/parameters.json hold the block parameters. The acquisition of the model is run
+here from model/parameters/tt.txt. The PNG files in doc/img are written by this script.
 """
 
+import json
 import sys
+import tempfile
 from pathlib import Path
 
 import matplotlib
@@ -14,10 +19,19 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from cuypll import measure, waves  # noqa: E402
+from cuypll import loop, measure, model, waves  # noqa: E402
 
 OUT = Path(__file__).resolve().parent / "img"
+ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+
+
+def finish(figure, axes, name):
+    for each in np.atleast_1d(axes):
+        each.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(OUT / name)
+    plt.close(figure)
 
 
 def tuning(folder):
@@ -30,6 +44,8 @@ def tuning(folder):
             level = data["v(vdd)"].mean() / 2
             edges = measure.within(measure.crossings(data["time"], data["v(clk_out)"], level), 10e-9, data["time"][-1])
             points.append((data["v(vctrl)"][keep].mean(), (edges.size - 1) / (edges[-1] - edges[0]) / 1e6))
+        if not points:
+            sys.exit(f"no VCO sweeps for {corner} in {folder}")
         points.sort()
         axes.plot(*zip(*points), marker="o", label=corner)
     axes.axhspan(576, 704, color="0.9", zorder=0)
@@ -38,34 +54,90 @@ def tuning(folder):
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("clk_out (MHz)")
     axes.legend(fontsize=8)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(OUT / "vco_tuning.png")
+    finish(figure, axes, "vco_tuning.png")
+
+
+def per_period(edges, ref_edges):
+    ref_edges = ref_edges[(ref_edges > edges[0]) & (ref_edges < edges[-1])]
+    return ref_edges[1:], measure.period_frequencies(edges, ref_edges) / 1e6
 
 
 def acquisition(path):
+    """The transistor run from enable, with the model from the same enable beside it."""
     data = waves.read(path, ["v(clk_out)", "v(ref_in)", "v(xpll.vctrl)"])
     time = data["time"]
     vdd = data["v(ref_in)"].max()
-    edges = measure.crossings(time, data["v(clk_out)"], vdd / 2)
-    ref_edges = measure.crossings(time, data["v(ref_in)"], vdd / 2)
-    ref_edges = ref_edges[(ref_edges > edges[0]) & (ref_edges < edges[-1])]
-    frequencies = measure.period_frequencies(edges, ref_edges) / 1e6
+    ref_time, frequencies = per_period(measure.crossings(time, data["v(clk_out)"], vdd / 2),
+                                       measure.crossings(time, data["v(ref_in)"], vdd / 2))
+    with tempfile.TemporaryDirectory() as scratch:
+        record = model.run(ROOT / "model/parameters/tt.txt", Path(scratch), "acquire", time[-1])
+    model_time, model_frequencies = per_period(record["vco"], record["ref"])
+
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.5, 4.6), dpi=110, sharex=True)
-    upper.plot(time * 1e6, data["v(xpll.vctrl)"], linewidth=0.8)
+    upper.plot(time * 1e6, data["v(xpll.vctrl)"], linewidth=0.8, label="transistors")
+    upper.plot(record["ref"] * 1e6, record["vctrl"], linewidth=0.8, linestyle="--", label="model, at ref edges")
     upper.set_ylabel("vctrl (V)")
-    lower.step(ref_edges[1:] * 1e6, frequencies, where="pre")
+    upper.legend(fontsize=8)
+    lower.step(ref_time * 1e6, frequencies, where="pre", label="transistors")
+    lower.step(model_time * 1e6, model_frequencies, where="pre", linestyle="--", label="model")
     lower.axhspan(640 * 0.998, 640 * 1.002, color="0.85")
     lower.set_ylim(500, 700)
     lower.set_ylabel("clk_out per ref period (MHz)")
     lower.set_xlabel("time (us)")
-    for axes in (upper, lower):
-        axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(OUT / "acquisition.png")
+    finish(figure, (upper, lower), "acquisition.png")
+
+
+def parameters(folder):
+    found = {}
+    for corner in CORNERS:
+        path = folder / "spec/model" / corner / "parameters.json"
+        if not path.exists():
+            sys.exit(f"no model parameters for {corner} in {folder}")
+        found[corner] = json.loads(path.read_text())
+    return found
+
+
+def pump(blocks):
+    figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=110)
+    for index, corner in enumerate(CORNERS):
+        values = blocks[corner]
+        colour = f"C{index}"
+        axes.plot(values["pump_control"], np.array(values["pump_up"]) * 1e6, color=colour, label=f"{corner} up")
+        axes.plot(values["pump_control"], np.array(values["pump_down"]) * 1e6, color=colour, linestyle="--",
+                  label=f"{corner} down")
+    axes.axvspan(0.5, 1.1, color="0.93", zorder=0)
+    axes.set_xlabel("vctrl (V)")
+    axes.set_ylabel("pump current (uA)")
+    axes.legend(fontsize=7, ncol=2)
+    finish(figure, axes, "pump_currents.png")
+
+
+def open_loop(blocks):
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.5, 4.6), dpi=110, sharex=True)
+    for corner in CORNERS:
+        linear = model.loop_at_lock(blocks[corner])
+        frequency = loop.sweep(linear, 600)
+        gain = loop.sampled(linear, frequency)
+        phase = np.degrees(np.unwrap(np.angle(gain)))
+        phase -= 360.0 * np.round((phase[0] + 180.0) / 360.0)
+        upper.semilogx(frequency, 20 * np.log10(np.abs(gain)), label=corner)
+        lower.semilogx(frequency, phase, label=corner)
+    upper.axhline(0, color="0.5", linewidth=0.8)
+    lower.axhline(-130, color="0.5", linewidth=0.8)
+    upper.set_ylabel("|L| (dB)")
+    lower.set_ylabel("phase of L (deg)")
+    lower.set_xlabel("frequency (Hz)")
+    upper.legend(fontsize=8)
+    finish(figure, (upper, lower), "open_loop.png")
 
 
 if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit(__doc__)
     OUT.mkdir(exist_ok=True)
-    tuning(Path(sys.argv[1]))
-    acquisition(Path(sys.argv[2]))
+    run, models = Path(sys.argv[1]), Path(sys.argv[2])
+    blocks = parameters(models)
+    tuning(run / "spec/vco")
+    acquisition(run / "spec/acquire/tt/acquire.txt")
+    pump(blocks)
+    open_loop(blocks)

@@ -1,16 +1,18 @@
 """Lock time from enable, read from the acquisition run."""
 
+import numpy as np
+
 from cuypll import bench, measure, waves
 
 TARGET_HZ = 640e6
 TOLERANCE = 0.002
-STOP_S = 3.85e-6
+STOP_S = 4.3e-6
 
 
 def main():
     folder = bench.run_dir()
     vdd = float(bench.corner_value("vdd"))
-    data = waves.read(folder / "acquire.txt", ["v(clk_out)", "v(ref_in)", "v(en)", "v(xpll.vctrl)"])
+    data = waves.read(folder / "acquire.txt", ["v(clk_out)", "v(ref_in)", "v(en)", "v(xpll.vctrl)", "v(lock)"])
     waves.expect_end(data, STOP_S, "acquire.txt")
     time = data["time"]
 
@@ -27,6 +29,17 @@ def main():
         raise measure.MeasureError(f"no lock shown with {measure.LOCK_MARGIN * 1e6:g} us to spare by {STOP_S * 1e6:g} us")
     bench.report("lock_time_us", lock * 1e6)
     bench.report("final_vctrl_v", data["v(xpll.vctrl)"][-1])
+    # the lock port: after the output is within 0.2%, and within LOCK_BY of enable; a run that ends with
+    # lock low has no figure to give
+    rises = measure.crossings(time, data["v(lock)"], vdd / 2)
+    rises = rises[rises > enable[0]]
+    if rises.size == 0:
+        raise measure.MeasureError(f"lock did not rise by {time[-1] * 1e6:g} us")
+    falls = measure.crossings(time, data["v(lock)"], vdd / 2, rising=False)
+    if np.any(falls > rises[0]):
+        raise measure.MeasureError(f"lock fell at {falls[falls > rises[0]][0] * 1e6:.3f} us after rising")
+    bench.report("lock_rise_us", (rises[0] - enable[0]) * 1e6)
+    bench.report("lock_after_frequency_us", (rises[0] - enable[0] - lock) * 1e6)
     window = measure.last_periods(ref_edges, 4)
     bench.report("final_error_pct", measure.frequency_error(edges, ref_edges, TARGET_HZ, *window))
 

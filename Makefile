@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/cuypll.toml
 CORNER ?= tt
 
-.PHONY: all deps test cases lock lock-long acquire vco bench signoff crossings precharge-spread plots layout model lockdet lockdet-flow lockdet-bench model-parameters clean
+.PHONY: all deps test cases lock lock-long reference-stop acquire vco bench signoff crossings precharge-spread plots layout model lockdet lockdet-flow lockdet-bench model-parameters clean
 
 all: test
 
@@ -30,6 +30,11 @@ lock: deps
 LONG_PERIODS ?= 60
 lock-long: deps
 	CUYPLL_LOCK_PERIODS=$(LONG_PERIODS) $(SIGNOFF) sim crossings/cuypll_long.toml lock --corner $(CORNER) --out build/lock_long_$(CORNER)
+
+# the loop on transistors with a reference that stops, outside CI; lock must rise and then fall on
+# the detector's watchdog
+reference-stop: deps lockdet
+	$(SIGNOFF) sim crossings/cuypll_refstop.toml reference_stop --corner tt --out build/reference_stop
 
 bench: deps
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/$(BENCH)_$(CORNER)

@@ -1,10 +1,8 @@
 """Model against transistors: the control voltage's change over four reference periods from 20 mV below lock."""
 
-import os
-
 import numpy as np
 
-from cuypll import bench, lock, measure, model, netlist, waves
+from cuypll import bench, lock, measure, model, waves
 
 BELOW_LOCK = 20e-3
 PERIODS = 4
@@ -43,12 +41,7 @@ def change(ref_edges, values):
 def main():
     from cuypll import characterise
 
-    folder = bench.run_dir()
-    folder.mkdir(parents=True, exist_ok=True)
-    vdd = float(bench.corner_value("vdd"))
-    header = bench.corner_value("header")
-    cells = folder / "agreement_cells.spice"
-    cells.write_text(netlist.assemble(os.environ.get("SIGNOFF_NETLIST")))
+    folder, vdd, header, cells = bench.command_start("agreement_cells.spice")
 
     parameters = characterise.characterise(header, cells, folder, vdd)
     parameter_file = folder / "model_parameters.txt"

@@ -19,6 +19,17 @@ def corner_value(name, default=None):
     return value
 
 
+def command_start(cells_name):
+    """Run folder, supply and model header of a command bench, and its netlist of every block."""
+    from cuypll import netlist
+
+    folder = run_dir()
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = folder / cells_name
+    cells.write_text(netlist.assemble(os.environ.get("SIGNOFF_NETLIST")))
+    return folder, float(corner_value("vdd")), corner_value("header"), cells
+
+
 def report(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 

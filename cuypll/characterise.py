@@ -2,13 +2,12 @@
 
 import json
 import math
-import os
 import resource
 import sys
 
 import numpy as np
 
-from cuypll import bench, lock, measure, netlist, waves
+from cuypll import bench, lock, measure, waves
 
 TARGET_HZ = lock.TARGET_HZ
 D2_PERIOD = 2 / TARGET_HZ
@@ -640,12 +639,7 @@ FIGURES = (("vdd_v", "vdd", 1), ("lock_control_v", "lock_control", 1), ("kvco_gh
 
 
 def main():
-    folder = bench.run_dir()
-    folder.mkdir(parents=True, exist_ok=True)
-    vdd = float(bench.corner_value("vdd"))
-    header = bench.corner_value("header")
-    cells = folder / "characterise_cells.spice"
-    cells.write_text(netlist.assemble(os.environ.get("SIGNOFF_NETLIST")))
+    folder, vdd, header, cells = bench.command_start("characterise_cells.spice")
 
     parameters = characterise(header, cells, folder, vdd)
     for name, key, scale in FIGURES:

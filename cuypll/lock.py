@@ -69,12 +69,14 @@ def divider_state(path, value, clock_high, vdd):
     return state
 
 
-def start_state(vdd, released=True):
+def start_state(vdd, released=True, dividers_released=True):
     """The loop past its start-up sequence, with ref low and every latch in a known state.
 
     The detector is idle (up and dn low), the prescaler output low and the divider three d2 edges
     from its wrap, so that the first fb edge comes within a few VCO periods of the start. With
     released false the detector is still held in reset, which leaves the loop open while ref is low.
+    With dividers_released false the dividers and the lock detector are held in reset until the
+    sequencer releases them on the first rising reference edge.
     """
     high, low = f"{vdd:.4g}", "0"
     sequencer = "xpll.xsequencer"
@@ -84,7 +86,7 @@ def start_state(vdd, released=True):
     state.update(flop_state(f"{sequencer}.xpre", q=False, d=False, vdd=vdd))
     # the release flop is falling-edge, so with ref low its slave is open and its master sets Q
     state.update(flop_state(f"{sequencer}.xpfd_release", q=released, d=released, vdd=vdd))
-    state.update(flop_state(f"{sequencer}.xdiv_release", q=True, d=True, vdd=vdd))
+    state.update(flop_state(f"{sequencer}.xdiv_release", q=dividers_released, d=True, vdd=vdd))
 
     for side, (first, second, third, out) in {"r": ("ra", "rb", "rc", "ru"), "f": ("fa", "fbl", "fc", "fu")}.items():
         state.update({f"xpll.xpfd.{first}": high, f"xpll.xpfd.{second}": low, f"xpll.xpfd.{third}": high,
@@ -92,7 +94,7 @@ def start_state(vdd, released=True):
 
     state.update({"xpll.xprescaler.master": high, "xpll.xprescaler.master_b": low,
                   "xpll.xprescaler.slave": low, "xpll.xprescaler.slave_b": high, "xpll.d2": low})
-    state.update(divider_state("xpll.xdiv32", DIVIDER_PRESET, clock_high=False, vdd=vdd))
+    state.update(divider_state("xpll.xdiv32", DIVIDER_PRESET if dividers_released else 0, clock_high=False, vdd=vdd))
 
     # one ring node held low at the operating point, so the ring starts at once
     state["xpll.osc"] = low
@@ -220,20 +222,24 @@ def search(header, cells, folder, vdd):
     return float(centre), float(slope), float(values[1] - values[0]), floor
 
 
-def loop_deck(header, cells, vlock, vdd, stop, ref_first=None, enable_off=None, released=True, inner=None):
-    """The whole loop from the preset; with no ref_first the reference stays low, which times the first fb edge."""
+def loop_deck(header, cells, vlock, vdd, stop, ref_first=None, enable_off=None, released=True, inner=None,
+              reference=None, dividers_released=True, extra=""):
+    """The whole loop from the preset; with no ref_first the reference stays low, which times the first fb edge.
+
+    reference, if given, is the reference source's line in place of a pulse from ref_first."""
     lockdet = netlist.lockdet(Path(cells).parent)
-    state = {"xpll.vctrl": f"{vlock:.6f}", "xpll.vc1": f"{vlock:.6f}", **start_state(vdd, released), **(inner or {})}
+    state = {"xpll.vctrl": f"{vlock:.6f}", "xpll.vc1": f"{vlock:.6f}", **start_state(vdd, released, dividers_released),
+             **(inner or {})}
     conditions = " ".join(f"v({node})={value}" for node, value in state.items())
-    if ref_first is None:
+    if reference is None and ref_first is None:
         reference = "vref ref_source 0 0"
-    else:
+    elif reference is None:
         reference = f"vref ref_source 0 pulse(0 {{vdd}} {ref_first - 100e-12:.12g} 200p 200p 49.8n 100n)"
     if enable_off is None:
         enable = "venable enable_source 0 {vdd}"
     else:
         enable = f"venable enable_source 0 pwl(0 {{vdd}} {enable_off:.12g} {{vdd}} {enable_off + 200e-12:.12g} 0)"
-    vectors = "v(clk_out) v(ref_in) v(xpll.fb) v(xpll.vctrl) v(xpll.vc1) i(vsupply)"
+    vectors = "v(clk_out) v(ref_in) v(xpll.fb) v(xpll.vctrl) v(xpll.vc1) i(vsupply)" + extra
     return f"""* locked loop from the preset
 .include {header}
 {OPTIONS}
@@ -354,12 +360,7 @@ def first_fb_edge(folder, vdd):
 
 
 def main():
-    folder = bench.run_dir()
-    folder.mkdir(parents=True, exist_ok=True)
-    vdd = float(bench.corner_value("vdd"))
-    header = bench.corner_value("header")
-    cells = folder / "loop_cells.spice"
-    cells.write_text(netlist.assemble(os.environ.get("SIGNOFF_NETLIST")))
+    folder, vdd, header, cells = bench.command_start("loop_cells.spice")
 
     vlock, kvco, spacing, floor = search(header, cells, folder, vdd)
     bench.report("vlock_v", vlock)

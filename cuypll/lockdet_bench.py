@@ -29,15 +29,6 @@ FAILURES = re.compile(r"^failures (\d+)$", re.MULTILINE)
 LOCK = re.compile(r"^lock 1 at ([0-9.]+) us$", re.MULTILINE)
 
 
-def check_binary():
-    if not BINARY.exists():
-        raise measure.MeasureError(f"no testbench binary {BINARY}; run make lockdet-bench")
-    built = BINARY.stat().st_mtime
-    for source in SOURCES:
-        if source.stat().st_mtime > built:
-            raise measure.MeasureError(f"{source.name} is newer than the testbench binary; run make lockdet-bench")
-
-
 def parse(text):
     """Failed checks that the testbench counted, and the times at which lock rose."""
     counts = FAILURES.findall(text)
@@ -74,7 +65,7 @@ def window(delay):
 
 
 def run(corner, scenario, folder):
-    check_binary()
+    model.check_built(BINARY, SOURCES, "lockdet-bench")
     parameters = PARAMETERS / f"{corner}.txt"
     if not parameters.exists():
         raise measure.MeasureError(f"no model parameters for {corner}; run make model-parameters")
@@ -91,11 +82,10 @@ def run(corner, scenario, folder):
 
 def acquisition_failures(rises, log):
     """Lock rises once the output is within 0.2% of 640 MHz, and no later than LOCK_BY after enable."""
-    record = model.read_log(log, ACQUIRE_STOP)
-    locked = model.lock_time(model.read_log(log, ACQUIRE_STOP), ENABLE_AT) if record["vco"].size else np.inf
-    failures = []
     if rises.size == 0:
         return ["lock never rose"]
+    locked = model.lock_time(model.read_log(log, ACQUIRE_STOP), ENABLE_AT)
+    failures = []
     if rises[0] - ENABLE_AT > LOCK_BY:
         failures.append(f"lock rose {(rises[0] - ENABLE_AT) * 1e6:.3f} us after enable")
     if rises[0] - ENABLE_AT < locked:

@@ -2,7 +2,6 @@
 the sampled loop's phase margin."""
 
 import json
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -59,13 +58,18 @@ def loop_at_lock(parameters):
                      c1=parameters["filter_c1"], c2=parameters["filter_c2"])
 
 
-def check_binary():
-    if not BINARY.exists():
-        raise measure.MeasureError(f"no model binary {BINARY}; run make model")
-    built = BINARY.stat().st_mtime
-    for source in SOURCES:
+def check_built(binary, sources, target):
+    """A Verilator binary that exists and is newer than its sources, or an error naming the make target."""
+    if not binary.exists():
+        raise measure.MeasureError(f"no binary {binary}; run make {target}")
+    built = binary.stat().st_mtime
+    for source in sources:
         if source.stat().st_mtime > built:
-            raise measure.MeasureError(f"{source.name} is newer than the model binary; run make model")
+            raise measure.MeasureError(f"{source.name} is newer than {binary.name}; run make {target}")
+
+
+def check_binary():
+    check_built(BINARY, SOURCES, "model")
 
 
 def run(parameters_path, folder, name, stop, step=STEP, enable_at=ENABLE_AT, ref_first=REF_FIRST, start=None):
@@ -122,12 +126,7 @@ def lock_time(record, enable_at=ENABLE_AT):
 def main():
     from cuypll import characterise
 
-    folder = bench.run_dir()
-    folder.mkdir(parents=True, exist_ok=True)
-    vdd = float(bench.corner_value("vdd"))
-    header = bench.corner_value("header")
-    cells = folder / "model_cells.spice"
-    cells.write_text(netlist.assemble(os.environ.get("SIGNOFF_NETLIST")))
+    folder, vdd, header, cells = bench.command_start("model_cells.spice")
 
     parameters = characterise.characterise(header, cells, folder, vdd)
     (folder / "parameters.json").write_text(json.dumps(parameters, indent=1))

@@ -1651,6 +1651,13 @@ Agreement with the transistors
    characterisation, 70 s for the open loop that places the reference and 260 s for 410 ns of
    loop.
 
+Landing below the window
+   The precharge lands at 443 to 490 MHz at some crossings (design review, row 29). The model with
+   each corner's parameters and the precharge moved to land there locks in 2.25 to 3.45 us from
+   enable, against 1.85 to 3.25 us from its own landing (run ``/work/runs/s8/model/size``, files
+   ``land_*``), so the acquisition still fits in 4 us. The crossings' own block parameters were not
+   characterised.
+
 Jitter estimate
 ---------------
 
@@ -1681,3 +1688,68 @@ Pump run with no noise plot
 Grids of .ac and .noise
    ``ac dec 20`` and ``noise dec 20`` put their points at different frequencies, so the
    transconductance is interpolated onto the noise frequencies before the noise is referred.
+
+Lock detector
+-------------
+
+The detector (rtl/lockdet.sv) samples ref and fb on both edges of d2, so its ruler is one VCO
+period, and accepts a reference edge whose divider edge is at most two slots away. Its window is
+given in the lock detector page. The figures below come from ``lockdet_flow``, ``lockdet_reset`` and
+``lockdet`` runs under ``/work/runs/s8/lockdet`` and ``/work/runs/s8/lockdet2``.
+
+Port named ref
+   ref is a SystemVerilog keyword, so the port is ref_in in the RTL and ref only in the SPICE
+   subcircuit.
+
+Fake first edge after reset
+   The sample registers reset low, so a reference already high at release looked like a rising
+   edge, and with fb running this counted as a good period: lock rose after 15 real periods in the
+   first d_cosim run. Every sample register now resets high.
+
+Falling-edge registers too slow
+   At the flow's slow corner (ss, 100 C, 1.60 V) a register takes 0.9 ns from clock to output, and
+   with 0.2 ns of setup the half-cycle transfer of 0.835 ns could not close; the falling-edge
+   register also failed its removal check. The falling-edge sample is held by a latch open while
+   d2 is high and taken by a rising-edge register, so every timed path is a whole cycle.
+
+Latch race in simulation
+   With zero delays the register took the latch's new value on the edge that opens it. The latch
+   uses a non-blocking assignment, and the gate-level image for d_cosim gives every register and
+   latch 300 ps from clock to output. Verilator still ran the latch ahead of the rising-edge
+   registers, so the window gained a whole slot on the positive side (5.0 ns accepted against a
+   bound of 3.62 ns at a divider delay of 1.07 ns). Under Verilator alone the latch is a
+   falling-edge register, which holds the same value when read; Icarus, Yosys and the flow take the
+   latch.
+
+Wrong latch cell
+   Yosys's dfflibmap picked the kit's isolation latch (lpflow_inputisolatch_1) and ignored
+   -dont_use. Latches are mapped with the stock flow's cells_latch_hd.v to dlxtp_1.
+
+Window short of two VCO periods
+   The first window accepted a divider edge at most one slot from the reference edge, which is
+   -(1 + f) T < e <= (2 - f) T. It never accepted two VCO periods and could reject 1.1 T, so an
+   edge within two VCO periods could be judged bad. Two slots give -(2 + f) T < e <= (3 - f) T,
+   which always holds +-2 T and accepts at most one VCO period more on one side. A sweep of the
+   divider delay in steps of T/20 and of the error in 5 ps steps matched the formula on the RTL in
+   Icarus and Verilator and on the gates for 14 of the 40 delays, with no mismatch.
+
+Setup slack
+   Binary lock and watchdog counters gave -1.14 ns at the slow corner. A 16-bit thermometer and
+   two Johnson counters gave -0.21 ns, and a register stage of its own for the verdict -0.097 ns.
+   The asynchronous reset was then taken off every register but the samples, the windows, the
+   reset synchroniser and lock, which clear synchronously while reset is held with d2 running, and
+   set-type flip-flops (1.16 ns from clock at the slow corner) were kept out. Setup slack is then
+   +0.053 ns, hold +0.115 ns, with no route violation (one flow run takes 1 min 40 s and 2 min of
+   CPU).
+
+lock as an output path
+   A 20% output delay on lock failed by 0.30 ns, because the clock tree's insertion delay counts
+   against it. lock is a slow status level that any reader must synchronise, so it is a false
+   path in the constraints.
+
+Gate image in ngspice
+   signoff fills in $ROOT only in decks and the files they include, so a deck run by hand left the
+   path of the gate-level image literal, Icarus found no file, and ngspice ran on with only the
+   warning "input counts 4/0". Command benches now write the subcircuit with the path filled in.
+   Against the same small deck without it, the detector's co-simulation costs about 2 to 3 s of
+   CPU for each simulated microsecond, which is under 1% of a loop run.

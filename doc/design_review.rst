@@ -26,7 +26,9 @@ built yet is listed in ``signoff/pending``, and the row says so.
      - serious
      - The starving current is a floor current plus a source-degenerated control device, which
        sets about 1 GHz/V. The phase margin is taken on the sampled loop.
-     - ``vco`` bench prints Kvco at lock. ``phase_margin`` waits for the model (pending).
+     - ``vco`` bench prints Kvco at lock; ``phase_margin`` on the sampled loop with the model's
+       parameters reads 53.1 to 62.1 deg over the corners (``model`` bench, run
+       ``build/model_runs`` of ``make model-parameters``).
    * - 2
      - A ceiling mirrored from a beta multiplier spreads by 1.6 to 2.8 between the slow cold and
        fast hot corners, more than the 1.70 that the 704 MHz and 1.2 GHz rows leave together.
@@ -40,7 +42,8 @@ built yet is listed in ``signoff/pending``, and the row says so.
      - serious
      - The filter is precharged from a replica of the VCO control device, and the pump takes its
        current from the flat bias.
-     - ``acquire`` at tt on transistors. ``lock_time`` on the model at every corner is pending.
+     - ``acquire`` at tt on transistors; ``lock_time`` on the model reads 1.85 to 3.25 us over the
+       corners (run ``build/model_runs``).
    * - 4
      - The lock-voltage window assumed 800 MHz/V at its ends. At 600 MHz/V with a 1.02 V lock,
        f(1.1 V) is only 688 MHz.
@@ -60,7 +63,9 @@ built yet is listed in ``signoff/pending``, and the row says so.
      - serious
      - A floor current keeps the ring running while enabled. The lock detector is clocked by d2
        and has a reference watchdog.
-     - project row ``vco_floor``. The lock detector and its reference-stop case are pending.
+     - project row ``vco_floor``; the ``lockdet`` bench stops the reference at every corner's
+       model parameters and lock falls. The transistor run with a stopping reference is
+       ``make reference-stop``, outside CI.
    * - 7
      - A start-up figure taken as "within 5% of final" is met at 0 ns by a bias that never starts.
      - serious
@@ -96,7 +101,7 @@ built yet is listed in ``signoff/pending``, and the row says so.
        and is offset from fb by up to 2.6 VCO periods.
      - minor
      - The phase error is measured in time from up and dn with d2 as the ruler.
-     - lock detector, pending
+     - ``lockdet`` bench (phase steps under and over the window at every corner's parameters)
    * - 13
      - A resistive divider fast enough to precharge 69 pF in 400 ns would burn 0.5 mW if left on.
      - minor
@@ -107,7 +112,7 @@ built yet is listed in ``signoff/pending``, and the row says so.
        costs about 10% of the 20% allowance.
      - minor
      - The model starts from the transistor run's state at its first divider edge.
-     - ``model_agreement``, pending
+     - ``model_agreement`` (``agreement`` bench)
    * - 15
      - The prescaler loads its ring node differently on alternate cycles, splitting even and odd
        periods by about 3 ps.
@@ -118,8 +123,9 @@ built yet is listed in ``signoff/pending``, and the row says so.
      - A T/2 delay estimate of the sampled phase margin reads 10 deg low against the exact alias
        sum.
      - minor
-     - The phase margin is taken from the alias sum.
-     - ``phase_margin``, pending
+     - The phase margin is taken from the alias sum. At typical the alias sum reads 59.4 deg and
+       the continuous loop 68.7 deg (run ``build/model_runs``).
+     - ``phase_margin``, with the continuous figure printed beside it
    * - 17
      - The ring's delay goes as C vdd / I while its currents do not follow vdd, so the frequency
        follows 1/vdd. Slow silicon at 1.98 V then misses f(1.1 V) of 704 MHz, and fast silicon at
@@ -137,10 +143,11 @@ built yet is listed in ``signoff/pending``, and the row says so.
        accepts phase errors of up to four VCO periods where lock allows two, and the alignment
        repeats every period.
      - serious
-     - The lock detector retimes fb with d2, samples ref one d2 cycle before and one after that
-       edge, and counts the period as good only if the samples read low, then high. The allowance
-       for errors of two to four periods is dropped.
-     - lock detector, pending
+     - The lock detector samples ref and fb on both edges of d2, a ruler of one VCO period, and
+       counts the period as good when their first high samples are at most two slots apart. That
+       always accepts two VCO periods and at most three on one side, the side set by the
+       divider's delay; the allowance of up to four periods is cut to at most one period more.
+     - ``lockdet`` bench, with each corner's window from the lock detector page
    * - 19
      - Releasing the PFD and the dividers together just after a rising reference edge starts the
        loop almost a full reference period out of phase. The filter loses about 40 mV and the lock
@@ -282,8 +289,10 @@ reviewer's estimates. The last column says what now covers each case, or that it
      - A landing of 443 MHz is above the prescaler's 300 MHz floor, so the loop still acquires,
        but the time from there must be shown to fit in 4 us.
      - serious
-     - The loop model's lock time from the transistor landing at those crossings will show it.
-     - open, waits for the loop model
+     - The loop model with each corner's parameters and the precharge moved to land at 443, 471
+       and 490 MHz locks in 2.25 to 3.45 us from enable (run ``/work/runs/s8/model/size``, files
+       ``land_*``). The crossings' own block parameters were not characterised.
+     - closed on the model, one run outside CI
    * - 30
      - vc1 is 22 to 29 mV short of vctrl when pre falls at the slow corners, because its pass gate
        has little drive at 1.62 V, and the landing follows vc1.

@@ -2,30 +2,33 @@
 
 cuypll is an integer-N charge-pump PLL for the SKY130 process. It multiplies a 10 MHz crystal
 reference by 64 and delivers a 640 MHz rail-to-rail clock to a continuous-time sigma-delta ADC.
-It runs from one supply of 1.62 to 1.98 V over -40 to 85 C and is specified to lock within 4 us of
-enable. Every block is a transistor-level SPICE subcircuit on the kit's devices and standard
-cells.
+It runs from one supply of 1.62 to 1.98 V over -40 to 85 C and locks within 4 us of enable. Every
+analog block is a transistor-level SPICE subcircuit on the kit's devices, the VCO and prescaler are
+drawn in Magic, and the lock detector is SystemVerilog on sky130_fd_sc_hd. A real-number model of
+the loop in SystemVerilog, run under Verilator with parameters from block simulations at each
+corner, gives the lock time and phase margin at every corner.
 
 ```
              +-----------+  up, up_b  +------+ vctrl +-----+  osc  +-----------+  d2  +-------+  fb
- ref_in ---->|    pfd    |----------->|  cp  |---+-->| vco |------>| prescaler |----->| div32 |--+
-             |           |  dn, dn_b  |      |   |   |     |--> clk_out (100 fF)     +-------+  |
-        +--->|           |----------->|      | [lpf] +-----+                                    |
-        |    +-----------+            +------+   |                                              |
-        |                          precharge ----+                                              |
-        +---------------------------------------------------------------------------------------+
+ ref_in ---->|    pfd    |----------->|  cp  |---+-->| vco |------>| prescaler |--+-->| div32 |--+
+             |           |  dn, dn_b  |      |   |   |     |--> clk_out         |   +-------+  |
+        +--->|           |----------->|      | [lpf] +-----+                    |              |
+        |    +-----------+            +------+   |                              v              |
+        |                          precharge ----+            ref_in, fb --> lockdet --> lock  |
+        +--------------------------------------------------------------------------------------+
  en --> bias (iref_cp, iref_vco, iref_pre, bias_ok) --> sequencer (pre, rst_b, rst_div_b)
 ```
 
 The phase detector is built from NOR gates with a delayed reset against dead zone. The pump
 sources and sinks 32 uA through cascoded mirrors with pass gates between each source and its
-cascode. The passive filter is 13 kOhm of res_high_po with 67 pF and 2.3 pF of MIM capacitance.
+cascode. The passive filter is 10.4 kOhm of res_high_po with 67 pF and 2.3 pF of MIM capacitance.
 The five-stage current-starved ring has a floor current, a source-degenerated control device and
 a ceiling clamp. The first divider stage is a ratioed pseudo-NMOS divide-by-2 driven straight from
 a ring node, followed by five static toggle flip-flops. A start-up sequencer holds the loop in
 reset until the bias is up, precharges the filter from a replica of the VCO control device for four
 reference periods, and then releases the phase detector on a falling reference edge and the
-dividers on the next rising edge.
+dividers on the next rising edge. The lock detector, clocked by the prescaler output, raises lock
+after 16 consecutive reference periods whose divider edge lies within two VCO periods.
 
 ## Results
 
@@ -115,11 +118,14 @@ make test
 ```
 
 `make signoff` runs `signoff run signoff/cuypll.toml`, which simulates every bench at every corner
-of the specification and judges each figure. `.ci/run` installs the Python packages, runs the tests
-and the whole sign-off, and prints the open items. `make bench BENCH=vco CORNER=ss_cold` runs one
-bench at one corner. After a sign-off run, `python3 doc/results.py` rewrites the table above and
-the results page, and `make plots` runs the `acquire` and `vco` benches and redraws the
-datasheet's curves from them.
+of the specification, runs the loop model and the lock detector's benches and flow, and judges each
+figure. `.ci/run` installs the Python packages, runs the tests, builds the layouts, the model and
+the lock detector, runs the whole sign-off of every configuration in `signoff/` and prints the open
+items. `make bench BENCH=vco CORNER=ss_cold` runs one bench at one corner. After a sign-off run,
+`python3 doc/results.py` rewrites the table above, the results page and the datasheet's
+characteristics, `make model-parameters` reruns the model bench at every corner and rewrites the
+model's parameter files and their page, and `make plots` redraws the datasheet's curves from the
+sign-off run and the model runs.
 
 ## CI time
 
@@ -139,26 +145,30 @@ by 2% (see Design notes, Simulation cost of the loop).
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | ref_in | input | 10 MHz CMOS reference |
-| en | input | active high; low stops the bias, ring and prescaler and discharges the filter |
+| en | input | active high; low stops the bias, ring and prescaler, discharges the filter and resets the logic |
 | clk_out | output | 640 MHz into 100 fF |
-
-The lock output waits for the lock detector, which is not built yet.
+| lock | output | high after 16 good reference periods; falls at a bad one or when the reference stops |
 
 ## Tools
 
-The project needs ngspice 45, Magic, Netgen and KLayout, the sky130A PDK under `$PDK_ROOT`,
-Python 3 with numpy, scipy and pytest, and `signoff`, the sign-off command installed on this
-machine. `make layout` draws the VCO and prescaler with Magic and extracts them through
-`signoff extract`. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+The project needs ngspice 45, Magic, Netgen and KLayout, Verilator, Icarus Verilog, Yosys with
+read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A PDK under
+`$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and pytest, and `signoff`, the sign-off command
+installed on this machine. `make layout` draws the VCO and prescaler with Magic and extracts them
+through `signoff extract`; `make model lockdet lockdet-bench` builds the loop model, the lock
+detector's gate-level image for ngspice and its testbench. The last line of a `signoff run` is its
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed
+in `signoff/pending`.
 
 ## Documents
 
 - `doc/datasheet.rst` gives the pins, operating conditions, characteristics and main curves.
 - `doc/results.rst` lists every row at every corner (generated by `doc/results.py`).
+- `doc/model_parameters.rst` gives the loop model's parameters at each corner (generated by
+  `doc/model_parameters.py` from `make model-parameters`).
+- `doc/lock_detector.rst` describes the lock detector, its window and its registers.
 - `doc/crossings.rst` lists the rows at the supply and passive crossings, outside CI (generated
   by `doc/crossings.py` from `make crossings`).
-- `doc/lock_detector.rst` holds the design rule of the lock detector, which is not built yet.
 - `doc/design_review.rst` holds the review of the plan and the runs that cover each finding.
 - `doc/design_notes.rst` keeps each design failure with its cause and fix, and the simulation
   cost that sized the long benches.

@@ -10,7 +10,7 @@ all: test
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-test: deps model
+test: deps model lockdet
 	$(PYTHON) -m pytest -q tests
 
 cases:
@@ -96,21 +96,19 @@ build/model/obj/Vmodel_tb: $(MODEL_SOURCES)
 	$(VERILATOR) --binary --timing -O2 -Wno-ZERODLY --top-module model_tb -Mdir build/model/obj -j 2 $(MODEL_SOURCES) > build/model/verilator.log 2>&1 || (cat build/model/verilator.log; false)
 	test -x $@
 
-# the lock detector as gates for d_cosim in ngspice; the kit's functional cell models give every
-# register and latch 300 ps from clock to output, so that no edge races its own clock
+# the lock detector as gates in ngspice's event-driven simulator, from the Yosys netlist and the
+# XSPICE models of its cells
 LOCKDET_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-LOCKDET_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v
 YOSYS ?= yosys
-IVERILOG ?= iverilog
 
-lockdet: build/lockdet/lockdet.vvp
+lockdet: build/lockdet/lockdet_logic.spice
 
 build/lockdet/lockdet_gates.v: rtl/lockdet.sv
 	mkdir -p build/lockdet
 	$(YOSYS) -q -l build/lockdet/yosys.log -p 'read_liberty -lib $(LOCKDET_LIB); read_slang rtl/lockdet.sv --top lockdet; synth -top lockdet -flatten; techmap -map $(FLOW_HOME)/platforms/sky130hd/cells_latch_hd.v; dfflibmap -liberty $(LOCKDET_LIB); abc -liberty $(LOCKDET_LIB) -dont_use sky130_fd_sc_hd__lpflow_*; opt_clean -purge; hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; opt_clean -purge; check -assert; write_verilog -noattr -noexpr $@'
 
-build/lockdet/lockdet.vvp: rtl/lockdet_cosim.sv build/lockdet/lockdet_gates.v
-	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.3 -o $@ rtl/lockdet_cosim.sv build/lockdet/lockdet_gates.v $(LOCKDET_CELLS)
+build/lockdet/lockdet_logic.spice: build/lockdet/lockdet_gates.v spice/lockdet_cells.spice cuypll/gates.py
+	$(PYTHON) -m cuypll.gates $< $@
 
 # the lock detector through the stock flow, as the lockdet_flow bench runs it
 lockdet-flow:

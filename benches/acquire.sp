@@ -2,6 +2,7 @@ cuypll acquisition from enable with a discharged filter
 
 .include "$ROOT/spice/cuypll.spice"
 .include "$ROOT/spice/lockdet.spice"
+.include "$ROOT/build/lockdet/lockdet_logic.spice"
 
 vsupply vdd 0 {vdd}
 vref ref_source 0 pulse(0 {vdd} 95n 200p 200p 49.8n 100n)

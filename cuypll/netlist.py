@@ -65,11 +65,11 @@ def assemble(given, extra=()):
 
 
 def lockdet(folder):
-    """The lock detector's subcircuit for a deck that a command bench writes, with $ROOT filled in as signoff
-    does for its own decks; the gate-level image that it runs must be built."""
-    image = ROOT / "build/lockdet/lockdet.vvp"
-    if not image.exists():
-        raise FileNotFoundError(f"{image} is missing; run make lockdet")
+    """The lock detector's subcircuit and its gate-level logic in one file, for a deck that a command bench
+    writes; the logic must be built."""
+    logic = ROOT / "build/lockdet/lockdet_logic.spice"
+    if not logic.exists():
+        raise FileNotFoundError(f"{logic} is missing; run make lockdet")
     path = Path(folder) / "lockdet.spice"
-    path.write_text((ROOT / "spice/lockdet.spice").read_text().replace("$ROOT", str(ROOT)))
+    path.write_text((ROOT / "spice/lockdet.spice").read_text() + "\n" + logic.read_text())
     return path

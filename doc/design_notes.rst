@@ -1714,7 +1714,7 @@ Falling-edge registers too slow
 
 Latch race in simulation
    With zero delays the register took the latch's new value on the edge that opens it. The latch
-   uses a non-blocking assignment, and the gate-level image for d_cosim gives every register and
+   uses a non-blocking assignment, and the gate-level models for ngspice give every register and
    latch 300 ps from clock to output. Verilator still ran the latch ahead of the rising-edge
    registers, so the window gained a whole slot on the positive side (5.0 ns accepted against a
    bound of 3.62 ns at a divider delay of 1.07 ns). Under Verilator alone the latch is a
@@ -1747,9 +1747,18 @@ lock as an output path
    against it. lock is a slow status level that any reader must synchronise, so it is a false
    path in the constraints.
 
-Gate image in ngspice
-   signoff fills in $ROOT only in decks and the files they include, so a deck run by hand left the
-   path of the gate-level image literal, Icarus found no file, and ngspice ran on with only the
-   warning "input counts 4/0". Command benches now write the subcircuit with the path filled in.
-   Against the same small deck without it, the detector's co-simulation costs about 2 to 3 s of
-   CPU for each simulated microsecond, which is under 1% of a loop run.
+Icarus beside the loop
+   The gate-level netlist first ran in Icarus through ngspice's d_cosim. In the acquisition at tt
+   the co-simulator stopped with "time reversal in Icarus Shim VPI" at 3.216 us, where the analog
+   solver abandoned a time step that Icarus had already run past, and lock then read unknown (half
+   the supply); the locked run with a stopping reference met the same at 1.641 us. d_cosim cannot
+   abandon a time step, and a ring oscillator makes the solver abandon many. The netlist now runs as
+   XSPICE digital models of its 20 cell types in ngspice's own event-driven simulator, which backs up
+   with the analog solver. A small deck gives lock rising at 1.641 us and falling at 2.541 us in both
+   simulators.
+
+Inner node named after a port
+   The first XSPICE model of a21o_1 named its AND output x, which ngspice, blind to case, took for
+   the output port X, so the AND and the OR drove one node and lock read unknown from the start.
+   Inner nodes are now first and second, and a test checks every combinational model against the
+   cell's Liberty function for all inputs.

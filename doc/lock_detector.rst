@@ -191,10 +191,17 @@ Transistor-level use
 --------------------
 
 The subcircuit lockdet (ports d2, ref, fb, rst_b, lock, vdd, vss) runs the gate-level netlist in
-Icarus through ngspice's d_cosim. ``make lockdet`` synthesises the RTL onto sky130_fd_sc_hd with
-Yosys and compiles the netlist with the kit's functional cell models, where every register and latch
-has 300 ps from clock to output and gates have none. The inputs switch at half the block's supply, and
-lock is driven between the block's rails with 100 ps edges. The block draws no supply current.
+ngspice's own event-driven simulator. ``make lockdet`` synthesises the RTL onto sky130_fd_sc_hd with
+Yosys and writes the netlist as a subcircuit of XSPICE models of the 20 cells that it uses, in which
+every register and latch has 300 ps from clock to output and every gate 1 ps. The models are checked
+against the cells' Liberty functions for every input combination, and a short deck checks that lock
+rises and falls at the same times as the same netlist in Icarus with the kit's functional models.
+The inputs switch at half the block's supply, and lock is driven between the block's rails with
+100 ps edges. The block draws no supply current.
+
+ngspice's d_cosim, which runs Icarus beside the analog solver, was tried first and dropped, because
+the co-simulator cannot go back when the analog solver abandons a time step, which a ring oscillator
+does many times a run (design notes, Lock detector).
 
 Verification
 ------------

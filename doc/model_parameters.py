@@ -1,7 +1,9 @@
-"""Writes the loop model's parameters of every corner from a model bench run: python3 doc/model_parameters.py RUN_DIR.
+"""Writes the loop model's parameters of every corner from a model bench run:
+python3 doc/model_parameters.py RUN_DIR [RUN_NAME].
 
-RUN_DIR is the --out folder of `signoff sim signoff/cuypll.toml model` (make model-parameters). The script writes
-model/parameters/CORNER.txt, which the lock detector's testbench runs on, and the table doc/model_parameters.rst.
+RUN_DIR is the --out folder of `signoff sim signoff/cuypll.toml model` (make model-parameters), and RUN_NAME
+names that run in the page. The script writes model/parameters/CORNER.txt, which the lock detector's
+testbench runs on, and the table doc/model_parameters.rst.
 """
 
 import json
@@ -53,9 +55,10 @@ def printed(folder):
 
 
 def main():
-    if len(sys.argv) != 2:
+    if len(sys.argv) not in (2, 3):
         sys.exit(__doc__)
     run = Path(sys.argv[1]) / "spec/model"
+    run_name = sys.argv[2] if len(sys.argv) == 3 else f"the model bench run in {sys.argv[1]}"
     parameters, figures = {}, {}
     for corner in CORNERS:
         path = run / corner / "parameters.json"
@@ -80,6 +83,7 @@ def main():
              "The model bench characterises the blocks at each corner (extracted VCO and prescaler, the other blocks",
              "as schematics) and runs the model from a discharged filter with these values. The lock detector's",
              "testbench runs on the same values, kept in model/parameters.", "",
+             f"Figures from {run_name}.", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - Quantity", "     - Unit"] + [f"     - {corner}" for corner in CORNERS]
     for title, unit, get, form in ROWS:

@@ -2,11 +2,16 @@
 
 import numpy as np
 
-from cuypll import bench, lock, measure, model, waves
+from cuypll import bench, characterise, lock, measure, model, waves
 
 BELOW_LOCK = 20e-3
 PERIODS = 4
 REF_PERIOD = lock.REF_PERIOD
+
+# The figure compares the change of vctrl that a 3% frequency error drives, so the coarser step of
+# the search's first round, which moves the ring by under 0.1%, serves here and saves a third of the
+# CPU time.
+STEP = lock.COARSE_STEP
 
 # vctrl is read this long before each reference edge's midpoint, ahead of the 200 ps edge and of the
 # pump pulse that it starts
@@ -39,8 +44,6 @@ def change(ref_edges, values):
 
 
 def main():
-    from cuypll import characterise
-
     folder, vdd, header, cells = bench.command_start("agreement_cells.spice")
 
     parameters = characterise.characterise(header, cells, folder, vdd)
@@ -53,13 +56,14 @@ def main():
     # the first fb edge from the preset, with the loop held open, places the reference on it
     opened = folder / "open"
     opened.mkdir(exist_ok=True)
-    lock.run_ngspice(lock.loop_deck(header, cells, preset, vdd, lock.OPEN_STOP, released=False), opened, "loop", 20)
+    lock.run_ngspice(lock.loop_deck(header, cells, preset, vdd, lock.OPEN_STOP, released=False, step=STEP),
+                     opened, "loop", 20)
     ref_first = lock.first_fb_edge(opened, vdd)
     bench.report("first_ref_ns", ref_first * 1e9)
 
     # transistors
     stop = ref_first + PERIODS * REF_PERIOD + 1e-9
-    lock.run_ngspice(lock.loop_deck(header, cells, preset, vdd, stop, ref_first), folder, "loop", 60)
+    lock.run_ngspice(lock.loop_deck(header, cells, preset, vdd, stop, ref_first, step=STEP), folder, "loop", 60)
     data = waves.read(folder / "loop.txt")
     waves.expect_end(data, stop, "loop.txt")
     time = data["time"]

@@ -1,13 +1,12 @@
 """Block runs at one corner that give the loop model its parameters."""
 
-import json
 import math
 import resource
 import sys
 
 import numpy as np
 
-from cuypll import bench, lock, measure, waves
+from cuypll import lock, measure, waves
 
 TARGET_HZ = lock.TARGET_HZ
 D2_PERIOD = 2 / TARGET_HZ
@@ -627,25 +626,3 @@ def characterise(header, cells, folder, vdd):
         "filter_c1": filter_c1,
         "filter_c2": filter_c2,
     }
-
-
-FIGURES = (("vdd_v", "vdd", 1), ("lock_control_v", "lock_control", 1), ("kvco_ghz_per_v", "kvco", 1e-9),
-           ("pfd_reset_ps", "pfd_reset", 1e12), ("prescaler_delay_ps", "prescaler_delay", 1e12),
-           ("divider_delay_ns", "divider_delay", 1e9), ("divider_first", "divider_first", 1),
-           ("precharge_control_v", "precharge_control", 1), ("precharge_c1_v", "precharge_c1", 1),
-           ("precharge_tau_ns", "precharge_tau", 1e9), ("bias_ok_ns", "bias_ok", 1e9),
-           ("filter_r_kohm", "filter_r", 1e-3), ("filter_c1_pf", "filter_c1", 1e12),
-           ("filter_c2_pf", "filter_c2", 1e12))
-
-
-def main():
-    folder, vdd, header, cells = bench.command_start("characterise_cells.spice")
-
-    parameters = characterise(header, cells, folder, vdd)
-    for name, key, scale in FIGURES:
-        bench.report(name, parameters[key] * scale)
-    (folder / "parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
-
-
-if __name__ == "__main__":
-    bench.guarded(main, "characterise")

@@ -223,7 +223,7 @@ def search(header, cells, folder, vdd):
 
 
 def loop_deck(header, cells, vlock, vdd, stop, ref_first=None, enable_off=None, released=True, inner=None,
-              reference=None, dividers_released=True, extra=""):
+              reference=None, dividers_released=True, extra="", step=MAX_STEP):
     """The whole loop from the preset; with no ref_first the reference stays low, which times the first fb edge.
 
     reference, if given, is the reference source's line in place of a pulse from ref_first."""
@@ -254,7 +254,7 @@ renable enable_source en 50
 xpll vdd 0 ref_in en clk_out lock cuypll
 cload clk_out 0 100f
 .ic {conditions}
-.tran {MAX_STEP:.3g} {stop:.12g}
+.tran {step:.3g} {stop:.12g}
 .control
 set wr_singlescale
 set wr_vecnames

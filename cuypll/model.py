@@ -3,12 +3,11 @@ the sampled loop's phase margin."""
 
 import json
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from cuypll import bench, loop, measure, netlist
+from cuypll import bench, characterise, jitter, loop, measure, netlist
 
 TARGET_HZ = 640e6
 DIVIDE_D2 = 32
@@ -124,8 +123,6 @@ def lock_time(record, enable_at=ENABLE_AT):
 
 
 def main():
-    from cuypll import characterise
-
     folder, vdd, header, cells = bench.command_start("model_cells.spice")
 
     parameters = characterise.characterise(header, cells, folder, vdd)
@@ -152,8 +149,6 @@ def main():
 
     # the jitter row is held at typical only
     if bench.corner_value("corner") == "tt":
-        from cuypll import jitter
-
         print("jitter: an estimate from .noise and the ring's closed form; ngspice has no periodic noise analysis")
         for name, value in jitter.estimate(header, cells, folder, vdd, parameters, linear).items():
             bench.report(name, value)

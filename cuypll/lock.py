@@ -3,7 +3,6 @@
 import os
 import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -227,7 +226,6 @@ def loop_deck(header, cells, vlock, vdd, stop, ref_first=None, enable_off=None, 
     """The whole loop from the preset; with no ref_first the reference stays low, which times the first fb edge.
 
     reference, if given, is the reference source's line in place of a pulse from ref_first."""
-    lockdet = netlist.lockdet(Path(cells).parent)
     state = {"xpll.vctrl": f"{vlock:.6f}", "xpll.vc1": f"{vlock:.6f}", **start_state(vdd, released, dividers_released),
              **(inner or {})}
     conditions = " ".join(f"v({node})={value}" for node, value in state.items())
@@ -245,13 +243,12 @@ def loop_deck(header, cells, vlock, vdd, stop, ref_first=None, enable_off=None, 
 {OPTIONS}
 .include {cells}
 .include {netlist.ROOT / 'spice/cuypll.spice'}
-.include {lockdet}
 vsupply vdd 0 {{vdd}}
 {reference}
 rref ref_source ref_in 50
 {enable}
 renable enable_source en 50
-xpll vdd 0 ref_in en clk_out lock cuypll
+xpll vdd 0 ref_in en clk_out cuypll
 cload clk_out 0 100f
 .ic {conditions}
 .tran {step:.3g} {stop:.12g}

@@ -63,13 +63,3 @@ def assemble(given, extra=()):
     defined = {name.lower() for name in SUBCKT.findall(body)}
     return body + "\n" + kit_subckts(body, defined) + "\n"
 
-
-def lockdet(folder):
-    """The lock detector's subcircuit and its gate-level logic in one file, for a deck that a command bench
-    writes; the logic must be built."""
-    logic = ROOT / "build/lockdet/lockdet_logic.spice"
-    if not logic.exists():
-        raise FileNotFoundError(f"{logic} is missing; run make lockdet")
-    path = Path(folder) / "lockdet.spice"
-    path.write_text((ROOT / "spice/lockdet.spice").read_text() + "\n" + logic.read_text())
-    return path

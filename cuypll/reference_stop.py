@@ -1,8 +1,9 @@
-"""Locked loop on transistors whose reference stops: the lock port must rise, then fall on the watchdog."""
+"""Loop on transistors whose reference stops: the lock detector's gates, run on its edges, must raise lock and then
+drop it on the watchdog."""
 
 import numpy as np
 
-from cuypll import bench, lock, measure, waves
+from cuypll import bench, lock, measure, replay, waves
 
 # the reference runs this many periods and then stays low; the loop needs about 20 to settle and
 # the detector 16 more good ones
@@ -31,7 +32,7 @@ def main():
     last_edge = REF_FIRST + (PERIODS - 1) * lock.REF_PERIOD
     stop = last_edge + AFTER_STOP
     deck = lock.loop_deck(header, cells, vlock, vdd, stop, reference=stopping_reference(REF_FIRST, PERIODS),
-                          dividers_released=False, extra=" v(lock)")
+                          dividers_released=False, extra=" v(xpll.d2) v(xpll.rst_div_b)")
     lock.run_ngspice(deck, folder, "loop", 120)
 
     data = waves.read(folder / "loop.txt")
@@ -40,15 +41,17 @@ def main():
     ref_edges = measure.crossings(time, data["v(ref_in)"], vdd / 2)
     if ref_edges.size != PERIODS:
         raise measure.MeasureError(f"{ref_edges.size} reference edges, {PERIODS} expected")
-    rises = measure.crossings(time, data["v(lock)"], vdd / 2)
-    falls = measure.crossings(time, data["v(lock)"], vdd / 2, rising=False)
+    rises, falls = replay.run(time, {"d2": data["v(xpll.d2)"], "ref": data["v(ref_in)"], "fb": data["v(xpll.fb)"],
+                                     "rst_b": data["v(xpll.rst_div_b)"]}, vdd / 2, folder)
     if rises.size == 0 or rises[0] > ref_edges[-1]:
         raise measure.MeasureError("lock did not rise while the reference ran")
     after = falls[falls > ref_edges[-1]]
     if np.any((falls > rises[0]) & (falls < ref_edges[-1])):
         raise measure.MeasureError("lock fell while the reference ran")
+    if after.size == 0:
+        raise measure.MeasureError(f"lock still high {(time[-1] - ref_edges[-1]) * 1e9:.0f} ns after the last reference edge")
     bench.report("lock_rise_us", rises[0] * 1e6)
-    bench.report("lock_fall_ns", ((after[0] if after.size else time[-1]) - ref_edges[-1]) * 1e9)
+    bench.report("lock_fall_ns", (after[0] - ref_edges[-1]) * 1e9)
 
     # the ring slows towards its floor once only fb edges reach the detector
     edges = measure.within(measure.crossings(time, data["v(clk_out)"], vdd / 2), stop - 50e-9, stop)

@@ -53,7 +53,7 @@ Pins
      - 640 MHz, rail to rail into 100 fF
    * - lock
      - output
-     - high after 16 consecutive reference periods with the divider edge within two VCO periods of the reference edge; a status level, to be synchronised by its reader
+     - output of the lock detector's gates; high after 16 consecutive reference periods with the divider edge within two VCO periods of the reference edge; a status level, to be synchronised by its reader
 
 Operating conditions
 --------------------

@@ -1747,18 +1747,16 @@ lock as an output path
    against it. lock is a slow status level that any reader must synchronise, so it is a false
    path in the constraints.
 
-Icarus beside the loop
+Gates inside the loop
    The gate-level netlist first ran in Icarus through ngspice's d_cosim. In the acquisition at tt
    the co-simulator stopped with "time reversal in Icarus Shim VPI" at 3.216 us, where the analog
    solver abandoned a time step that Icarus had already run past, and lock then read unknown (half
-   the supply); the locked run with a stopping reference met the same at 1.641 us. d_cosim cannot
-   abandon a time step, and a ring oscillator makes the solver abandon many. The netlist now runs as
-   XSPICE digital models of its 20 cell types in ngspice's own event-driven simulator, which backs up
-   with the analog solver. A small deck gives lock rising at 1.641 us and falling at 2.541 us in both
-   simulators.
-
-Inner node named after a port
-   The first XSPICE model of a21o_1 named its AND output x, which ngspice, blind to case, took for
-   the output port X, so the AND and the OR drove one node and lock read unknown from the start.
-   Inner nodes are now first and second, and a test checks every combinational model against the
-   cell's Liberty function for all inputs.
+   the supply); the run with a stopping reference met the same at 1.641 us. As XSPICE digital
+   models of its 20 cell types in ngspice's own event-driven simulator the netlist ran correctly (a
+   first model of a21o_1 named an inner node x, which ngspice, blind to case, took for the output X),
+   but 600 ns of the acquisition took 410 s of CPU against 325 s without it, and 422 s with the
+   bridges' delays at 100 ps, because every digital event sets an analog time point (runs
+   ``/work/runs/s8/cost``). The full acquisition then passed the bench's 40 minutes. lock drives
+   nothing in the loop, so the benches now replay the run's edges of d2, ref, fb and rst_div_b into
+   the same netlist in Icarus after the run. A test gives lock rising at 1.641 us and falling at
+   2.541 us for the same stimulus in the replay, in the XSPICE models and in d_cosim.

@@ -190,18 +190,18 @@ without a clock.
 Transistor-level use
 --------------------
 
-The subcircuit lockdet (ports d2, ref, fb, rst_b, lock, vdd, vss) runs the gate-level netlist in
-ngspice's own event-driven simulator. ``make lockdet`` synthesises the RTL onto sky130_fd_sc_hd with
-Yosys and writes the netlist as a subcircuit of XSPICE models of the 20 cells that it uses, in which
-every register and latch has 300 ps from clock to output and every gate 1 ps. The models are checked
-against the cells' Liberty functions for every input combination, and a short deck checks that lock
-rises and falls at the same times as the same netlist in Icarus with the kit's functional models.
-The inputs switch at half the block's supply, and lock is driven between the block's rails with
-100 ps edges. The block draws no supply current.
+lock feeds nothing in the loop, so the transistor benches run the detector's gates on the loop's own
+edges. ``make lockdet`` synthesises the RTL onto sky130_fd_sc_hd with Yosys. After an ngspice run, the
+bench takes the crossings of d2, ref, fb and rst_div_b at half the supply from the waveforms and
+replays them into the gate-level netlist in Icarus, with the kit's functional cell models and 300 ps
+from clock to output on every register and latch (rtl/tb/lockdet_replay_tb.sv). The acquisition at
+typical judges lock this way.
 
-ngspice's d_cosim, which runs Icarus beside the analog solver, was tried first and dropped, because
-the co-simulator cannot go back when the analog solver abandons a time step, which a ring oscillator
-does many times a run (design notes, Lock detector).
+Two ways of running the gates inside ngspice were tried and dropped. Through d_cosim, Icarus cannot go
+back when the analog solver abandons a time step, which a ring oscillator makes it do many times a
+run, and lock read unknown after the first. As XSPICE digital models of the cells they ran correctly
+but took 26% more CPU for the whole loop, because every digital event sets a time point of the analog
+solver (design notes, Lock detector).
 
 Verification
 ------------

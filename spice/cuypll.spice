@@ -1,4 +1,4 @@
-.subckt cuypll vdd vss ref_in en clk_out lock
+.subckt cuypll vdd vss ref_in en clk_out
 
 * bias and start-up
 xbias en iref_cp iref_vco iref_pre bias_ok vdd vss bias
@@ -14,9 +14,6 @@ xlpf vctrl vc1 vss lpf
 xvco vctrl iref_vco en osc clk_out vdd vss vco
 xprescaler osc en d2 d2_b vdd vss prescaler
 xdiv32 d2 rst_div_b fb vdd vss div32
-
-* lock detector, held in reset with the dividers
-xlockdet d2 ref_in fb rst_div_b lock vdd vss lockdet
 
 * wire loads between blocks
 cw_ref_in ref_in vss 5f
@@ -39,5 +36,4 @@ cw_clk_out clk_out vss 5f
 cw_d2 d2 vss 5f
 cw_d2_b d2_b vss 5f
 cw_fb fb vss 5f
-cw_lock lock vss 5f
 .ends

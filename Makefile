@@ -16,7 +16,7 @@ test: deps model lockdet
 cases:
 	$(PYTHON) tests/cases/make_cases.py
 
-acquire: deps
+acquire: deps lockdet
 	$(SIGNOFF) sim $(CONFIG) acquire --corner tt --out build/acquire
 
 vco: deps

@@ -1658,6 +1658,64 @@ Landing below the window
    ``land_*``), so the acquisition still fits in 4 us. The crossings' own block parameters were not
    characterised.
 
+Cost of the model and lock detector benches
+-------------------------------------------
+
+Wall times of each bench in the sign-off run of commit 6def1bc, from its run folders' file times
+(one thread a run, eight runs side by side), against the run of commit 5d3ad37:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds, 6def1bc
+     - Seconds, 5d3ad37
+   * - lock
+     - 5
+     - 7724
+     - 5500
+   * - acquire (4.3 us in place of 3.85 us)
+     - 1
+     - 1960
+     - 1289
+   * - prescaler
+     - 175
+     - 1428
+     - 1148
+   * - vco (two divider stages as load in place of div32)
+     - 9
+     - 749
+     - 815
+   * - sequence
+     - 5
+     - 684
+     - 509
+   * - cp
+     - 200
+     - 579
+     - 520
+   * - model
+     - 5
+     - 639
+     - new
+   * - agreement
+     - 1
+     - 498
+     - new
+   * - lockdet_flow, lockdet, lockdet_reset
+     - 3
+     - 131
+     - new
+
+The planted faults of the configuration took 200 s of wall time on eight cores, most of it the
+model bench at five corners under the swapped filter. The unchanged open-loop deck of the ``lock``
+bench at tt took 73 s in the earlier run and 114 s alone on the idle machine after this one, so the
+machine ran about 1.5 times slower than in the earlier run, and the whole run took 264 CPU minutes.
+The new benches, the two new faults and the longer acquisition account for about 37 of them. The
+vco bench's lighter load saved about a third of its time, and the agreement bench's coarser step
+did not measurably change its time.
+
 Jitter estimate
 ---------------
 
@@ -1760,3 +1818,15 @@ Gates inside the loop
    nothing in the loop, so the benches now replay the run's edges of d2, ref, fb and rst_div_b into
    the same netlist in Icarus after the run. A test gives lock rising at 1.641 us and falling at
    2.541 us for the same stimulus in the replay, in the XSPICE models and in d_cosim.
+
+Reference stopping on transistors
+   ``make reference-stop`` ran the whole loop at tt from its lock voltage, with the dividers and the
+   detector released by the sequencer on the first reference edge, 30 reference periods and then none
+   (run ``build/reference_stop`` on the sources of commit 541cecc, extracted VCO and prescaler, with
+   the detector's XSPICE gates inside the loop). Lock rose at 1.641 us and fell 299 ns after the last
+   reference edge, about 72 d2 cycles as the ring slowed. The remaining divider edges pumped vctrl
+   down to 0.21 V and the ring ran at its floor, 376 MHz, at the end. The run took 56 minutes of
+   wall time on one core, 53 of them for the 3.6 us of loop, so it stays outside CI. The target now
+   replays the run's edges into the gates after the run, as the acquisition does, and has not been
+   run again since that change.
+

@@ -64,8 +64,8 @@ built yet is listed in ``signoff/pending``, and the row says so.
      - A floor current keeps the ring running while enabled. The lock detector is clocked by d2
        and has a reference watchdog.
      - project row ``vco_floor``; the ``lockdet`` bench stops the reference at every corner's
-       model parameters and lock falls. The transistor run with a stopping reference is
-       ``make reference-stop``, outside CI.
+       model parameters and lock falls. On transistors at tt (``make reference-stop``, outside
+       CI) lock fell 299 ns after the last reference edge with the ring at its 376 MHz floor.
    * - 7
      - A start-up figure taken as "within 5% of final" is met at 0 ns by a bias that never starts.
      - serious

@@ -49,7 +49,14 @@ def values(folder):
     return table
 
 
+# figures of a bench that come from more than its own view
+FIGURE_VIEWS = {"acquire.lock_rise_us": "extracted VCO and prescaler, lock detector's gates on the run's edges",
+                "acquire.lock_after_frequency_us": "extracted VCO and prescaler, lock detector's gates on the run's edges"}
+
+
 def view(spec):
+    if spec["figure"] in FIGURE_VIEWS:
+        return FIGURE_VIEWS[spec["figure"]]
     bench = spec["figure"].split(".")[0]
     if bench in VIEWS:
         return VIEWS[bench]

@@ -149,9 +149,10 @@ and the loop SIGNOFF OPEN, with only `precharge_start` failing.
 
 The CPU time is 32% over the aim of 200 minutes. The machine ran slower than during the sign-off run
 of commit 5d3ad37 (177 CPU minutes): the open-loop deck of that run's `lock` bench at tt, unchanged,
-took 73 s of CPU then and 114 s when run alone after this one, and the benches that did not change
-took 11 to 55% longer than in that run. The new benches and faults add about 37 CPU minutes at
-today's speed (see Design notes, Cost of the model and lock detector benches).
+took 73 s of CPU then and 114 s when run alone after this one, and the benches whose circuits did
+not change (prescaler, sequence, startup, pfd) took 24 to 55% longer than in that run. The new
+benches and faults add about 37 CPU minutes at today's speed (see Design notes, Cost of the model
+and lock detector benches).
 
 ## Ports
 

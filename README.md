@@ -141,7 +141,7 @@ sign-off run and the model runs.
 took 2429 s (40.5 minutes) of wall time and 15847 s (264 minutes) of CPU time: 51 s for the tests,
 16 s to build the model and the lock detector, 220 s for `signoff run signoff/vco.toml`, 103 s for
 `signoff/prescaler.toml` and 15448 s for `signoff/cuypll.toml`. Within the last, estimated from the
-run folders' file times, the five `lock` runs took 129 minutes (the longest 18.4 minutes), the
+run folders' file times, the five `lock` runs took 129 minutes (the longest 26.9 minutes), the
 `acquire` run 32.7 minutes, the prescaler's corner and mismatch runs 24 minutes, the `model` runs
 10.7 minutes, the `agreement` run 8.3 minutes, the lock detector's flow 1.7 minutes and the two
 planted faults of this configuration 3.3 minutes of wall time. The drawn blocks end SIGNOFF PASS

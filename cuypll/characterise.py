@@ -7,6 +7,7 @@ import sys
 import numpy as np
 
 from cuypll import lock, measure, waves
+from cuypll.lock import wires
 
 TARGET_HZ = lock.TARGET_HZ
 D2_PERIOD = 2 / TARGET_HZ
@@ -79,10 +80,6 @@ def deck_text(title, header, cells, body, analysis, output, vectors, saved=None)
     return "\n".join(lines) + "\n"
 
 
-def wires(nets, suffix=""):
-    return [f"cw_{net}{suffix} {net}{suffix} 0 5f" for net in nets]
-
-
 def bias_nodeset(path, vdd):
     """Start values that keep the operating point off the bias's zero-current solution."""
     return (f".nodeset v({path}.pgp)={vdd - 0.8:.4g} v({path}.pgc)={vdd - 0.85:.4g} v({path}.ap)=0.63 "
@@ -98,20 +95,9 @@ def controls_to(vdd, spacing):
 # vco copies
 
 def ring_lines(index, control, release=None):
-    lines = [
-        f"xbias{index} vdd idle_cp{index} iref{index} idle_pre{index} ok{index} vdd 0 bias",
-        f"rcp{index} vdd idle_cp{index} 1",
-        f"rpre{index} vdd idle_pre{index} 1",
-        f"vcontrol{index} control{index} 0 {control:.6f}",
-        f"xvco{index} control{index} iref{index} enable osc{index} clk{index} vdd 0 vco",
-        f"cload{index} clk{index} 0 100f",
-        f"xprescaler{index} osc{index} enable d2_{index} d2b{index} vdd 0 prescaler",
-    ]
-    nets = ["control", "iref", "osc", "clk", "d2_", "d2b"]
-    if release is None:
-        lines.append(f"xdivider{index} d2_{index} q_b{index} vdd 0 0 vdd vdd q{index} q_b{index} "
-                     "sky130_fd_sc_hd__dfrbp_1")
-    else:
+    """A copy of the lock bench's search; with a release time, the whole divider in place of its first stage."""
+    lines, nets = lock.vco_copy(index, control, "flop" if release is None else "prescaler")
+    if release is not None:
         # whole divider, released through its own source, with a held detector as the load on fb
         lines += [
             f"vreset{index} reset_source{index} 0 pwl(0 0 {release:.6g} 0 {release + RELEASE_EDGE:.6g} {{vdd}})",

@@ -9,12 +9,11 @@ is sqrt(integral of S_phi from 10 kHz to 5 MHz) / (2 pi 640 MHz).
 
 import re
 import resource
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from cuypll import loop as linear, measure, netlist, probe, waves
+from cuypll import lock, loop as linear, measure, probe, waves
 from cuypll.bias_loops import FROM_SUPPLY, NODESET
 
 BOLTZMANN = 1.380649e-23
@@ -181,13 +180,7 @@ def check_log(path):
 
 
 def run_ngspice(folder, name, deck, minutes=5):
-    (folder / f"{name}.sp").write_text(deck)
-    (folder / ".spiceinit").write_text(netlist.SPICEINIT)
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, timeout=minutes * 60)
-    if result.returncode != 0:
-        raise measure.MeasureError(f"ngspice failed on {folder / name}.sp")
+    lock.run_ngspice(deck, folder, name, minutes)
     return check_log(folder / f"{name}.log")
 
 

@@ -141,6 +141,33 @@ def run_ngspice(deck, folder, name, minutes):
         sys.exit(f"ngspice failed on {path}; see {name}.log")
 
 
+def vco_copy(index, control, load="flop"):
+    """A VCO with its own bias at a fixed control, and the nets that carry wire loads.
+
+    load is "flop" for the prescaler and the divider's first stage, "prescaler" for the prescaler alone
+    (the caller adds the divider), or None for a bare ring."""
+    lines = [
+        f"xbias{index} vdd idle_cp{index} iref{index} idle_pre{index} ok{index} vdd 0 bias",
+        f"rcp{index} vdd idle_cp{index} 1",
+        f"rpre{index} vdd idle_pre{index} 1",
+        f"vcontrol{index} control{index} 0 {control:.6f}",
+        f"xvco{index} control{index} iref{index} enable osc{index} clk{index} vdd 0 vco",
+        f"cload{index} clk{index} 0 100f",
+    ]
+    nets = ["control", "iref", "osc", "clk"]
+    if load is not None:
+        lines.append(f"xprescaler{index} osc{index} enable d2_{index} d2b{index} vdd 0 prescaler")
+        nets += ["d2_", "d2b"]
+    if load == "flop":
+        lines.append(f"xdivider{index} d2_{index} q_b{index} vdd 0 0 vdd vdd q{index} q_b{index} sky130_fd_sc_hd__dfrbp_1")
+    return lines, nets
+
+
+def wires(nets, suffix=""):
+    """Estimated wire loads, 5 fF on each net."""
+    return [f"cw_{net}{suffix} {net}{suffix} 0 5f" for net in nets]
+
+
 def search_deck(header, cells, values, bare=None, step=MAX_STEP):
     """VCO copies at fixed controls, each with its own bias running from the operating point.
 
@@ -149,31 +176,11 @@ def search_deck(header, cells, values, bare=None, step=MAX_STEP):
     """
     lines = ["* vco search", f".include {header}", OPTIONS, f".include {cells}", "vsupply vdd 0 {vdd}",
              f"venable enable 0 pwl(0 0 {SEARCH_ENABLE:.4g} 0 {SEARCH_ENABLE + 0.2e-9:.4g} {{vdd}})"]
-    for index, value in enumerate(values):
-        lines += [
-            f"xbias{index} vdd idle_cp{index} iref{index} idle_pre{index} ok{index} vdd 0 bias",
-            f"rcp{index} vdd idle_cp{index} 1",
-            f"rpre{index} vdd idle_pre{index} 1",
-            f"vcontrol{index} control{index} 0 {value:.6f}",
-            f"xvco{index} control{index} iref{index} enable osc{index} clk{index} vdd 0 vco",
-            f"cload{index} clk{index} 0 100f",
-            f"xprescaler{index} osc{index} enable d2_{index} d2b{index} vdd 0 prescaler",
-            f"xdivider{index} d2_{index} q_b{index} vdd 0 0 vdd vdd q{index} q_b{index} sky130_fd_sc_hd__dfrbp_1",
-        ]
-        lines += [f"cw_{net}{index} {net}{index} 0 5f" for net in ("control", "iref", "osc", "clk", "d2_", "d2b")]
-    count = len(values)
-    if bare is not None:
-        lines += [
-            f"xbias{count} vdd idle_cp{count} iref{count} idle_pre{count} ok{count} vdd 0 bias",
-            f"rcp{count} vdd idle_cp{count} 1",
-            f"rpre{count} vdd idle_pre{count} 1",
-            f"vcontrol{count} control{count} 0 {bare:.6f}",
-            f"xvco{count} control{count} iref{count} enable osc{count} clk{count} vdd 0 vco",
-            f"cload{count} clk{count} 0 100f",
-        ]
-        lines += [f"cw_{net}{count} {net}{count} 0 5f" for net in ("control", "iref", "osc", "clk")]
-        count += 1
-    vectors = " ".join(f"v(clk{index})" for index in range(count))
+    copies = [(value, "flop") for value in values] + ([(bare, None)] if bare is not None else [])
+    for index, (value, load) in enumerate(copies):
+        copy, nets = vco_copy(index, value, load)
+        lines += copy + wires(nets, index)
+    vectors = " ".join(f"v(clk{index})" for index in range(len(copies)))
     lines += [f".tran {step:.3g} {SEARCH_STOP:.4g}", ".control", "set wr_singlescale", "set wr_vecnames",
               f"save {vectors}", "run", f"wrdata search.txt {vectors}", ".endc", ".end"]
     return "\n".join(lines) + "\n"

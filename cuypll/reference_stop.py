@@ -41,8 +41,7 @@ def main():
     ref_edges = measure.crossings(time, data["v(ref_in)"], vdd / 2)
     if ref_edges.size != PERIODS:
         raise measure.MeasureError(f"{ref_edges.size} reference edges, {PERIODS} expected")
-    rises, falls = replay.run(time, {"d2": data["v(xpll.d2)"], "ref": data["v(ref_in)"], "fb": data["v(xpll.fb)"],
-                                     "rst_b": data["v(xpll.rst_div_b)"]}, vdd / 2, folder)
+    rises, falls = replay.loop(data, vdd, folder)
     if rises.size == 0 or rises[0] > ref_edges[-1]:
         raise measure.MeasureError("lock did not rise while the reference ran")
     after = falls[falls > ref_edges[-1]]

@@ -67,3 +67,11 @@ def test_parse_pairs_edges_by_level():
     text = "lock x at 0.000 ps\nlock 0 at 600.0 ps\nlock 1 at 2000.0 ps\nlock 0 at 5000.0 ps\nevents 10 end 6000.0 ps\n"
     rises, falls = replay.parse(text, 0, 10)
     assert rises == pytest.approx([2e-9]) and falls == pytest.approx([5e-9])
+
+
+def test_loop_takes_the_whole_loop_vectors(gates, tmp_path):
+    time, signals = waveforms()
+    data = {"time": time, "v(xpll.d2)": signals["d2"], "v(ref_in)": signals["ref"], "v(xpll.fb)": signals["fb"],
+            "v(xpll.rst_div_b)": signals["rst_b"]}
+    rises, falls = replay.loop(data, 1.8, tmp_path)
+    assert rises == pytest.approx([1.64095e-6], abs=1e-9) and falls == pytest.approx([2.54095e-6], abs=1e-9)

@@ -33,8 +33,7 @@ def main():
 
     # the lock port: the detector's gates on this run's edges; lock must rise once the output is within
     # 0.2% and stay high, and a run that ends with lock low has no figure to give
-    rises, falls = replay.run(time, {"d2": data["v(xpll.d2)"], "ref": data["v(ref_in)"], "fb": data["v(xpll.fb)"],
-                                     "rst_b": data["v(xpll.rst_div_b)"]}, vdd / 2, folder)
+    rises, falls = replay.loop(data, vdd, folder)
     rises = rises[rises > enable[0]]
     if rises.size == 0:
         raise measure.MeasureError(f"lock did not rise by {time[-1] * 1e6:g} us")

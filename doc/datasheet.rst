@@ -91,13 +91,14 @@ Operation
 ---------
 
 After en rises the bias starts and raises bias_ok once its current passes about half of its
-running value (62 to 267 ns over the corners). The sequencer then asserts pre on the next rising
+running value (62 to 267 ns over the corners, schematic bias, from the model bench's
+characterisation in the sign-off run of commit 6def1bc). The sequencer then asserts pre on the next rising
 reference edge and holds it for exactly four reference periods, while the replica of the VCO
 control device drives both filter nodes to the control voltage for about 600 MHz. The phase
 detector is released on the next falling reference edge and the dividers on the rising edge after
 it. The divider counts down from its reset state, so its first fb edge follows that reference edge
 by one d2 period and the ripple delay, and the loop starts nearly in phase. The loop then locks in
-1.8 to 3.3 us from enable on the model.
+1.85 to 3.25 us from enable on the model, with the parameters of the same run.
 
 The lock detector is clocked by d2 and judges each reference edge against the divider edge on a
 ruler of one VCO period (both edges of d2). Lock rises 16 good periods after the loop settles and

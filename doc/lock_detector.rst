@@ -64,7 +64,9 @@ equal halves of d2, a reference edge at an error e after the divider edge is acc
 
 The window is five VCO periods wide. It accepts every error of up to two VCO periods either side,
 and the fifth period is shared between the two sides according to f, so that an error of between two
-and three VCO periods can be taken as good. At 640 MHz (T = 1.5625 ns) the window is as follows.
+and three VCO periods can be taken as good. At 640 MHz (T = 1.5625 ns) the formula gives the
+windows below; 1.07 and 1.76 ns are the divider delays that the model bench reads at tt and ss_cold
+in the sign-off run of commit 6def1bc.
 
 .. list-table::
    :header-rows: 1
@@ -89,6 +91,8 @@ picoseconds, blurs each bound by as much.
 
 Timing
 ------
+
+The delays below were measured in Icarus on the RTL (runs under ``/work/runs/s8/lockdet2``).
 
 .. list-table::
    :header-rows: 1

@@ -137,22 +137,20 @@ sign-off run and the model runs.
 
 ## CI time
 
-`.ci/run` in a fresh clone of commit 6def1bc, with an empty HOME, on a machine with eight cores,
-took 2429 s (40.5 minutes) of wall time and 15847 s (264 minutes) of CPU time: 51 s for the tests,
-16 s to build the model and the lock detector, 220 s for `signoff run signoff/vco.toml`, 103 s for
-`signoff/prescaler.toml` and 15448 s for `signoff/cuypll.toml`. Within the last, estimated from the
-run folders' file times, the five `lock` runs took 129 minutes (the longest 26.9 minutes), the
-`acquire` run 32.7 minutes, the prescaler's corner and mismatch runs 24 minutes, the `model` runs
-10.7 minutes, the `agreement` run 8.3 minutes, the lock detector's flow 1.7 minutes and the two
-planted faults of this configuration 3.3 minutes of wall time. The drawn blocks end SIGNOFF PASS
-and the loop SIGNOFF OPEN, with only `precharge_start` failing.
+`.ci/run` in a fresh clone of commit c7980b1 (`git clone . /tmp/x && bash .ci/run`, empty HOME), on
+a machine with eight cores, took 1912 s (31.9 minutes) of wall time and 12762 s (213 minutes) of
+CPU time: 56 s for the tests, 14 s to build the model and the lock detector, 236 s for
+`signoff run signoff/vco.toml`, 135 s for `signoff/prescaler.toml` and 12311 s for
+`signoff/cuypll.toml`. The drawn blocks end SIGNOFF PASS and the loop SIGNOFF OPEN, with only
+`precharge_start` failing. Its figures equal those of the run of commit 6def1bc that the tables
+above name; the commits between change shared deck helpers, which write the same decks, and
+documents.
 
-The CPU time is 32% over the aim of 200 minutes. The machine ran slower than during the sign-off run
-of commit 5d3ad37 (177 CPU minutes): the open-loop deck of that run's `lock` bench at tt, unchanged,
-took 73 s of CPU then and 114 s when run alone after this one, and the benches whose circuits did
-not change (prescaler, sequence, startup, pfd) took 24 to 55% longer than in that run. The new
-benches and faults add about 37 CPU minutes at today's speed (see Design notes, Cost of the model
-and lock detector benches).
+The CPU time is 6% over the aim of 200 minutes. The run of commit 6def1bc took 15847 s (264
+minutes) on the same machine an hour earlier, while it ran slower: that run's unchanged open-loop
+deck of the `lock` bench took 114 s alone against 73 s in the run of commit 5d3ad37 (177 CPU
+minutes). The new benches and faults add about 37 CPU minutes at the slower speed (see Design notes,
+Cost of the model and lock detector benches).
 
 ## Ports
 

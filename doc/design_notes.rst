@@ -755,7 +755,7 @@ With the drawn VCO the landing is 552 MHz at ss_cold and 581 to 696 MHz at the o
 precharge_start is missed at ss_cold (see Refit for the drawn ring below). The table below is the
 landing with the schematic ring, before the VCO was drawn.
 
-.. list-table:: Landing after pre with the schematic ring (frequency and voltages from ``precharge``, run ``/work/runs/precharge/sink_a85_b5.1``, lock voltage from the VCO with its prescaler and divider at fixed controls, run ``/work/runs/precharge/ana``)
+.. list-table:: Landing after pre with the schematic ring (``signoff sim signoff/cuypll.toml precharge`` at the corners and through ``crossings/cuypll_crossings.toml`` at the crossings, recorded in commit 6dea5ee; lock voltage from VCO copies with their prescaler and divider at fixed controls, same commit)
    :header-rows: 1
 
    * - Corner or crossing
@@ -834,9 +834,9 @@ dominates the filter. The crossings were run on the same deck through
 ``crossings/cuypll_crossings.toml``.
 
 With pre low the block's supply current was 0.02 to 0.06 nA before the first pre (``idle_before_na``,
-run ``sink_a85_b5.1``). After pre falls, mpoff pulls the reference node up to the supply, and the
-feed mirror conducts a tail that averaged 84 to 308 nA over 9 to 39 ns after pre (same run) and
-4.3 nA 400 to 500 ns after pre at ss_hot (run ``/work/runs/precharge/ana``, deck ``idle_ss_hot``).
+same runs). After pre falls, mpoff pulls the reference node up to the supply, and the
+feed mirror conducts a tail that averaged 84 to 308 nA over 9 to 39 ns after pre (same runs) and
+4.3 nA 400 to 500 ns after pre at ss_hot (a plain ngspice deck of the block, recorded in commit af100af).
 
 Cut switch nearly off
    The switch that connects the replica's reference diode was a PMOS driven by pre_b, passing a
@@ -845,25 +845,22 @@ Cut switch nearly off
 
 Ring without its divider load
    The first bench left osc without the prescaler and div32. At tt the old replica then read
-   704 MHz, against 661 MHz with the load (runs ``/work/runs/precharge/base_tt`` and
-   ``/work/runs/precharge/oldrep_tt``). The bench now loads osc with the drawn prescaler and div32.
+   704 MHz, against 661 MHz with the load (``precharge`` bench at tt, recorded in commit af100af). The bench now loads osc with the drawn prescaler and div32.
 
 Replica of the old control device
    After the VCO was redesigned, the replica still copied the old control device (w = 8 um, four
    resistors of l = 3 um, clamp 14.5 um). With the loaded bench it landed at 578 MHz at ss_hot and
-   at 430 to 713 MHz over the crossings (runs ``/work/runs/precharge/oldrep_corners`` and
-   ``/work/runs/precharge/oldrep_crossings``). The replica now copies the new device, eight times.
+   at 430 to 713 MHz over the crossings (``precharge`` bench at the corners and crossings, recorded in commit af100af). The replica now copies the new device, eight times.
 
 Hot corners low with a plain copy
    With the feed at 25 times iref, set for 640 MHz at tt, the new copy landed at 565 MHz at ss_hot,
-   566 MHz at ff_hot and 688 MHz at ss_cold at 1.98 V (run ``/work/runs/precharge/copy8_w50``).
+   566 MHz at ff_hot and 688 MHz at ss_cold at 1.98 V (``precharge`` bench, recorded in commit af100af).
    The ring needs 6 to 24% more current at 85 C than at -40 C for 640 MHz while iref is flat over
    temperature, and slow silicon at -40 C needs 125 uA at 1.98 V against 133 uA at 1.62 V, while
    iref rises with the supply. A long NMOS gated by pre now sinks part of a larger feed. Its current
    is mobility-limited, so it falls at 85 C and rises with the supply, which narrowed the spread over
    the corners and supply crossings from 565 to 688 MHz to 599 to 681 MHz. The feed and the sink
-   were set from three runs (``sink_a74_b3.5``, ``sink_a74_b7`` and ``sink_a84_b4.5`` under
-   ``/work/runs/precharge``) by a linear fit of the landing frequency.
+   were set from three runs of the ``precharge`` bench with other feeds and sinks (recorded in commit af100af) by a linear fit of the landing frequency.
 
 High resistance with fast silicon
    At ff_cold and ff_hot with high resistance at 1.98 V the replica lands at 452 and 443 MHz, where
@@ -871,34 +868,30 @@ High resistance with fast silicon
    26% from low to high resistance at fast silicon, while the ring's current at 640 MHz does not
    depend on the resistors. A feed taken from iref therefore moves the wrong way. No static
    combination of iref with currents set by transistors alone fitted the thirteen cases: the best
-   three-term fit left 54 MHz of error against the 60 MHz that the row allows (analysis of the ring
-   current at lock over every corner and crossing, run ``/work/runs/precharge/ana``). This is open.
+   three-term fit left 54 MHz of error against the 60 MHz that the row allows (the ring's current at lock over every corner and crossing, from plain ngspice decks recorded in commit af100af). This is open.
    A precharge that measures the ring against the reference is the likely fix.
-   With the drawn VCO and the refitted sink the landing there is 490 and 471 MHz (``make
-   crossings``, run ``build/crossings`` of 24 December 2026, page Crossings of the documents).
+   With the drawn VCO and the refitted sink the landing there is 490 and 471 MHz (``make crossings`` on the sources of commit dfdffe6, page Crossings of the documents).
 
 Reference diode out of headroom
    The reference diodes of the VCO and the precharge (PMOS of 2/1 um) needed about 1.4 V at ss_hot,
-   which left the bias output at about 0.19 V and in triode at 1.62 V (run
-   ``/work/runs/precharge/ana``, deck ``chk``). iref at the VCO is 14.0 uA at ss_cold and 1.62 V
+   which left the bias output at about 0.19 V and in triode at 1.62 V (a plain ngspice deck of the bias and VCO, recorded in commit af100af). iref at the VCO is 14.0 uA at ss_cold and 1.62 V
    against 17.3 uA at 1.98 V, which adds to the supply dependence of the lock voltage.
 
 vc1 late at the slow corners
-   At 401 ns vc1 was 22 mV above vctrl at ss_cold and 29 mV below it at ss_hot (run
-   ``/work/runs/precharge/sink_a85_b5.1``). The pass gate to vc1 had little gate drive at 1.62 V
+   At 401 ns vc1 was 22 mV above vctrl at ss_cold and 29 mV below it at ss_hot (``precharge`` bench, recorded in commit 6dea5ee). The pass gate to vc1 had little gate drive at 1.62 V
    and slow silicon, so C1 had not settled within the four reference periods. The vc1 pass gate is
    now three times wider (12 and 24 um). With vc1 settled, the landing at ss_cold fell from 599 to
-   585 MHz and at ss_hot rose from 603 to 617 MHz (``signoff sim`` runs ``pre_sw3_*``), so the
+   585 MHz and at ss_hot rose from 603 to 617 MHz (``precharge`` bench, recorded in commit 6dea5ee), so the
    earlier fit had leaned on the unsettled vc1.
 
 Refit for the drawn ring
    The drawn VCO has a new control device (18/0.5 um, resistors of l = 1.68 um, clamp
    17.3/0.65 um) and a floor of 4.25 times iref. The replica follows it eight times. With the feed
    and sink scaled from the last fit (76 times iref, sink 7.14/4 um) the landing was 578 MHz at
-   ss_cold and 766 to 802 MHz at tt, ff_cold and ff_hot (runs ``p4_*``). Runs with the feed 10%
-   lower and with the sink removed (``prex2/out_feed_*``, ``prex2/out_nosink_*``) gave a linear model,
+   ss_cold and 766 to 802 MHz at tt, ff_cold and ff_hot (``precharge`` bench, recorded in commit d709d0d). Runs with the feed 10%
+   lower and with the sink removed (same bench) gave a linear model,
    whose best point still left 58 MHz of error. That point (feed 51 times iref, sink 4.14/4 um,
-   run ``prex2/out_fit_*``) and a neighbour (53 times iref, sink 4.6/4 um, ``prex2/out_fit2_*``)
+   same bench) and a neighbour (53 times iref, sink 4.6/4 um)
    landed at 553 and 552 MHz at ss_cold and at 578 to 695 and 581 to 696 MHz elsewhere. The
    second is kept. The landing ratio between ff_cold and ss_cold is 1.26 against the 1.21 that the
    window leaves, because the drawn ring's Kvco at ff_cold (1.70 GHz/V) turns each millivolt of the
@@ -949,7 +942,7 @@ Power-down state
 With en low all four loads are off. The holders below set a state that no sampling device
 opposes whether the input stops high, stops low or keeps running, and d2 stays low. Once the input
 rests, the block draws leakage only. While the input still runs, the clock inverter keeps switching
-in_b and draws about 4 uA at ff_hot and 640 MHz (schematic, run ``/work/runs/prescaler_rev/off_try_alt``). All holders are 0.42/0.15 um with their gates contacted on top. The NMOS
+in_b and draws about 4 uA at ff_hot and 640 MHz (schematic, ``prescaler_off`` bench, recorded in commit bb9a208). All holders are 0.42/0.15 um with their gates contacted on top. The NMOS
 holders sit beyond the keepers and join their nodes on metal 2 over them. mphsb and mpds sit in the
 PMOS row beside the slave loads and join their nodes on metal 1.
 
@@ -994,10 +987,10 @@ about 1.3 ns at ss_cold, which is why the level is taken from 2 ns.
 The bench's starved stage first copied the ring before its resize (16/0.5 um mirrors). It now
 copies the resized stage (98/0.5 um mirrors, 6.6 and 3.3 um switches), and the divider's first two
 stages load d2 as in the ``prescaler`` bench. With the extracted prescaler at the five corners (run
-``/work/runs/s7/poff``) the idle current reads 0.02 to 56.2 nA and the highest d2 level 1.8 to
+``signoff sim signoff/cuypll.toml prescaler_off``, sources of commit dfdffe6) the idle current reads 0.02 to 56.2 nA and the highest d2 level 1.8 to
 2.6 mV.
 
-.. list-table:: prescaler_off (runs ``/work/runs/prescaler_rev/off_schematic_final``, schematic, and ``/work/runs/prescaler_rev/off_extracted``, extracted)
+.. list-table:: prescaler_off (``signoff sim signoff/cuypll.toml prescaler_off`` with and without ``--schematic``, recorded in commit 78d5d48)
    :header-rows: 1
 
    * - Corner
@@ -1055,16 +1048,15 @@ stages load d2 as in the ``prescaler`` bench. With the extracted prescaler at th
      - 3.67
      - 0.68 to in_b and to slave_b
 
-The first drawing's netlist is kept in ``/work/runs/prescaler_rev/extract_before`` and the present
-one in ``/work/runs/prescaler_rev/extract_after``. The input port adds 3.7 fF of drawn wiring to the
+Both netlists come from ``signoff extract signoff/prescaler.toml prescaler`` (commit 78d5d48 and the one before it). The input port adds 3.7 fF of drawn wiring to the
 ring node that drives it, which the VCO's copies of the prescaler input on its other nodes do not
 yet carry.
 
 The figures below come from the whole configuration ``signoff/prescaler.toml``, which ended SIGNOFF
-PASS in run ``/work/runs/prescaler_rev/run_final2`` (DRC clean in KLayout and in Magic's full rules,
+PASS in ``signoff run signoff/prescaler.toml`` on the sources of commit 144b57b (DRC clean in KLayout and in Magic's full rules,
 LVS match, prescaler_range met on the extracted block at every corner, planted fault caught).
 
-.. list-table:: prescaler_range on the extracted block (bench ``prescaler``, run ``/work/runs/prescaler_rev/run_final2``)
+.. list-table:: prescaler_range on the extracted block (bench ``prescaler``, ``signoff run signoff/prescaler.toml`` on the sources of commit 144b57b)
    :header-rows: 1
 
    * - Corner
@@ -1137,7 +1129,7 @@ LVS match, prescaler_range met on the extracted block at every corner, planted f
      - 469
      - 560 to 621
    * - present
-     - ``/work/runs/prescaler_rev/mismatch_final_ss_cold_1g2``
+     - ``signoff sim signoff/cuypll.toml prescaler --corner ss_cold``, commit 144b57b
      - 0 of 40
      - 103
      - 563 to 611
@@ -1182,15 +1174,14 @@ Slave clock late with the drawn wiring
 Power-down holders against the sampling devices
    The first holders held master high and master_b low. While the input is high the master
    latch is transparent and its sampling device pulls master low against the holder, so the
-   disabled block drew 74 uA at ff_hot with the input running (run
-   ``/work/runs/prescaler_rev/off_try1``) and 122 uA with the input held high
-   (``/work/runs/prescaler_rev/off_try_brief_high``), against 92.7 nA with the input held low
-   (``/work/runs/prescaler_rev/off_schematic_pmosmaster``), all on the schematic. Both master
+   disabled block drew 74 uA at ff_hot with the input running (``prescaler_off`` bench) and 122 uA with the input held high
+   (same bench), against 92.7 nA with the input held low
+   (same bench), all on the schematic and recorded in commit 78d5d48. Both master
    nodes are now held low, which turns every master device off, and slave_b is held high.
 
 Shield between the master tracks alone
    A ground track between the master and master_b tracks left 1.28 fF between the two nodes
-   (``/work/runs/prescaler_rev/capexp/base``). Most of it was between each node's drop and the
+   (``signoff extract signoff/prescaler.toml prescaler``, commit 78d5d48). Most of it was between each node's drop and the
    neighbouring keeper gate drop, which carries the complement node, 0.32 um away over about
    3 um. The keeper gate drops are now jogged 0.42 um outward. With the shield and the jogs the
    coupling is 0.57 fF.
@@ -1198,7 +1189,7 @@ Shield between the master tracks alone
 Holder drains on the tracks
    The first holders stood in columns at the ends of both latches and reached their nodes through
    drops to the tracks, beside their own gate drops. The slave nodes then carried 8.6 fF and the
-   extracted block missed 19 edges at ss_cold and 1.2 GHz (``/work/runs/prescaler_rev/v3_ss_cold_1g2``).
+   extracted block missed 19 edges at ss_cold and 1.2 GHz (``prescaler`` bench with mismatch, recorded in commit 78d5d48).
    The NMOS holders now join their nodes on metal 2 over the keepers, the PMOS holder of slave_b
    and its dummy sit beside the slave loads, and the track pitch is 0.5 um in place of 0.7 um.
 
@@ -1211,9 +1202,9 @@ Slave pair held by one PMOS holder
 Slave too slow in mismatch
    With 1 um slave loads the redrawn block counted correctly at ss_cold and 1.2 GHz without
    mismatch, but 22 of 40 mismatch samples failed there and the low level reached 807 mV
-   (``/work/runs/prescaler_rev/mismatch_ss_cold_1g2``). The slave nodes rose too slowly through
+   (same bench). The slave nodes rose too slowly through
    their loads under the longer slave tracks and the holder. On the extracted netlist of the worst
-   sample, slave loads of 1.25 um restored the count (``/work/runs/prescaler_rev/sens/s20_sload125``),
+   sample, slave loads of 1.25 um restored the count (same bench),
    and they are now drawn that way.
 
 Planted wide pull-up
@@ -1475,7 +1466,7 @@ Slope points off the bend of the tuning curve
    interpolated lock voltage put the two slope points 40 mV below 640 MHz and the post refused
    them. The bench now takes a second pair around the first pair's crossing when that crossing is
    more than 10 mV from their middle; it then read 0.651 V and 1.02 GHz/V there (run
-   ``/work/runs/s7/vco_rlo``, extracted VCO and prescaler).
+   ``make crossings``, sources of commit c9e03f0, extracted VCO and prescaler).
 
 Crossing page never written
    ``make crossings`` stopped when signoff sim exited with 1 for a missed row, before the page
@@ -1550,7 +1541,7 @@ Fourteen reference periods
 
 First pump event from the operating point
    All runs in this note simulate the extracted VCO and prescaler. With 10 locked periods and 12 ps steps the settling figure read 9.6 ps at ss_hot and 3.8 ps at
-   ss_cold (runs ``/work/runs/s7/lock_*``). fb moved from -23.9 ps to -46.1 ps against ref in the
+   ss_cold (``signoff sim signoff/cuypll.toml lock`` at every corner, recorded in commit ecbb2fc). fb moved from -23.9 ps to -46.1 ps against ref in the
    first period alone and took about 1 us to come back. The operating point leaves the series
    nodes of the detector's gates and the pump's switch nodes where a long idle puts them, up to
    0.6 V from where a period in lock leaves them (pump node nds 0.787 V at the start and 0.556 V
@@ -1558,14 +1549,14 @@ First pump event from the operating point
    against 0.4 mV at later edges. The offset deck's copy at -50 ps, the skew nearest the offsets
    found (-10 to -33 ps), now keeps these nodes, and their values just before its second reference
    edge preset the loop. Over the first four periods fb then read -23.7, -25.5, -24.5, -23.6 and -22.5 ps at ss_hot (run
-   ``/work/runs/s7/preset``), and the settling figure 0.3 to 1.9 ps at the five corners with ten
-   periods (runs ``/work/runs/s7/lock2_*``).
+   ``lock`` bench at ss_hot, recorded in commit ecbb2fc), and the settling figure 0.3 to 1.9 ps at the five corners with ten
+   periods (same bench, commit ecbb2fc).
 
 Long locked run
    ``make lock-long CORNER=ss_hot`` (extracted VCO and prescaler) ran 60 reference periods (6.1 us of loop, 513,684 points,
    4051 s of CPU for the whole bench) through ``crossings/cuypll_long.toml``, whose only change is
    more time: the sign-off configuration stops a lock run after 40 minutes, which is why the first
-   try of the long run (``/work/runs/s7/lock_long_ss_hot``) ended with no figures. In run
+   try of the long run (``make lock-long CORNER=ss_hot``) ended with no figures. In run
    ``build/lock_long_ss_hot`` of 24 December 2026 the last four periods read a phase offset of
    20.93 ps and a change of 0.02 ps, against 20.90 ps and 1.70 ps for the ten-period run of CI. Over
    the long run the offset at single reference edges wanders between -18.8 and -21.0 ps after the

@@ -290,8 +290,8 @@ reviewer's estimates. The last column says what now covers each case, or that it
        but the time from there must be shown to fit in 4 us.
      - serious
      - The loop model with each corner's parameters and the precharge moved to land at 443, 471
-       and 490 MHz locks in 2.25 to 3.45 us from enable (run ``/work/runs/s8/model/size``, files
-       ``land_*``). The crossings' own block parameters were not characterised.
+       and 490 MHz locks in 2.25 to 3.45 us from enable (runs of the Verilator model with each corner's parameters from ``make
+       model-parameters`` and the precharge voltage set by hand, recorded in commit 8699851). The crossings' own block parameters were not characterised.
      - closed on the model, one run outside CI
    * - 30
      - vc1 is 22 to 29 mV short of vctrl when pre falls at the slow corners, because its pass gate

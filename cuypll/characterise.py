@@ -5,6 +5,7 @@ import resource
 import sys
 
 import numpy as np
+from scipy import optimize
 
 from cuypll import lock, measure, waves
 from cuypll.lock import wires
@@ -428,29 +429,63 @@ def precharge_deck(header, cells):
                      "precharge.txt", ["v(pre)", "v(vctrl)", "v(vc1)"])
 
 
-def approach(time, value, start, stop):
-    """Value at stop and the time from start until the value has made 63% of its change."""
+def settling(time, value, start, stop):
+    """Final value, time constant and start of the exponential that the approach after start ends on,
+    fitted to the samples up to stop. The start is the time after start at which that exponential
+    leaves 0 V.
+
+    The replica slews at first and its local time constant drifts until the last 2% of the change, so the
+    fit takes the part after the value has made 1 - 1/e^4 of the change seen by stop. A fit that misses a
+    sample by more than 0.1% of the change, or whose time constant is over twice that stretch, fails.
+    """
     time, value = np.asarray(time, float), np.asarray(value, float)
-    initial, final = np.interp(start, time, value), np.interp(stop, time, value)
-    if abs(final - initial) < 1e-3:
-        raise measure.MeasureError(f"the voltage moves by {(final - initial) * 1e3:.3g} mV only")
-    level = initial + (1 - math.exp(-1)) * (final - initial)
+    initial, last = np.interp(start, time, value), np.interp(stop, time, value)
+    change = last - initial
+    if change < 1e-3:
+        raise measure.MeasureError(f"the voltage rises by {change * 1e3:.3g} mV only")
     inside = (time >= start) & (time <= stop)
-    found = measure.crossings(time[inside], value[inside], level, rising=final > initial)
+    found = measure.crossings(time[inside], value[inside], initial + (1 - math.exp(-4)) * change)
     if found.size == 0:
-        raise measure.MeasureError("the voltage does not pass 63% of its change")
-    return float(final), float(found[0] - start)
+        raise measure.MeasureError("the voltage does not make 98% of its change")
+    tail = inside & (time >= found[0])
+    if np.count_nonzero(tail) < 8:
+        raise measure.MeasureError(f"{np.count_nonzero(tail)} samples after the slew, too few to fit")
+    t, v = time[tail] - found[0], value[tail]
+
+    # start from three points equally spaced over the tail, exact for an exponential
+    span = t[-1]
+    a, b, c = np.interp([0, span / 2, span], t, v)
+    ratio = (c - b) / (b - a) if b != a else 0.0
+    if not 0 < ratio < 1:
+        raise measure.MeasureError("the tail does not settle")
+    final = c + (c - b) * ratio / (1 - ratio)
+    guess = [final, final - a, -span / 2 / math.log(ratio)]
+
+    def curve(x, final, amplitude, tau):
+        return final - amplitude * np.exp(-x / tau)
+
+    try:
+        (final, amplitude, tau), _ = optimize.curve_fit(curve, t, v, p0=guess, maxfev=2000)
+    except (RuntimeError, ValueError) as error:
+        raise measure.MeasureError(f"the exponential fit fails: {error}") from None
+    worst = float(np.max(np.abs(curve(t, final, amplitude, tau) - v)))
+    if not 0 < tau < 2 * span or worst > 1e-3 * change or final <= initial or amplitude <= 0:
+        raise measure.MeasureError(f"the tail is not an exponential settled within the run (time constant "
+                                   f"{tau * 1e9:.3g} ns over {span * 1e9:.3g} ns, worst miss {worst * 1e3:.3g} mV)")
+    leaves = found[0] - start + tau * math.log(amplitude / (final - initial))
+    return float(final), float(tau), float(leaves)
 
 
 def read_precharge(path, vdd):
+    """Final values, time constants and starts of vctrl and vc1 from the rise of pre."""
     data = waves.read(path, ["v(pre)", "v(vctrl)", "v(vc1)"])
     waves.expect_end(data, PRE_END, str(path))
     time = data["time"]
     rises = measure.crossings(time, data["v(pre)"], vdd / 2)
     if rises.size != 1:
         raise measure.MeasureError(f"pre rises {rises.size} times")
-    control, tau = approach(time, data["v(vctrl)"], rises[0], PRE_END)
-    return control, float(np.interp(PRE_END, time, data["v(vc1)"])), tau
+    return {"control": settling(time, data["v(vctrl)"], rises[0], PRE_END),
+            "c1": settling(time, data["v(vc1)"], rises[0], PRE_END)}
 
 
 def precharge(header, cells, folder, vdd):
@@ -587,7 +622,7 @@ def characterise(header, cells, folder, vdd):
         header, cells, folder, vdd, crossing(controls, frequencies))
     pump_control, pump_up, pump_down = pump_sweep(header, cells, folder, vdd)
     reset = pfd_reset(header, cells, folder, vdd)
-    precharge_control, precharge_c1, precharge_tau = precharge(header, cells, folder, vdd)
+    landing = precharge(header, cells, folder, vdd)
     bias_ok = bias_delay(header, cells, folder, vdd)
     filter_r, filter_c1, filter_c2 = filter_values(header, cells, folder, lock_control)
     print(f"characterise: {cpu_seconds() - start:.1f} s of CPU in all", file=sys.stderr, flush=True)
@@ -604,9 +639,12 @@ def characterise(header, cells, folder, vdd):
         "prescaler_delay": prescaler_delay,
         "divider_delay": divider_delay,
         "divider_first": divider_first,
-        "precharge_control": precharge_control,
-        "precharge_c1": precharge_c1,
-        "precharge_tau": precharge_tau,
+        "precharge_control": landing["control"][0],
+        "precharge_tau": landing["control"][1],
+        "precharge_start": landing["control"][2],
+        "precharge_c1": landing["c1"][0],
+        "precharge_c1_tau": landing["c1"][1],
+        "precharge_c1_start": landing["c1"][2],
         "bias_ok": bias_ok,
         "filter_r": filter_r,
         "filter_c1": filter_c1,

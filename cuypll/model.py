@@ -15,8 +15,8 @@ TOLERANCE = 0.002
 BINARY = netlist.ROOT / "build/model/obj/Vmodel_tb"
 SOURCES = [netlist.ROOT / "model/pll_model.sv", netlist.ROOT / "model/model_tb.sv"]
 
-# The model's step. Halving it moved the lock time by under 0.1% at every corner, and the bench prints
-# that change with each run.
+# The model's step. The bench reruns the acquisition at half of it and prints the largest change of vctrl
+# at the reference edges (model_step).
 STEP = 5e-12
 
 # enable and reference as in the acquisition bench on transistors
@@ -26,7 +26,8 @@ STOP = 6e-6
 
 TABLES = ("vco_control", "vco_frequency", "pump_control", "pump_up", "pump_down")
 SCALARS = ("pfd_reset", "prescaler_delay", "divider_delay", "divider_first", "bias_ok", "precharge_control",
-           "precharge_c1", "precharge_tau", "filter_r", "filter_c1", "filter_c2")
+           "precharge_tau", "precharge_start", "precharge_c1", "precharge_c1_tau", "precharge_c1_start",
+           "filter_r", "filter_c1", "filter_c2")
 
 
 def write_parameters(parameters, path):
@@ -115,6 +116,15 @@ def read_log(path, stop):
             "fb": np.sort(np.array(fb, float))}
 
 
+def step_change(record, half):
+    """Largest difference of vctrl at the same reference edges of two runs, in volts."""
+    if record["ref"].size != half["ref"].size or record["ref"].size == 0:
+        raise measure.MeasureError(f"the runs hold {record['ref'].size} and {half['ref'].size} reference edges")
+    if np.max(np.abs(record["ref"] - half["ref"])) > 1e-15:
+        raise measure.MeasureError("the runs' reference edges lie at different times")
+    return float(np.max(np.abs(record["vctrl"] - half["vctrl"])))
+
+
 def lock_time(record, enable_at=ENABLE_AT):
     if record["vco"].size < 100:
         raise measure.MeasureError(f"only {record['vco'].size} VCO edges")
@@ -137,15 +147,19 @@ def main():
                         ("prescaler_delay_ps", parameters["prescaler_delay"] * 1e12),
                         ("divider_delay_ps", parameters["divider_delay"] * 1e12),
                         ("precharge_control_v", parameters["precharge_control"]),
+                        ("precharge_tau_ns", parameters["precharge_tau"] * 1e9),
+                        ("precharge_start_ns", parameters["precharge_start"] * 1e9),
+                        ("precharge_c1_v", parameters["precharge_c1"]),
+                        ("precharge_c1_tau_ns", parameters["precharge_c1_tau"] * 1e9),
+                        ("precharge_c1_start_ns", parameters["precharge_c1_start"] * 1e9),
                         ("bias_ok_ns", parameters["bias_ok"] * 1e9)):
         bench.report(name, value)
 
     record = run(parameter_file, folder, "acquire", STOP)
-    locked = lock_time(record)
-    half = lock_time(run(parameter_file, folder, "acquire_half_step", STOP, step=STEP / 2))
-    bench.report("lock_time_us", locked * 1e6)
-    bench.report("lock_time_half_step_us", half * 1e6)
-    bench.report("step_change_pct", abs(half - locked) / locked * 100)
+    half = run(parameter_file, folder, "acquire_half_step", STOP, step=STEP / 2)
+    bench.report("lock_time_us", lock_time(record) * 1e6)
+    bench.report("lock_time_half_step_us", lock_time(half) * 1e6)
+    bench.report("step_vctrl_uv", step_change(record, half) * 1e6)
 
     # the jitter row is held at typical only
     if bench.corner_value("corner") == "tt":

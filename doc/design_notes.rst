@@ -1578,12 +1578,13 @@ Loop model
 The model (model/pll_model.sv under Verilator) takes its blocks from runs at each corner through
 ``cuypll/characterise.py``: the VCO's tuning table in the loop's surroundings, Kvco from a pair
 10 mV either side of 640 MHz, the pump's up and down currents over the whole control range, the
-detector's reset pulse with the pump as load, the prescaler and divider delays, the precharge
-voltage and its time constant, the time from en to bias_ok, and R, C1 and C2 fitted to an AC
-sweep of the filter. At tt the table and Kvco agree with the ``lock`` bench's own search to
-0.3 mV and 0.8%, the reset pulse with the ``pfd`` bench to 1 ps and bias_ok with the ``startup``
-bench to 1 ns. The characterisation takes 76 to 85 s of CPU a corner, the model runs about 0.5 s,
-and the jitter estimate at tt 17 s (runs ``/work/runs/s8/charz``, ``build/model_runs``).
+detector's reset pulse with the pump as load, the prescaler and divider delays, the exponential
+that the precharge of vctrl and vc1 settles on, the time from en to bias_ok, and R, C1 and C2
+fitted to an AC sweep of the filter. At tt the table and Kvco agree with the ``lock`` bench's own
+search to 0.3 mV and 0.8%, the reset pulse with the ``pfd`` bench to 1 ps and bias_ok with the
+``startup`` bench to 1 ns. The model bench takes 99 to 130 s of CPU a corner, nearly all of it the
+characterisation, with 13 s for the jitter estimate at tt and about 0.5 s for each model run
+(``signoff sim signoff/cuypll.toml model --corner CORNER``, one corner at a time).
 
 Divider's first edge
    The five ripple stages count down, so the first d2 edge after release takes the divider from
@@ -1596,10 +1597,10 @@ Sampled margin at ff_cold
    With R at 13.0 kOhm the model's parameters gave a sampled phase margin of 50.0 deg at ff_cold,
    on the limit, because Kvco at lock there is 1.69 GHz/V against the 1.18 GHz/V of the plan and
    the crossover reached 1.84 MHz. Margins and model lock times over R and C2 from the same
-   parameters (run ``/work/runs/s8/model/size``) showed that R is the lever: at 0.8 R the margin
+   parameters (a sweep outside the project's targets) showed that R is the lever: at 0.8 R the margin
    is 53.1 deg at ff_cold and 59.4 deg at tt, and the lock time at ss_cold falls from 3.65 to
    3.25 us, while C2 moved the margin by under 1 deg. R is now 10.4 kOhm (two res_high_po of
-   l = 4.26 um). The lowest margin is then 53.1 deg at ff_cold (``build/model_runs``).
+   l = 4.26 um). The lowest margin is then 53.1 deg at ff_cold (``model`` bench at ff_cold).
 
 Table deck cost
    One deck with all 19 VCO copies of the tuning table took 115 s of CPU at tt, because every
@@ -1619,7 +1620,22 @@ Filter fit
 Precharge time constant
    Started from the precharge bench's operating point, vctrl sat at 0.65 V from leakage and
    dipped before rising, which gave 35 ns. The deck starts the filter at 0 V, as the loop has it
-   after en, and reads 69 ns at tt.
+   after en.
+
+Precharge landing
+   The model took vctrl 400 ns after pre rises as the final value of an exponential from 0 V, with
+   the time to 63% of the change as its time constant (69 ns at tt, 91 ns at ss_cold). That
+   exponential is still short of its final value when pre falls, so the model's loop started
+   2.2 mV low at tt, 5 mV at ss_hot and 9 mV at ss_cold. The replica's approach is not one
+   exponential: it stays near 0 V for about 20 ns, rises almost linearly for two thirds of the
+   change and then settles, and at the slow corners its tail is slower than its start. The characterisation now
+   fits the final value, time constant and start of an exponential to the last 2% of the change
+   on vctrl and on vc1, and the model follows that curve from pre's rise, held at 0 V before its
+   start. At tt the tail settles with 34 ns and ends 10 uV above vctrl at 400 ns. At ss_cold it
+   is 109 ns and still 4.3 mV short at 400 ns, and its start lies 164 ns before pre because the
+   slew outruns the tail. The model's lock time moved from 2.145 to 2.245 us at tt, which is now
+   the acquisition's 2.245 us on transistors, and from 3.045 to 2.945 us at ss_hot. ss_cold,
+   ff_cold and ff_hot are unchanged, and so are the margins, because the filter and Kvco are.
 
 Divider delay step
    At the table's 20 ps step the divider delay read 6 to 14 ps long against a 5 ps run and moved
@@ -1637,9 +1653,13 @@ First detector pulse
 
 Time step
    The model advances in 5 ps steps, in which the VCO runs at the frequency of the control voltage
-   at the step's start and every edge is placed at its own time. Halving the step left the lock
-   time unchanged at every corner (``step_change_pct`` 0), because lock time is read on
-   reference edges and the frequency of a reference period moved by far less than 0.2%.
+   at the step's start and every edge is placed at its own time. The first check of the step
+   compared lock times at 5 and 2.5 ps, but lock time moves in whole reference periods (3.1 to
+   5.4% of it), so that figure reads 0 or at least 3% and cannot resolve its 1% limit. The bench
+   now prints the largest difference of vctrl at the reference edges of the two acquisitions
+   (``step_vctrl_uv``, row ``model_step``). The 0.2% lock band is 1.28 MHz, which at 1.69 GHz/V,
+   the steepest Kvco at lock (ff_cold), is 0.757 mV of control, and the limit of 7.5 uV is 1% of
+   that. The runs read 0.55 to 4.3 uV, largest at tt in the periods after the detector's release.
 
 Agreement with the transistors
    From 20 mV below the lock voltage at tt, the transistor loop moved vctrl by 8.00 mV over four
@@ -1654,9 +1674,9 @@ Agreement with the transistors
 Landing below the window
    The precharge lands at 443 to 490 MHz at some crossings (design review, row 29). The model with
    each corner's parameters and the precharge moved to land there locks in 2.25 to 3.45 us from
-   enable, against 1.85 to 3.25 us from its own landing (run ``/work/runs/s8/model/size``, files
-   ``land_*``), so the acquisition still fits in 4 us. The crossings' own block parameters were not
-   characterised.
+   enable, against 1.85 to 3.25 us from its own landing (runs outside the project's targets, with
+   the precharge as an exponential from 0 V before the landing was refitted), so the acquisition
+   still fits in 4 us. The crossings' own block parameters were not characterised.
 
 Cost of the model and lock detector benches
 -------------------------------------------

@@ -29,8 +29,12 @@ ROWS = [
     ("Prescaler delay", "ps", lambda p, l: p["prescaler_delay"] * 1e12, "{:.0f}"),
     ("Divider delay", "ps", lambda p, l: p["divider_delay"] * 1e12, "{:.0f}"),
     ("d2 edges from divider release to the first fb edge", "", lambda p, l: p["divider_first"], "{:.0f}"),
-    ("Precharge voltage", "V", lambda p, l: p["precharge_control"], "{:.3f}"),
-    ("Precharge time constant", "ns", lambda p, l: p["precharge_tau"] * 1e9, "{:.1f}"),
+    ("Precharge final value, vctrl", "V", lambda p, l: p["precharge_control"], "{:.4f}"),
+    ("Precharge time constant, vctrl", "ns", lambda p, l: p["precharge_tau"] * 1e9, "{:.1f}"),
+    ("Precharge start after pre, vctrl", "ns", lambda p, l: p["precharge_start"] * 1e9, "{:.1f}"),
+    ("Precharge final value, vc1", "V", lambda p, l: p["precharge_c1"], "{:.4f}"),
+    ("Precharge time constant, vc1", "ns", lambda p, l: p["precharge_c1_tau"] * 1e9, "{:.1f}"),
+    ("Precharge start after pre, vc1", "ns", lambda p, l: p["precharge_c1_start"] * 1e9, "{:.1f}"),
     ("en to bias_ok", "ns", lambda p, l: p["bias_ok"] * 1e9, "{:.0f}"),
 ]
 

@@ -37,7 +37,8 @@ module pll_model (
   real pump_control[TABLE], pump_up[TABLE], pump_down[TABLE];
   real pfd_reset, prescaler_delay, divider_delay, bias_delay;
   int  divider_first;
-  real precharge_control, precharge_c1, precharge_tau;
+  real precharge_control, precharge_tau, precharge_start;
+  real precharge_c1, precharge_c1_tau, precharge_c1_start;
   real filter_r, filter_c1, filter_c2;
 
   // run settings
@@ -48,7 +49,7 @@ module pll_model (
   int  log_file;
 
   // state
-  real now;
+  real now, pre_time;
   longint steps;
   real phase;
   bit  enabled, running;
@@ -119,6 +120,9 @@ module pll_model (
             "precharge_control": precharge_control = value;
             "precharge_c1": precharge_c1 = value;
             "precharge_tau": precharge_tau = value;
+            "precharge_start": precharge_start = value;
+            "precharge_c1_tau": precharge_c1_tau = value;
+            "precharge_c1_start": precharge_c1_start = value;
             "filter_r": filter_r = value;
             "filter_c1": filter_c1 = value;
             "filter_c2": filter_c2 = value;
@@ -128,7 +132,7 @@ module pll_model (
       endcase
     end
     $fclose(fd);
-    if (seen != 16) $fatal(1, "%0d parameters read, 16 expected", seen);
+    if (seen != 19) $fatal(1, "%0d parameters read, 19 expected", seen);
   endtask
 
   // event queue, small and unordered
@@ -155,14 +159,21 @@ module pll_model (
       if (queue_kind[i] != REF_RISE && queue_kind[i] != REF_FALL) queue_used[i] = 0;
   endtask
 
+  // The precharge follows the exponential fitted to the tail of the replica's approach, from 0 V at its
+  // start. A start before pre rises, where the replica's early slew outruns its tail, is a step at the rise.
+  function automatic real precharge_level(input real final_value, input real tau, input real start, input real elapsed);
+    if (elapsed <= start) return 0.0;
+    return final_value * (1.0 - $exp(-(elapsed - start) / tau));
+  endfunction
+
   // filter over an interval of constant pump current: the charge on C1 + C2 grows by I h, and the
   // voltage across R relaxes to I R C1 / (C1 + C2) with the time constant R C1 C2 / (C1 + C2)
   task automatic integrate(input real h);
     real total, across, settled, tau, charge, current;
     if (h <= 0.0) return;
     if (pre) begin
-      vctrl = precharge_control + (vctrl - precharge_control) * $exp(-h / precharge_tau);
-      vc1 = precharge_c1 + (vc1 - precharge_c1) * $exp(-h / precharge_tau);
+      vctrl = precharge_level(precharge_control, precharge_tau, precharge_start, now + h - pre_time);
+      vc1 = precharge_level(precharge_c1, precharge_c1_tau, precharge_c1_start, now + h - pre_time);
       return;
     end
     current = pump_current();
@@ -232,7 +243,12 @@ module pll_model (
   // released on the falling edge after the fifth, the dividers on the sixth rising edge
   task automatic sequence_rise();
     if (ref_count < 6) ref_count++;
-    if (ref_count == 1) pre = 1;
+    if (ref_count == 1) begin
+      pre = 1;
+      pre_time = now;
+      vctrl = precharge_level(precharge_control, precharge_tau, precharge_start, 0.0);
+      vc1 = precharge_level(precharge_c1, precharge_c1_tau, precharge_c1_start, 0.0);
+    end
     if (ref_count == 5) pre = 0;
     if (ref_count == 6 && rst_b && !rst_div_b) begin
       rst_div_b = 1;

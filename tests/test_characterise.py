@@ -334,30 +334,79 @@ def test_read_pfd_fails_on_a_spoilt_file(tmp_path, spoil):
 
 # precharge and bias
 
-def precharge_file(path, tau=30 * NS, final=0.76, stop=characterise.PRE_END):
-    time = np.unique(np.concatenate([np.linspace(0, stop, 40001), [1.1 * NS - EDGE / 2, 1.1 * NS + EDGE / 2]]))
+def precharge_file(path, tau=30 * NS, final=0.76, stop=characterise.PRE_END, slew=0.0, c1_tau=None):
+    """pre rising at 1.1 ns, then vctrl as an exponential from 0 V; with slew, a ramp of that many volts a
+    second up to 60% of final, which the exponential continues with its own slope."""
+    time = np.unique(np.concatenate([np.linspace(0, stop, 4001), [1.1 * NS - EDGE / 2, 1.1 * NS + EDGE / 2]]))
     pre = signal(time, [1.1 * NS])
     after = np.clip(time - 1.1 * NS, 0, None)
-    vctrl = final * (1 - np.exp(-after / tau))
-    return write(path, {"time": time, "v(pre)": pre, "v(vctrl)": vctrl, "v(vc1)": 0.99 * vctrl})
+
+    def approach(tau):
+        if not slew:
+            return final * (1 - np.exp(-after / tau))
+        ramp_end = 0.6 * final / slew
+        shift = ramp_end + tau * np.log(0.4)
+        return np.where(after < ramp_end, slew * after, final * (1 - np.exp(-(after - shift) / tau)))
+
+    return write(path, {"time": time, "v(pre)": pre, "v(vctrl)": approach(tau), "v(vc1)": 0.99 * approach(c1_tau or tau)})
 
 
-def test_read_precharge_gives_the_final_values_and_time_constant(tmp_path):
-    control, c1, tau = characterise.read_precharge(precharge_file(tmp_path / "precharge.txt"), VDD)
-    assert control == pytest.approx(0.76, rel=1e-5)
-    assert c1 == pytest.approx(0.99 * 0.76, rel=1e-5)
+def test_read_precharge_gives_the_final_values_and_time_constants(tmp_path):
+    found = characterise.read_precharge(precharge_file(tmp_path / "p.txt", c1_tau=40 * NS), VDD)
+    control, tau, start = found["control"]
+    c1, c1_tau, c1_start = found["c1"]
+    assert control == pytest.approx(0.76, abs=1e-6)
+    assert c1 == pytest.approx(0.99 * 0.76, abs=1e-6)
     assert tau == pytest.approx(30 * NS, rel=1e-3)
+    assert c1_tau == pytest.approx(40 * NS, rel=1e-3)
+    assert start == pytest.approx(0.0, abs=0.05 * NS)
+    assert c1_start == pytest.approx(0.0, abs=0.05 * NS)
+
+
+def test_a_precharge_cut_before_it_settles_gives_the_final_value_not_the_last(tmp_path):
+    # six time constants leave the last sample 1.9 mV short
+    stop = 1.1 * NS + 6 * 30 * NS
+    path = precharge_file(tmp_path / "p.txt", stop=stop)
+    last = waves.read(path, ["v(vctrl)"])["v(vctrl)"][-1]
+    assert 0.76 - last > 1.5e-3
+    data = waves.read(path, ["v(pre)", "v(vctrl)"])
+    final, tau, start = characterise.settling(data["time"], data["v(vctrl)"], 1.1 * NS, stop)
+    assert final == pytest.approx(0.76, abs=1e-5)
+    assert tau == pytest.approx(30 * NS, rel=1e-3)
+    assert start == pytest.approx(0.0, abs=0.05 * NS)
+
+
+@pytest.mark.parametrize("slew, start", [(10e6, 45.6 * NS + 60 * NS * np.log(0.4)), (5e6, 91.2 * NS + 60 * NS * np.log(0.4))])
+def test_the_fit_leaves_out_the_slew(tmp_path, slew, start):
+    # the ramp reaches 60% of 0.76 V and the exponential goes on from there, so it leaves 0 V at start
+    final, tau, leaves = characterise.read_precharge(precharge_file(tmp_path / "p.txt", tau=60 * NS, slew=slew), VDD)["control"]
+    assert final == pytest.approx(0.76, abs=1e-5)
+    assert tau == pytest.approx(60 * NS, rel=1e-3)
+    assert leaves == pytest.approx(start, abs=0.1 * NS)
+
+
+def test_a_tail_too_slow_for_the_run_fails(tmp_path):
+    # 400 ns is a third of a 1.2 us time constant, which leaves the final value to a long extrapolation
+    with pytest.raises(measure.MeasureError):
+        characterise.read_precharge(precharge_file(tmp_path / "p.txt", tau=1200 * NS), VDD)
+
+
+def test_a_tail_that_is_not_exponential_fails():
+    time = np.linspace(0, 400 * NS, 2001)
+    value = 0.76 * (1 - (1 + time / (4 * NS)) ** -2)
+    with pytest.raises(measure.MeasureError):
+        characterise.settling(time, value, 0.0, 400 * NS)
 
 
 def test_a_precharge_that_does_not_move_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
-        characterise.read_precharge(precharge_file(tmp_path / "precharge.txt", final=0.0), VDD)
+        characterise.read_precharge(precharge_file(tmp_path / "p.txt", final=0.0), VDD)
 
 
 @pytest.mark.parametrize("spoil", [truncate, garble])
 def test_read_precharge_fails_on_a_spoilt_file(tmp_path, spoil):
     with pytest.raises(waves.WaveError):
-        characterise.read_precharge(spoil(precharge_file(tmp_path / "precharge.txt")), VDD)
+        characterise.read_precharge(spoil(precharge_file(tmp_path / "p.txt")), VDD)
 
 
 def bias_file(path, ok_at=115 * NS, stop=characterise.BIAS_STOP):

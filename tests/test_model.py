@@ -25,6 +25,7 @@ def parameters():
         "pump_control": pump_control, "pump_up": np.full(37, PUMP), "pump_down": np.full(37, PUMP),
         "pfd_reset": 100e-12, "prescaler_delay": 200e-12, "divider_delay": 1e-9, "divider_first": 16,
         "bias_ok": 200e-9, "precharge_control": CENTRE, "precharge_c1": CENTRE, "precharge_tau": 50e-9,
+        "precharge_start": 0.0, "precharge_c1_tau": 50e-9, "precharge_c1_start": 0.0,
         "filter_r": R, "filter_c1": C1, "filter_c2": C1 / 1000,
     }
 
@@ -115,3 +116,50 @@ def test_truncated_log_fails(tmp_path):
     assert model.read_log(tmp_path / "run.log", 0.9e-6)["ref"].size == 10
     with pytest.raises(MeasureError):
         model.read_log(tmp_path / "run.log", 2e-6)
+
+
+def edges_record(vctrl, ref=None):
+    ref = np.arange(len(vctrl)) * 100e-9 if ref is None else np.asarray(ref)
+    return {"ref": ref, "vctrl": np.asarray(vctrl, float)}
+
+
+def test_step_change_is_the_largest_difference_in_either_direction():
+    full = edges_record([0.0, 0.70, 0.74, 0.7300, 0.7250])
+    half = edges_record([0.0, 0.70, 0.74, 0.7300 + 3e-6, 0.7250 - 5e-6])
+    assert model.step_change(full, half) == pytest.approx(5e-6, rel=1e-6)
+    assert model.step_change(half, full) == pytest.approx(5e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("half", [edges_record([0.0, 0.7, 0.74]), edges_record([0.0, 0.7, 0.74, 0.73], [0, 1e-7, 2e-7, 3.01e-7]),
+                                  edges_record([])])
+def test_step_change_needs_the_same_reference_edges(half):
+    with pytest.raises(MeasureError):
+        model.step_change(edges_record([0.0, 0.7, 0.74, 0.73]), half)
+
+
+def test_halving_the_step_moves_the_control_by_microvolts(binary, tmp_path):
+    path = tmp_path / "parameters.txt"
+    model.write_parameters(parameters(), path)
+    full = model.run(path, tmp_path, "full", 3e-6)
+    half = model.run(path, tmp_path, "half", 3e-6, step=model.STEP / 2)
+    assert 0 < model.step_change(full, half) < 7.5e-6
+
+
+@pytest.mark.parametrize("start", [-40e-9, 0.0, 30e-9])
+def test_precharge_follows_the_fitted_exponential(binary, tmp_path, start):
+    values = parameters()
+    values.update(precharge_control=0.7, precharge_tau=60e-9, precharge_start=start,
+                  precharge_c1=0.6, precharge_c1_tau=90e-9, precharge_c1_start=-start)
+    path = tmp_path / "parameters.txt"
+    model.write_parameters(values, path)
+    record = model.run(path, tmp_path, "precharge", 1e-6)
+
+    # bias_ok 200 ns after enable at 50 ns; pre rises on the next reference edge and holds for four periods
+    ref = record["ref"]
+    rise = ref[ref > model.ENABLE_AT + 200e-9][0]
+    during = (ref > rise) & (ref <= rise + 4e-7)
+    elapsed = ref[during] - rise
+    assert elapsed.size == 4
+    for name, final, tau, leaves in (("vctrl", 0.7, 60e-9, start), ("vc1", 0.6, 90e-9, -start)):
+        expected = np.where(elapsed > leaves, final * (1 - np.exp(-(elapsed - leaves) / tau)), 0.0)
+        assert record[name][during] == pytest.approx(expected, abs=1e-6)

@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/cuypll.toml
 CORNER ?= tt
 
-.PHONY: all deps test cases lock lock-long reference-stop acquire vco bench signoff crossings precharge-spread plots layout model lockdet lockdet-flow lockdet-bench model-parameters clean
+.PHONY: all deps test cases lock lock-long reference-stop acquire vco bench signoff crossings precharge-spread plots layout model lockdet lockdet-spice lockdet-flow lockdet-bench model-parameters clean
 
 all: test
 
@@ -105,6 +105,11 @@ lockdet: build/lockdet/lockdet_gates.v
 build/lockdet/lockdet_gates.v: rtl/lockdet.sv
 	mkdir -p build/lockdet
 	$(YOSYS) -q -l build/lockdet/yosys.log -p 'read_liberty -lib $(LOCKDET_LIB); read_slang rtl/lockdet.sv --top lockdet; synth -top lockdet -flatten; techmap -map $(FLOW_HOME)/platforms/sky130hd/cells_latch_hd.v; dfflibmap -liberty $(LOCKDET_LIB); abc -liberty $(LOCKDET_LIB) -dont_use sky130_fd_sc_hd__lpflow_*; opt_clean -purge; hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; opt_clean -purge; check -assert; write_verilog -noattr -noexpr $@'
+
+# the lock detector's gates as the SPICE subcircuit of the top cell, written by yosys write_spice and
+# committed; rerun after the RTL changes, and tests/test_top.py fails until it is
+lockdet-spice: build/lockdet/lockdet_gates.v
+	$(PYTHON) -m cuypll.top
 
 # the lock detector through the stock flow, as the lockdet_flow bench runs it
 lockdet-flow:

@@ -8,7 +8,7 @@ rref ref_source ref_in 50
 ven en_source 0 pwl(0 0 50n 0 50.2n {vdd})
 ren en_source en 50
 
-xpll vdd 0 ref_in en clk_out cuypll
+xpll vdd 0 ref_in en clk_out d2 fb rst_div_b cuypll_loop
 cload clk_out 0 100f
 
 .ic v(xpll.vctrl)=0 v(xpll.vc1)=0
@@ -24,8 +24,8 @@ cload clk_out 0 100f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk_out) v(ref_in) v(en) v(xpll.vctrl) v(xpll.d2) v(xpll.fb) v(xpll.rst_div_b)
+save v(clk_out) v(ref_in) v(en) v(xpll.vctrl) v(d2) v(fb) v(rst_div_b)
 run
-wrdata acquire.txt v(clk_out) v(ref_in) v(en) v(xpll.vctrl) v(xpll.d2) v(xpll.fb) v(xpll.rst_div_b)
+wrdata acquire.txt v(clk_out) v(ref_in) v(en) v(xpll.vctrl) v(d2) v(fb) v(rst_div_b)
 .endc
 .end

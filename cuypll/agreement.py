@@ -68,7 +68,7 @@ def main():
     waves.expect_end(data, stop, "loop.txt")
     time = data["time"]
     ref_edges = measure.within(measure.crossings(time, data["v(ref_in)"], vdd / 2), 0, stop)
-    fb_edges = measure.crossings(time, data["v(xpll.fb)"], vdd / 2)
+    fb_edges = measure.crossings(time, data["v(fb)"], vdd / 2)
     if fb_edges.size == 0:
         raise measure.MeasureError("no fb edge in the transistor run")
     transistor = change(ref_edges, samples(time, data["v(xpll.vctrl)"], ref_edges))

@@ -92,7 +92,7 @@ def start_state(vdd, released=True, dividers_released=True):
                       f"xpll.xpfd.{out}": low})
 
     state.update({"xpll.xprescaler.master": high, "xpll.xprescaler.master_b": low,
-                  "xpll.xprescaler.slave": low, "xpll.xprescaler.slave_b": high, "xpll.d2": low})
+                  "xpll.xprescaler.slave": low, "xpll.xprescaler.slave_b": high, "d2": low})
     state.update(divider_state("xpll.xdiv32", DIVIDER_PRESET if dividers_released else 0, clock_high=False, vdd=vdd))
 
     # one ring node held low at the operating point, so the ring starts at once
@@ -244,7 +244,7 @@ def loop_deck(header, cells, vlock, vdd, stop, ref_first=None, enable_off=None, 
         enable = "venable enable_source 0 {vdd}"
     else:
         enable = f"venable enable_source 0 pwl(0 {{vdd}} {enable_off:.12g} {{vdd}} {enable_off + 200e-12:.12g} 0)"
-    vectors = "v(clk_out) v(ref_in) v(xpll.fb) v(xpll.vctrl) v(xpll.vc1) i(vsupply)" + extra
+    vectors = "v(clk_out) v(ref_in) v(fb) v(xpll.vctrl) v(xpll.vc1) i(vsupply)" + extra
     return f"""* locked loop from the preset
 .include {header}
 {OPTIONS}
@@ -255,7 +255,7 @@ vsupply vdd 0 {{vdd}}
 rref ref_source ref_in 50
 {enable}
 renable enable_source en 50
-xpll vdd 0 ref_in en clk_out cuypll
+xpll vdd 0 ref_in en clk_out d2 fb rst_div_b cuypll_loop
 cload clk_out 0 100f
 .ic {conditions}
 .tran {step:.3g} {stop:.12g}
@@ -357,7 +357,7 @@ def first_fb_edge(folder, vdd):
     """The first fb edge of the open loop; before it the detector has seen no edge, so released or not, the loop
     runs alike up to there."""
     data = waves.read(folder / "loop.txt")
-    edges = measure.crossings(data["time"], data["v(xpll.fb)"], vdd / 2)
+    edges = measure.crossings(data["time"], data["v(fb)"], vdd / 2)
     if edges.size == 0 or edges[0] > OPEN_FROM:
         raise measure.MeasureError(f"no fb edge in the first {OPEN_FROM * 1e9:g} ns")
     return float(edges[0])
@@ -413,7 +413,7 @@ def main():
     locked = time <= enable_off
     edges = measure.crossings(time[locked], data["v(clk_out)"][locked], vdd / 2)
     ref_edges = measure.crossings(time[locked], data["v(ref_in)"][locked], vdd / 2)
-    fb_edges = measure.crossings(time[locked], data["v(xpll.fb)"][locked], vdd / 2)
+    fb_edges = measure.crossings(time[locked], data["v(fb)"][locked], vdd / 2)
     if ref_edges.size != PERIODS + 1 or abs(ref_edges[-1] - window_end) > 1e-9:
         raise measure.MeasureError(f"{ref_edges.size} reference edges, {PERIODS + 1} expected")
     start, end = measure.last_periods(ref_edges, 4)

@@ -32,7 +32,7 @@ def main():
     last_edge = REF_FIRST + (PERIODS - 1) * lock.REF_PERIOD
     stop = last_edge + AFTER_STOP
     deck = lock.loop_deck(header, cells, vlock, vdd, stop, reference=stopping_reference(REF_FIRST, PERIODS),
-                          dividers_released=False, extra=" v(xpll.d2) v(xpll.rst_div_b)")
+                          dividers_released=False, extra=" v(d2) v(rst_div_b)")
     lock.run_ngspice(deck, folder, "loop", 120)
 
     data = waves.read(folder / "loop.txt")

@@ -75,7 +75,7 @@ def parse(text, returncode, count):
 
 
 def loop(data, vdd, folder):
-    """lock from a whole-loop run's waveforms, which hold v(xpll.d2), v(ref_in), v(xpll.fb) and v(xpll.rst_div_b)."""
-    signals = {"d2": data["v(xpll.d2)"], "ref": data["v(ref_in)"], "fb": data["v(xpll.fb)"],
-               "rst_b": data["v(xpll.rst_div_b)"]}
+    """lock from a whole-loop run's waveforms, which hold v(d2), v(ref_in), v(fb) and v(rst_div_b)."""
+    signals = {"d2": data["v(d2)"], "ref": data["v(ref_in)"], "fb": data["v(fb)"],
+               "rst_b": data["v(rst_div_b)"]}
     return run(data["time"], signals, vdd / 2, folder)

@@ -1662,14 +1662,13 @@ Time step
    that. The runs read 0.55 to 4.3 uV, largest at tt in the periods after the detector's release.
 
 Agreement with the transistors
-   From 20 mV below the lock voltage at tt, the transistor loop moved vctrl by 8.00 mV over four
+   From 20 mV below the lock voltage at tt, the transistor loop moved vctrl by 7.70 mV over four
    reference periods and the model, started from the transistors' state half a VCO period before
-   the edge that makes the first fb edge, by 8.35 mV: 4.3% (``agreement``, run
-   ``/work/runs/s8/model/agree_tt``, 13.0 kOhm filter, extracted VCO and prescaler). The model's
-   first fb edge fell within 0.01 ps of the transistors'. From enable at tt the model locks in
-   2.145 us against 2.245 us on transistors (13.0 kOhm). The run costs 7 minutes of CPU: 85 s of
-   characterisation, 70 s for the open loop that places the reference and 260 s for 410 ns of
-   loop.
+   the edge that makes the first fb edge, by 7.88 mV: 2.3% (``signoff sim signoff/cuypll.toml
+   agreement --corner tt``, extracted VCO and prescaler). The model's first fb edge fell within
+   0.01 ps of the transistors'. The run starts in lock, so the precharge fit does not enter it.
+   From enable at tt the model now locks in 2.245 us, as the acquisition on transistors does. The
+   run costs 7.3 minutes of CPU.
 
 Landing below the window
    The precharge lands at 443 to 490 MHz at some crossings (design review, row 29). The model with
@@ -1677,6 +1676,29 @@ Landing below the window
    enable, against 1.85 to 3.25 us from its own landing (runs outside the project's targets, with
    the precharge as an exponential from 0 V before the landing was refitted), so the acquisition
    still fits in 4 us. The crossings' own block parameters were not characterised.
+
+Top cell and lock port
+   The top cell lost its lock pin when the lock detector's gates moved out of ngspice into a replay
+   in Icarus on the transistor run's edges, which the datasheet's pin table did not follow. ``cuypll`` (spice/cuypll_top.spice) now holds the analog
+   loop ``cuypll_loop`` (spice/cuypll.spice), which brings out d2, fb and rst_div_b, and the
+   detector's gates ``lockdet`` (spice/lockdet.spice). ``make lockdet-spice`` writes the gates with
+   Yosys's write_spice from the netlist of ``make lockdet``, with each cell's pins in the order of
+   the kit's sky130_fd_sc_hd SPICE library and its supply pins on vdd and vss. The benches that
+   simulate the loop instantiate ``cuypll_loop`` alone and keep the replay, so their cost is
+   unchanged, and they now read d2, fb and rst_div_b at the instance's pins.
+
+   The gate netlist has no clock tree, so its 57 clock pins would load d2 with 102 fF at tt (from
+   the Liberty pin capacitances) against the 5 fF wire load that the loop benches give it. The top
+   cell drives them through one clkbuf_4, which adds 2.1 fF to d2. The buffer's delay on the
+   detector's clock is left out of the replay and was not simulated.
+
+   ``tests/test_top.py`` checks that every subcircuit below ``cuypll`` is defined, in the project or
+   in the kit's library, with its pin count, that the top's pins are the datasheet's, and that the
+   committed gates equal a fresh write from the RTL. The ``top`` bench elaborates the whole top cell
+   with the extracted VCO and prescaler and the kit's cell netlists and holds it disabled for 80 ns.
+   At the five corners lock stays within 0.001 mV of ground and the macro draws 0.70 to 5.0 uA, the
+   most at ff_hot, for 34 to 52 s of CPU a corner (``signoff sim signoff/cuypll.toml top --corner
+   CORNER``, one corner at a time).
 
 Cost of the model and lock detector benches
 -------------------------------------------

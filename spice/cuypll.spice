@@ -1,4 +1,4 @@
-.subckt cuypll vdd vss ref_in en clk_out
+.subckt cuypll_loop vdd vss ref_in en clk_out d2 fb rst_div_b
 
 * bias and start-up
 xbias en iref_cp iref_vco iref_pre bias_ok vdd vss bias

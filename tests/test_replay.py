@@ -71,7 +71,7 @@ def test_parse_pairs_edges_by_level():
 
 def test_loop_takes_the_whole_loop_vectors(gates, tmp_path):
     time, signals = waveforms()
-    data = {"time": time, "v(xpll.d2)": signals["d2"], "v(ref_in)": signals["ref"], "v(xpll.fb)": signals["fb"],
-            "v(xpll.rst_div_b)": signals["rst_b"]}
+    data = {"time": time, "v(d2)": signals["d2"], "v(ref_in)": signals["ref"], "v(fb)": signals["fb"],
+            "v(rst_div_b)": signals["rst_b"]}
     rises, falls = replay.loop(data, 1.8, tmp_path)
     assert rises == pytest.approx([1.64095e-6], abs=1e-9) and falls == pytest.approx([2.54095e-6], abs=1e-9)

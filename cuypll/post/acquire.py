@@ -12,8 +12,8 @@ STOP_S = 4.3e-6
 def main():
     folder = bench.run_dir()
     vdd = float(bench.corner_value("vdd"))
-    data = waves.read(folder / "acquire.txt", ["v(clk_out)", "v(ref_in)", "v(en)", "v(xpll.vctrl)", "v(xpll.d2)",
-                                               "v(xpll.fb)", "v(xpll.rst_div_b)"])
+    data = waves.read(folder / "acquire.txt", ["v(clk_out)", "v(ref_in)", "v(en)", "v(xpll.vctrl)", "v(d2)",
+                                               "v(fb)", "v(rst_div_b)"])
     waves.expect_end(data, STOP_S, "acquire.txt")
     time = data["time"]
 

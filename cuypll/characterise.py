@@ -436,7 +436,9 @@ def settling(time, value, start, stop):
 
     The replica slews at first and its local time constant drifts until the last 2% of the change, so the
     fit takes the part after the value has made 1 - 1/e^4 of the change seen by stop. A fit that misses a
-    sample by more than 0.1% of the change, or whose time constant is over twice that stretch, fails.
+    sample by more than 0.1% of the change fails. Where the time constant is long against that stretch
+    the final value is a long extrapolation, but the model reads the curve only up to the fall of pre,
+    which is where the run ends.
     """
     time, value = np.asarray(time, float), np.asarray(value, float)
     initial, last = np.interp(start, time, value), np.interp(stop, time, value)
@@ -469,9 +471,9 @@ def settling(time, value, start, stop):
     except (RuntimeError, ValueError) as error:
         raise measure.MeasureError(f"the exponential fit fails: {error}") from None
     worst = float(np.max(np.abs(curve(t, final, amplitude, tau) - v)))
-    if not 0 < tau < 2 * span or worst > 1e-3 * change or final <= initial or amplitude <= 0:
-        raise measure.MeasureError(f"the tail is not an exponential settled within the run (time constant "
-                                   f"{tau * 1e9:.3g} ns over {span * 1e9:.3g} ns, worst miss {worst * 1e3:.3g} mV)")
+    if not tau > 0 or worst > 1e-3 * change or final <= initial or amplitude <= 0:
+        raise measure.MeasureError(f"the tail is not a rising exponential (time constant {tau * 1e9:.3g} ns over "
+                                   f"{span * 1e9:.3g} ns, worst miss {worst * 1e3:.3g} mV)")
     leaves = found[0] - start + tau * math.log(amplitude / (final - initial))
     return float(final), float(tau), float(leaves)
 

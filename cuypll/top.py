@@ -11,7 +11,6 @@ from cuypll import netlist
 
 GATES = netlist.ROOT / "build/lockdet/lockdet_gates.v"
 OUTPUT = netlist.ROOT / "spice/lockdet.spice"
-TOP = netlist.ROOT / "spice/cuypll_top.spice"
 PORTS = ["d2", "ref_in", "fb", "rst_b", "lock", "vdd", "vss"]
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 
@@ -99,9 +98,13 @@ def stubs(gates, library):
 
 
 def yosys_script(gates_path, stubs_path, output, gates):
-    """Reads the gates over the stubs, adds the supply ports and ties every cell's supply pins to them."""
-    commands = [f"read_verilog -lib {stubs_path}", f"read_verilog {gates_path}", "hierarchy -check -top lockdet", "splitnets", "opt_clean -purge",
-                "add -input vdd 1", "add -input vss 1"]
+    """Reads the gates over the stubs, adds the supply ports and ties every cell's supply pins to them.
+
+    The netlist's alias of one bit of a bus becomes a 0 V source in write_spice, so the buses are split and
+    the alias purged. write_spice leaves the top module flat, so lockdet loses its top mark to come out
+    as a subcircuit."""
+    commands = [f"read_verilog -lib {stubs_path}", f"read_verilog {gates_path}", "hierarchy -check -top lockdet",
+                "splitnets", "opt_clean -purge", "add -input vdd 1", "add -input vss 1"]
     for _, label in KIT_CELL.findall(gates):
         commands += [f"connect -port {label} {pin} {net}" for pin, net in SUPPLIES.items()]
     commands += ["check -assert", "setattr -mod -unset top lockdet", f"write_spice -neg vss -pos vdd {output}"]

@@ -1637,6 +1637,13 @@ Precharge landing
    the acquisition's 2.245 us on transistors, and from 3.045 to 2.945 us at ss_hot. ss_cold,
    ff_cold and ff_hot are unchanged, and so are the margins, because the filter and Kvco are.
 
+Precharge fit under the swapped filter
+   The first fit also refused a time constant over twice the stretch it was fitted on, to keep the
+   final value from a long extrapolation. Under the ``filter_swap`` fault the tail at ss_cold is
+   177 ns over 62 ns, and the model bench stopped there instead of reporting the lost margin. The
+   model reads the fitted curve only up to the fall of pre, where the run ends, so the fit is now
+   held only to the samples (0.1% of the change).
+
 Divider delay step
    At the table's 20 ps step the divider delay read 6 to 14 ps long against a 5 ps run and moved
    by 8 ps between runs. The pair deck uses the ``lock`` bench's 12 ps step, where the error is

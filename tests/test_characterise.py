@@ -385,10 +385,13 @@ def test_the_fit_leaves_out_the_slew(tmp_path, slew, start):
     assert leaves == pytest.approx(start, abs=0.1 * NS)
 
 
-def test_a_tail_too_slow_for_the_run_fails(tmp_path):
-    # 400 ns is a third of a 1.2 us time constant, which leaves the final value to a long extrapolation
-    with pytest.raises(measure.MeasureError):
-        characterise.read_precharge(precharge_file(tmp_path / "p.txt", tau=1200 * NS), VDD)
+def test_a_slow_tail_is_followed_to_the_end_of_the_run(tmp_path):
+    # 400 ns is two time constants of 200 ns, and the fit sees only the last 24 ns of it
+    final, tau, leaves = characterise.read_precharge(precharge_file(tmp_path / "p.txt", tau=200 * NS), VDD)["control"]
+    assert final == pytest.approx(0.76, abs=1e-4)
+    assert tau == pytest.approx(200 * NS, rel=1e-3)
+    end = characterise.PRE_END - 1.1 * NS
+    assert final * (1 - np.exp(-(end - leaves) / tau)) == pytest.approx(0.76 * (1 - np.exp(-end / (200 * NS))), abs=1e-5)
 
 
 def test_a_tail_that_is_not_exponential_fails():

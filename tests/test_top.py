@@ -29,8 +29,10 @@ def test_the_committed_gates_are_those_of_the_rtl(tmp_path):
 
 
 def test_the_gates_use_only_kit_cells_with_supplies_on_the_ports():
-    lines = [line.split() for line in (ROOT / "spice/lockdet.spice").read_text().splitlines() if line.startswith("X")]
-    assert len(lines) > 50
+    text = (ROOT / "spice/lockdet.spice").read_text().splitlines()
+    elements = [line for line in text if line.strip() and line[0] not in "*."]
+    lines = [line.split() for line in elements if line.startswith("X")]
+    assert len(lines) == len(elements) > 50
     library = top.subcircuit_pins(netlist.KIT_CELLS.read_text())
     for words in lines:
         pins = library[words[-1].lower()]

@@ -1569,12 +1569,13 @@ Loop model
 The model (model/pll_model.sv under Verilator) takes its blocks from runs at each corner through
 ``cuypll/characterise.py``: the VCO's tuning table in the loop's surroundings, Kvco from a pair
 10 mV either side of 640 MHz, the pump's up and down currents over the whole control range, the
-detector's reset pulse with the pump as load, the prescaler and divider delays, the precharge
-voltage and its time constant, the time from en to bias_ok, and R, C1 and C2 fitted to an AC
-sweep of the filter. At tt the table and Kvco agree with the ``lock`` bench's own search to
-0.3 mV and 0.8%, the reset pulse with the ``pfd`` bench to 1 ps and bias_ok with the ``startup``
-bench to 1 ns. The characterisation takes 76 to 85 s of CPU a corner, the model runs about 0.5 s,
-and the jitter estimate at tt 17 s (runs ``/work/runs/s8/charz``, ``build/model_runs``).
+detector's reset pulse with the pump as load, the prescaler and divider delays, the exponential
+that the precharge of vctrl and vc1 settles on, the time from en to bias_ok, and R, C1 and C2
+fitted to an AC sweep of the filter. At tt the table and Kvco agree with the ``lock`` bench's own
+search to 0.3 mV and 0.8%, the reset pulse with the ``pfd`` bench to 1 ps and bias_ok with the
+``startup`` bench to 1 ns. The model bench takes 99 to 130 s of CPU a corner, nearly all of it the
+characterisation, with 13 s for the jitter estimate at tt and about 0.5 s for each model run
+(``signoff sim signoff/cuypll.toml model --corner CORNER``, one corner at a time).
 
 Divider's first edge
    The five ripple stages count down, so the first d2 edge after release takes the divider from
@@ -1587,10 +1588,10 @@ Sampled margin at ff_cold
    With R at 13.0 kOhm the model's parameters gave a sampled phase margin of 50.0 deg at ff_cold,
    on the limit, because Kvco at lock there is 1.69 GHz/V against the 1.18 GHz/V of the plan and
    the crossover reached 1.84 MHz. Margins and model lock times over R and C2 from the same
-   parameters (run ``/work/runs/s8/model/size``) showed that R is the lever: at 0.8 R the margin
+   parameters (a sweep outside the project's targets) showed that R is the lever: at 0.8 R the margin
    is 53.1 deg at ff_cold and 59.4 deg at tt, and the lock time at ss_cold falls from 3.65 to
    3.25 us, while C2 moved the margin by under 1 deg. R is now 10.4 kOhm (two res_high_po of
-   l = 4.26 um). The lowest margin is then 53.1 deg at ff_cold (``build/model_runs``).
+   l = 4.26 um). The lowest margin is then 53.1 deg at ff_cold (``model`` bench at ff_cold).
 
 Table deck cost
    One deck with all 19 VCO copies of the tuning table took 115 s of CPU at tt, because every
@@ -1610,7 +1611,29 @@ Filter fit
 Precharge time constant
    Started from the precharge bench's operating point, vctrl sat at 0.65 V from leakage and
    dipped before rising, which gave 35 ns. The deck starts the filter at 0 V, as the loop has it
-   after en, and reads 69 ns at tt.
+   after en.
+
+Precharge landing
+   The model took vctrl 400 ns after pre rises as the final value of an exponential from 0 V, with
+   the time to 63% of the change as its time constant (69 ns at tt, 91 ns at ss_cold). That
+   exponential is still short of its final value when pre falls, so the model's loop started
+   2.2 mV low at tt, 5 mV at ss_hot and 9 mV at ss_cold. The replica's approach is not one
+   exponential: it stays near 0 V for about 20 ns, rises almost linearly for two thirds of the
+   change and then settles, and at the slow corners its tail is slower than its start. The characterisation now
+   fits the final value, time constant and start of an exponential to the last 2% of the change
+   on vctrl and on vc1, and the model follows that curve from pre's rise, held at 0 V before its
+   start. At tt the tail settles with 34 ns and ends 10 uV above vctrl at 400 ns. At ss_cold it
+   is 109 ns and still 4.3 mV short at 400 ns, and its start lies 164 ns before pre because the
+   slew outruns the tail. The model's lock time moved from 2.145 to 2.245 us at tt, which is now
+   the acquisition's 2.245 us on transistors, and from 3.045 to 2.945 us at ss_hot. ss_cold,
+   ff_cold and ff_hot are unchanged, and so are the margins, because the filter and Kvco are.
+
+Precharge fit under the swapped filter
+   The first fit also refused a time constant over twice the stretch it was fitted on, to keep the
+   final value from a long extrapolation. Under the ``filter_swap`` fault the tail at ss_cold is
+   177 ns over 62 ns, and the model bench stopped there instead of reporting the lost margin. The
+   model reads the fitted curve only up to the fall of pre, where the run ends, so the fit is now
+   held only to the samples (0.1% of the change).
 
 Divider delay step
    At the table's 20 ps step the divider delay read 6 to 14 ps long against a 5 ps run and moved
@@ -1628,26 +1651,52 @@ First detector pulse
 
 Time step
    The model advances in 5 ps steps, in which the VCO runs at the frequency of the control voltage
-   at the step's start and every edge is placed at its own time. Halving the step left the lock
-   time unchanged at every corner (``step_change_pct`` 0), because lock time is read on
-   reference edges and the frequency of a reference period moved by far less than 0.2%.
+   at the step's start and every edge is placed at its own time. The first check of the step
+   compared lock times at 5 and 2.5 ps, but lock time moves in whole reference periods (3.1 to
+   5.4% of it), so that figure reads 0 or at least 3% and cannot resolve its 1% limit. The bench
+   now prints the largest difference of vctrl at the reference edges of the two acquisitions
+   (``step_vctrl_uv``, row ``model_step``). The 0.2% lock band is 1.28 MHz, which at 1.69 GHz/V,
+   the steepest Kvco at lock (ff_cold), is 0.757 mV of control, and the limit of 7.5 uV is 1% of
+   that. The runs read 0.55 to 4.3 uV, largest at tt in the periods after the detector's release.
 
 Agreement with the transistors
-   From 20 mV below the lock voltage at tt, the transistor loop moved vctrl by 8.00 mV over four
+   From 20 mV below the lock voltage at tt, the transistor loop moved vctrl by 7.70 mV over four
    reference periods and the model, started from the transistors' state half a VCO period before
-   the edge that makes the first fb edge, by 8.35 mV: 4.3% (``agreement``, run
-   ``/work/runs/s8/model/agree_tt``, 13.0 kOhm filter, extracted VCO and prescaler). The model's
-   first fb edge fell within 0.01 ps of the transistors'. From enable at tt the model locks in
-   2.145 us against 2.245 us on transistors (13.0 kOhm). The run costs 7 minutes of CPU: 85 s of
-   characterisation, 70 s for the open loop that places the reference and 260 s for 410 ns of
-   loop.
+   the edge that makes the first fb edge, by 7.88 mV: 2.3% (``signoff sim signoff/cuypll.toml
+   agreement --corner tt``, extracted VCO and prescaler). The model's first fb edge fell within
+   0.01 ps of the transistors'. The run starts in lock, so the precharge fit does not enter it.
+   From enable at tt the model now locks in 2.245 us, as the acquisition on transistors does. The
+   run costs 7.3 minutes of CPU.
 
 Landing below the window
    The precharge lands at 443 to 490 MHz at some crossings (design review, row 29). The model with
    each corner's parameters and the precharge moved to land there locks in 2.25 to 3.45 us from
-   enable, against 1.85 to 3.25 us from its own landing (run ``/work/runs/s8/model/size``, files
-   ``land_*``), so the acquisition still fits in 4 us. The crossings' own block parameters were not
-   characterised.
+   enable, against 1.85 to 3.25 us from its own landing (runs outside the project's targets, with
+   the precharge as an exponential from 0 V before the landing was refitted), so the acquisition
+   still fits in 4 us. The crossings' own block parameters were not characterised.
+
+Top cell and lock port
+   The top cell lost its lock pin when the lock detector's gates moved out of ngspice into a replay
+   in Icarus on the transistor run's edges, which the datasheet's pin table did not follow. ``cuypll`` (spice/cuypll_top.spice) now holds the analog
+   loop ``cuypll_loop`` (spice/cuypll.spice), which brings out d2, fb and rst_div_b, and the
+   detector's gates ``lockdet`` (spice/lockdet.spice). ``make lockdet-spice`` writes the gates with
+   Yosys's write_spice from the netlist of ``make lockdet``, with each cell's pins in the order of
+   the kit's sky130_fd_sc_hd SPICE library and its supply pins on vdd and vss. The benches that
+   simulate the loop instantiate ``cuypll_loop`` alone and keep the replay, so their cost is
+   unchanged, and they now read d2, fb and rst_div_b at the instance's pins.
+
+   The gate netlist has no clock tree, so its 57 clock pins would load d2 with 102 fF at tt (from
+   the Liberty pin capacitances) against the 5 fF wire load that the loop benches give it. The top
+   cell drives them through one clkbuf_4, which adds 2.1 fF to d2. The buffer's delay on the
+   detector's clock is left out of the replay and was not simulated.
+
+   ``tests/test_top.py`` checks that every subcircuit below ``cuypll`` is defined, in the project or
+   in the kit's library, with its pin count, that the top's pins are the datasheet's, and that the
+   committed gates equal a fresh write from the RTL. The ``top`` bench elaborates the whole top cell
+   with the extracted VCO and prescaler and the kit's cell netlists and holds it disabled for 80 ns.
+   At the five corners lock stays within 0.001 mV of ground and the macro draws 0.70 to 5.0 uA, the
+   most at ff_hot, for 34 to 52 s of CPU a corner (``signoff sim signoff/cuypll.toml top --corner
+   CORNER``, one corner at a time).
 
 Cost of the model and lock detector benches
 -------------------------------------------

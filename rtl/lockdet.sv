@@ -67,11 +67,11 @@ module lockdet (
     end
 
   // Half-cycle sample windows, newest in bit 0, so bit 1 is the falling-edge sample half a cycle
-  // before bit 0. The reference needs slots 0 to 4, the divider output slots 0 to 6.
+  // before bit 0. The reference needs slots 0 to 4, the divider output slots 0 to 5.
   logic [2:0] ref_history;
-  logic [4:0] fb_history;
+  logic [3:0] fb_history;
   logic [4:0] ref_window;
-  logic [6:0] fb_window;
+  logic [5:0] fb_window;
 
   assign ref_window = {ref_history, ref_fall_sync[1], ref_rise_sync[1]};
   assign fb_window  = {fb_history, fb_fall_sync[1], fb_rise_sync[1]};
@@ -82,12 +82,14 @@ module lockdet (
       fb_history  <= '1;
     end else begin
       ref_history <= ref_window[2:0];
-      fb_history  <= fb_window[4:0];
+      fb_history  <= fb_window[3:0];
     end
 
   // A reference edge is judged once, when its first high sample is in slot 2 or 3, against a
-  // divider edge whose first high sample is at most two slots away. Both inputs hold each level far
-  // longer than the window, so a rise across slots 1 to 5 shows as slot 1 high and slot 6 low.
+  // divider edge whose first high sample is at most one slot away. Samples two slots apart are one
+  // d2 cycle apart, so no edge two VCO periods or more away can pass, whatever the divider delay or
+  // the duty cycle of d2. Both inputs hold each level far longer than the window, so a rise across
+  // slots 2 to 4 shows as slot 2 high and slot 5 low.
   //
   // From here on only lock has an asynchronous reset, so that the other registers map to plain flops,
   // whose shorter clock to output the slow corner needs. While reset_n is low the windows read all
@@ -101,8 +103,8 @@ module lockdet (
   always_ff @(posedge d2) begin
     ref_edge_late  <= ref_window[3] & ~ref_window[4];
     ref_edge_early <= ref_window[2] & ~ref_window[3];
-    fb_near_late   <= fb_window[1] & ~fb_window[6];
-    fb_near_early  <= fb_window[0] & ~fb_window[5];
+    fb_near_late   <= fb_window[2] & ~fb_window[5];
+    fb_near_early  <= fb_window[1] & ~fb_window[4];
   end
 
   // verdict on the reference edge

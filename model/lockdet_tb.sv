@@ -1,9 +1,8 @@
 `timescale 1ps / 1fs
 
-// Self-checking testbench of the lock detector around the loop model. Each reference edge is paired
-// with the nearest divider edge and judged by its error in VCO periods against the detector's window
-// from window_low to window_high: good when inside it by more than guard, bad when outside it by
-// more than guard, and left to the detector in between, where its sampling aperture decides.
+// Each reference edge is paired with the nearest divider edge and judged by the size of its error in
+// VCO periods of 640 MHz: good up to good_limit, bad beyond bad_limit, and left to the detector in
+// between.
 
 module lockdet_tb;
 
@@ -11,8 +10,10 @@ module lockdet_tb;
   localparam real REF_PERIOD = 100e-9;
   localparam int LOCK_COUNT = 16;
   localparam int HISTORY = 64;
-  localparam real UNDER = 1.9;
-  localparam real PAST = 0.2;
+  localparam real MARGIN = 0.1;
+
+  // the detector is out of reset two d2 cycles after its reset rises
+  localparam real RELEASE_SETTLE = 10e-9;
 
   typedef enum int { GOOD, UNSURE, BAD } judgement;
 
@@ -24,9 +25,15 @@ module lockdet_tb;
   logic lock;
 
   pll_model loop (.*);
-  lockdet detector (.d2(d2), .ref_in(ref_clk), .fb(fb), .rst_b(rst_div_b), .lock(lock));
+  // The testbench can hold the detector alone in reset while the loop stays locked, so that every
+  // edge after its release is good and the count is seen exactly.
+  logic detector_hold = 0;
+  logic detector_rst_b;
+  assign detector_rst_b = rst_div_b & ~detector_hold;
 
-  real window_low, window_high, guard;
+  lockdet detector (.d2(d2), .ref_in(ref_clk), .fb(fb), .rst_b(detector_rst_b), .lock(lock));
+
+  real good_limit, bad_limit;
   int failures = 0;
   int judged = 0;
   judgement history[HISTORY];
@@ -46,8 +53,8 @@ module lockdet_tb;
     real size;
     judgement verdict;
     size = error / VCO_PERIOD;
-    if (size > window_low + guard && size < window_high - guard) verdict = GOOD;
-    else if (size < window_low - guard || size > window_high + guard) verdict = BAD;
+    if (size >= -good_limit && size <= good_limit) verdict = GOOD;
+    else if (size < -bad_limit || size > bad_limit) verdict = BAD;
     else verdict = UNSURE;
     for (int i = HISTORY - 1; i > 0; i--) history[i] = history[i - 1];
     history[0] = verdict;
@@ -62,17 +69,24 @@ module lockdet_tb;
     pending_ref = -1.0;
   end
 
+  // The reference edge that releases the dividers finds the detector in reset and is never judged,
+  // so it is not paired either.
   always @(posedge ref_clk) begin
     check_lock();
     last_ref = now_s();
-    if (last_fb >= 0.0 && last_ref - last_fb < REF_PERIOD / 2 && rst_div_b) judge(last_ref - last_fb);
-    else pending_ref = last_ref;
+    pending_ref = -1.0;
+    if (detector_rst_b && released_at >= 0.0 && last_ref - released_at >= RELEASE_SETTLE) begin
+      if (last_fb >= 0.0 && last_ref - last_fb < REF_PERIOD / 2) judge(last_ref - last_fb);
+      else pending_ref = last_ref;
+    end
   end
 
-  always @(posedge rst_div_b) begin
+  always @(posedge detector_rst_b) begin
     released_at = now_s();
     judged = 0;
   end
+
+  always @(negedge detector_rst_b) released_at = -1.0;
 
   always @(lock) $display("lock %0d at %.4f us", lock, now_s() * 1e6);
 
@@ -80,7 +94,7 @@ module lockdet_tb;
   task automatic check_lock();
     int clean;
     bit bad_seen;
-    if (!rst_div_b) begin
+    if (!detector_rst_b) begin
       if (lock) fail("lock high in reset");
       return;
     end
@@ -90,7 +104,7 @@ module lockdet_tb;
     if (lock && judged < LOCK_COUNT) fail("lock high before 16 edges since release");
     clean = 0;
     while (clean < judged && clean < HISTORY && history[clean] == GOOD) clean++;
-    if (!lock && clean > LOCK_COUNT) fail("lock low after 17 good edges");
+    if (!lock && clean >= LOCK_COUNT) fail("lock low after 16 good edges");
   endtask
 
   // the reference stops: lock must fall within the watchdog's 64 d2 cycles, and the ring slows
@@ -112,31 +126,32 @@ module lockdet_tb;
     if (!lock) fail({"no lock ", what});
   endtask
 
-  // a phase step under the window holds lock, and so does the step back
-  task automatic step_under(input real size, input string which);
-    ref_delay = size * VCO_PERIOD;
-    #(3e-6 * 1e12);
-    if (!lock) fail({"lock lost after a ", which, " step under the window"});
-    ref_delay = 0.0;
-    #(3e-6 * 1e12);
-    if (!lock) fail({"lock lost after the step back from a ", which, " step under the window"});
+  // A phase step of the reference in VCO periods. The model takes a new delay from the second
+  // reference edge on, so the step is judged 400 ns after it is set. Lock must hold through a good
+  // step, fall after a bad one, and be back 4 us after any step.
+  task automatic step(input real size);
+    string what;
+    ref_delay += size * VCO_PERIOD;
+    what = $sformatf("a step of %.2f vco periods", size);
+    #(400e-9 * 1e12);
+    $display("lock %0d 400 ns after %s", lock, what);
+    if (!lock && size >= -good_limit && size <= good_limit) fail({"lock lost after ", what});
+    if (lock && (size < -bad_limit || size > bad_limit)) fail({"lock kept after ", what});
+    #(4e-6 * 1e12);
+    expect_lock({"4 us after ", what});
   endtask
 
-  // a phase step over the window drops lock, which returns once the loop has pulled the phase in
-  task automatic step_over(input real size, input string which);
-    ref_delay += size * VCO_PERIOD;
-    #(200e-9 * 1e12);
-    if (lock) fail({"lock kept after a ", which, " step over the window"});
-    #(4e-6 * 1e12);
-    expect_lock({"4 us after a ", which, " step over the window"});
+  // a step out and back at each size, so that both signs are taken
+  task automatic step_and_back(input real size);
+    step(size);
+    step(-size);
   endtask
 
   initial begin
-    if (!$value$plusargs("window_low=%f", window_low) || !$value$plusargs("window_high=%f", window_high) ||
-        !$value$plusargs("guard=%f", guard))
-      $fatal(1, "+window_low, +window_high and +guard are needed");
-    if (!(window_low < -UNDER && window_high > UNDER && guard > 0.0 && guard < PAST))
-      $fatal(1, "window %.3f to %.3f with guard %.3f does not suit the phase steps", window_low, window_high, guard);
+    if (!$value$plusargs("good_limit=%f", good_limit) || !$value$plusargs("bad_limit=%f", bad_limit))
+      $fatal(1, "+good_limit and +bad_limit are needed");
+    if (!(good_limit > 2 * MARGIN && bad_limit > good_limit + 2 * MARGIN))
+      $fatal(1, "limits %.3f and %.3f leave no room for the phase steps", good_limit, bad_limit);
     if (!$value$plusargs("scenario=%s", scenario)) $fatal(1, "+scenario=NAME is needed");
     en = 0;
     #(50e-9 * 1e12) en = 1;
@@ -158,20 +173,20 @@ module lockdet_tb;
         #(7e-6 * 1e12);
         expect_lock("before the phase steps");
 
-        // steps of the reference phase under the window
-        step_under(UNDER, "positive");
-        step_under(-UNDER, "negative");
+        // detector alone reset and released between reference edges
+        detector_hold = 1;
+        #(250e-9 * 1e12) detector_hold = 0;
+        #(2.5e-6 * 1e12);
+        expect_lock("2.5 us after the detector alone was released");
 
-        // steps over it, the second from where the first left the phase, then back to zero, which
-        // is less than one VCO period
-        step_over(window_high + PAST, "positive");
-        step_over(window_low - PAST, "negative");
-        ref_delay = 0.0;
-        #(3e-6 * 1e12);
-        if (!lock) fail("lock lost after the phase returned to zero");
+        // phase steps either side of each limit
+        step_and_back(good_limit - MARGIN);
+        step_and_back(good_limit + MARGIN);
+        step_and_back(bad_limit - MARGIN);
+        step_and_back(bad_limit + MARGIN);
 
         // one bad edge
-        ref_delay = (window_high + PAST) * VCO_PERIOD;
+        ref_delay = (bad_limit + MARGIN) * VCO_PERIOD;
         #(REF_PERIOD * 1e12);
         ref_delay = 0.0;
         #(200e-9 * 1e12);

@@ -1751,9 +1751,10 @@ Lock detector
 -------------
 
 The detector (rtl/lockdet.sv) samples ref and fb on both edges of d2, so its ruler is one VCO
-period, and accepts a reference edge whose divider edge is at most two slots away. Its window is
-given in the lock detector page. The figures below come from ``lockdet_flow``, ``lockdet_reset`` and
-``lockdet`` runs under ``/work/runs/s8/lockdet`` and ``/work/runs/s8/lockdet2``.
+period, and accepts a reference edge whose divider edge is at most one slot away. Its window is
+given in the lock detector page. The figures below come from ``make lockdet-flow``, the
+``lockdet_reset`` bench and ``signoff sim signoff/cuypll.toml lockdet --corner CORNER`` unless a
+note names another run.
 
 Port named ref
    ref is a SystemVerilog keyword, so the port is ref_in in the RTL and ref only in the SPICE
@@ -1783,13 +1784,63 @@ Wrong latch cell
    Yosys's dfflibmap picked the kit's isolation latch (lpflow_inputisolatch_1) and ignored
    -dont_use. Latches are mapped with the stock flow's cells_latch_hd.v to dlxtp_1.
 
-Window short of two VCO periods
-   The first window accepted a divider edge at most one slot from the reference edge, which is
-   -(1 + f) T < e <= (2 - f) T. It never accepted two VCO periods and could reject 1.1 T, so an
-   edge within two VCO periods could be judged bad. Two slots give -(2 + f) T < e <= (3 - f) T,
-   which always holds +-2 T and accepts at most one VCO period more on one side. A sweep of the
-   divider delay in steps of T/20 and of the error in 5 ps steps matched the formula on the RTL in
-   Icarus and Verilator and on the gates for 14 of the 40 delays, with no mismatch.
+Window of two slots
+   The first window accepted a divider edge at most one slot from the reference edge. Because it
+   could reject an edge 1.1 T away, it was widened to two slots, -(2 + f) T < e <= (3 - f) T, which
+   takes every edge within 2 T but also edges up to 3 T away on one side. At the ss_cold divider
+   delay of 1.763 ns it accepted -2.13 T to +2.87 T, so a reference edge 4.4 ns after the divider
+   edge counted as good and sixteen of them raised lock. A ruler of one VCO period cannot both take
+   every edge within 2 T and refuse every edge beyond, so the window went back to one slot,
+   -(1 + f) T < e < (2 - f) T. Samples two slots apart are one d2 cycle apart whatever the duty
+   cycle, so no edge of 2 T or more passes at any divider delay, mismatch or supply. Edges within
+   the shorter half of d2 always pass. The Icarus sweep of ``tests/test_lockdet_window.py`` holds
+   both bounds for d2 high 0.9, 1 and 1.1 T. The flow closes with setup slack +0.067 ns and hold
+   +0.162 ns and no route violation (86 s, 111 s of CPU). In the acquisition on the model lock now
+   rises 3.366 us after enable at tt, against 3.066 us with two slots, because the edges at 1.3 to
+   2 T that the loop passes on its way in no longer count. At ss_cold it rises after 4.365 us, inside
+   the 5.6 us that the testbench allows.
+
+Ruler stretched by the pump
+   During the pump pulse of a large error the ring's speed changes, and the detector's ruler with
+   it. A first guard of 0.2 T was set from tt, where a step of 2.3 T slowed the ring by up to 8% in
+   one period and two periods around the edge spanned 2.127 T. At ff_cold, with the ring's gain at
+   1.59 GHz/V against 1.16 GHz/V at tt, the same step slowed it by 16% and the span reached
+   2.263 T, past 2.2 T, so a correct detector could have taken an edge that the bench calls bad.
+   The guard is now 0.3 T, which also covers the aperture and the unequal halves of d2 (1.06 T and
+   0.94 T at tt). With steps of up to 2.4 T the span is 2.269 T at ff_cold and 2.071 to 2.222 T at
+   the other corners, which leaves the aperture 0.03 T (47 ps) at ff_cold.
+
+Testbench limits from the detector's formula
+   The bench computed its good and bad limits from the detector's own window formula at each
+   corner's divider delay, so a wrong window could not fail it. The limits are now 0.7 T and 2.3 T
+   from the two VCO periods of the lock rule and the guard, and the phase steps lie either side of
+   both. The planted fault lockdet_window restores the two-slot window and fails the bench.
+
+Count of 17 passed
+   The check "lock low after 17 good edges" fired only with 17 clean edges before the check at the
+   next reference edge, so a detector counting 17 passed (lock rose at 3.2158 us in place of
+   3.1158 us at tt). The bench also counted the reference edge that releases the dividers, which the
+   detector never sees out of reset, so "lock high before 16 edges" was one edge lenient. Lock must
+   now be high once the last 16 judged edges were good, and the release edge is not paired. Every
+   recovery in the testbench still passes through edges between the good and bad limits, which the
+   detector may take, so a count of 17 could hide behind one of them (it passed again at tt on
+   fresh parameters with the limits at 0.7 T and 2.3 T). The events case therefore holds the
+   detector alone in reset for 250 ns while the loop stays locked, and lock must rise at exactly the
+   16th edge after release. The planted faults lockdet_count15 and lockdet_count17 both fail there.
+
+Phase step read too early
+   The model takes a new reference delay from the second reference edge after it is set, so the
+   first edge with the step can come 200 ns later. The check 200 ns after each step passed only
+   because the steps fell just before a reference edge, with 35 ns to spare, and failed once the
+   case was lengthened. Lock is now read 400 ns after each step.
+
+Bench on old parameters
+   The bench read model/parameters, written from a model run long before, and took its window from
+   it. It is now a command bench on the VCO and prescaler that characterises the blocks at its own
+   corner in the same run, as the model bench does, and runs the three cases on those parameters.
+   The project row lockdet_corners holds the failures at 0 at every corner. A run takes 102 s of
+   CPU at tt and 106 to 115 s at the other corners, nearly all of it in the characterisation, so
+   the five corners add about 9 minutes of CPU to CI.
 
 Setup slack
    Binary lock and watchdog counters gave -1.14 ns at the slow corner. A 16-bit thermometer and
@@ -1813,8 +1864,8 @@ Gates inside the loop
    models of its 20 cell types in ngspice's own event-driven simulator the netlist ran correctly (a
    first model of a21o_1 named an inner node x, which ngspice, blind to case, took for the output X),
    but 600 ns of the acquisition took 410 s of CPU against 325 s without it, and 422 s with the
-   bridges' delays at 100 ps, because every digital event sets an analog time point (runs
-   ``/work/runs/s8/cost``). The full acquisition then passed the bench's 40 minutes. lock drives
+   bridges' delays at 100 ps, because every digital event sets an analog time point (runs on the
+   sources of commit 541cecc, not kept). The full acquisition then passed the bench's 40 minutes. lock drives
    nothing in the loop, so the benches now replay the run's edges of d2, ref, fb and rst_div_b into
    the same netlist in Icarus after the run. A test gives lock rising at 1.641 us and falling at
    2.541 us for the same stimulus in the replay, in the XSPICE models and in d_cosim.

@@ -1798,7 +1798,10 @@ Window of two slots
    +0.162 ns and no route violation (86 s, 111 s of CPU). In the acquisition on the model lock now
    rises 3.366 us after enable at tt, against 3.066 us with two slots, because the edges at 1.3 to
    2 T that the loop passes on its way in no longer count. At ss_cold it rises after 4.365 us, inside
-   the 5.6 us that the testbench allows.
+   the 5.6 us that the testbench allows. On transistors, in the acquisition at tt with the
+   detector's gates replayed on the run's edges (``signoff sim signoff/cuypll.toml acquire --corner
+   tt``, 1405 s of CPU), lock rises 3.566 us after enable, against 3.166 us with two slots, and
+   1.321 us after the output is within 0.2%.
 
 Ruler stretched by the pump
    During the pump pulse of a large error the ring's speed changes, and the detector's ruler with

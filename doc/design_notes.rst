@@ -148,13 +148,15 @@ Architecture change: precharge split from the pump
 --------------------------------------------------
 
 The plan places the replica precharge inside the charge pump. It is a block of its own
-(``precharge``, ports iref, pre, vctrl, vc1, vdd, vss) because it has its own bias input and its
-own bench, and the pump then carries no pre port. The function is as planned: a k-scaled copy of
+(``precharge``, ports iref, pre, vctrl, vc1, vdd, vss), because it has its own bias input and its
+own bench, and the pump then carries no pre port. The function is as planned. A k-scaled copy of
 the VCO control device is fed during pre only and drives both filter nodes to the control voltage
 for about 600 MHz. This change has not had an independent review.
 
 Bias
 ----
+
+The notes below were recorded in commit 449d2b4 unless they name another run.
 
 Single-loop PTAT and CTAT core
    A resistor across the beta-multiplier diode took most of the current, so the core ran only at
@@ -182,130 +184,33 @@ bias_ok during a supply ramp
 Ringing of the CTAT loop
    The local loop of the CTAT core rang at about 65 MHz. 1 pF at its gate node stopped the ringing
    but made ss_cold settle in 625 ns. 0.5 pF with a stronger kicker settles in 391 ns with one
-   crossing of the 1% band. On a copy of the netlist without xcc, the ``bias_loops`` bench gives
-   13 degrees of phase margin at 67 MHz at tt, which matches the ringing.
+   crossing of the 1% band. Without xcc the ``bias_loops`` bench gives 13 degrees of phase margin
+   at 67 MHz at tt, which matches the ringing (``signoff sim signoff/cuypll.toml bias_loops
+   --corner tt`` on a copy of the netlist, recorded in commit 63572f6).
 
 Stability of the local loops
-   The block has two local loops, one in each core, and no loop passes between the cores, because
-   pgp and pgc reach the sum diode only through xmp3p and xmp3c. The ``bias_loops`` bench cuts each
-   loop inside a copy of the bias netlist that signoff hands over. The copy moves the named device
-   terminals off the loop's net to a new net, by device and terminal name, and stops if a device is
-   missing or its terminal sits on another net. The two ends become ports of the copy, and the
-   testbench joins them through a zero-volt source with a current source into the moved side. Every
-   cut is simulated twice in the same AC run, once with 1 V of AC in the series source and once with
-   1 A into the moved side, in two copies of the block. The loop gain is combined from the two runs
-   by Tian's method (Middlebrook's (Tv Ti - 1) / (Tv + Ti + 2)), which holds with the loading on
-   both sides of the cut and leaves the DC operating point untouched.
-
-   The CTAT loop is cut at the gate of the follower xmnbc, the only gate on gc. The cut holds the
-   negative loop through xmnac, the positive loop through xmnbc's drain and the PMOS mirror, and
-   the kicker xmsc, so the figure is the net loop gain of the core. It is judged by its phase
-   margin at the unity crossing with the least margin (row ``bias_ctat_margin``, at least 45
-   degrees).
-
-   The beta multiplier is cut at every gate that ap drives except the diode xmn1p's own: the eight
-   units of xmn2p and the kicker's detector xmdp. Its loop is positive with a gain below one, so a
-   phase margin means nothing there. Its largest loop-gain magnitude over frequency is judged
-   instead (row ``bias_ptat_peak``, at most 0.5). A loop whose magnitude stays below one at every
-   frequency can never encircle -1, and 0.5 keeps 6 dB of gain margin. The loop gain T is given
-   with 1 + T as the return difference, so a negative-feedback loop has positive T at DC and the
-   beta multiplier has negative T.
-
-   The bench prints the PTAT and CTAT shares (at the drains of xmp3p and xmp3c) and the three
-   output currents into consumer diodes at the operating point of every copy, and stops if one is
-   under half of 4, 5.5 and 19.4 uA, because the .nodeset could land in the zero-current state.
-   It also prints the least source-to-gate voltage of the two kickers (row ``bias_kicker_off``, at
-   least 200 mV). The sweep runs from 1 kHz to 10 GHz at 50 points a decade. One run of the bench
-   at tt took 1.3 s of CPU with signoff around it, of which ngspice took 0.4 s.
-
-   .. list-table:: ``bias_loops`` on the schematic
-      :header-rows: 1
-
-      * - Corner
-        - CTAT phase margin (deg)
-        - CTAT crossover (MHz)
-        - CTAT DC gain
-        - PTAT DC gain
-        - PTAT peak of abs(T)
-        - Kickers off by (mV)
-      * - tt
-        - 52.7
-        - 18.0
-        - 74.6
-        - -0.342
-        - 0.342
-        - 588
-      * - ss_cold
-        - 68.8
-        - 17.0
-        - 7.39
-        - -0.354
-        - 0.354
-        - 642
-      * - ss_hot
-        - 57.5
-        - 12.0
-        - 42.6
-        - -0.341
-        - 0.341
-        - 576
-      * - ff_cold
-        - 48.7
-        - 27.6
-        - 92.6
-        - -0.344
-        - 0.344
-        - 603
-      * - ff_hot
-        - 51.7
-        - 16.9
-        - 87.0
-        - -0.337
-        - 0.337
-        - 546
-      * - ss_cold at 1.98 V
-        - 51.1
-        - 20.4
-        - 88.4
-        - -0.343
-        - 0.343
-        - 619
-      * - ss_hot at 1.98 V
-        - 55.1
-        - 12.3
-        - 83.9
-        - -0.334
-        - 0.334
-        - 565
-      * - ff_cold at 1.62 V
-        - 58.6
-        - 26.2
-        - 11.7
-        - -0.354
-        - 0.354
-        - 622
-      * - ff_hot at 1.62 V
-        - 54.0
-        - 16.7
-        - 46.0
-        - -0.343
-        - 0.343
-        - 557
-
-   The peak of abs(T) of the beta multiplier lies at DC at every corner. The CTAT loop's DC gain
-   falls to 7.4 at ss_cold and 11.7 at ff_cold at 1.62 V, because xmp1c keeps only 0.16 and
-   0.21 V across it there (gc at 1.46 and 1.41 V). The loop is still stable, but the CTAT current
-   rejects the supply less well at those two points.
+   Each core has one local loop, and no loop passes between the cores, because pgp and pgc reach
+   the sum diode only through xmp3p and xmp3c. The ``bias_loops`` bench cuts each loop in a copy of
+   the bias netlist and combines a voltage and a current injection by Tian's method, which keeps
+   the loading on both sides of the cut and the DC operating point. The CTAT loop is cut at the
+   gate of xmnbc and judged by its phase margin (row ``bias_ctat_margin``, at least 45 degrees).
+   The beta multiplier is a positive loop with a gain below one, so it is cut at every gate that ap
+   drives except xmn1p's own and judged by its largest loop-gain magnitude (row
+   ``bias_ptat_peak``, at most 0.5). Row ``bias_kicker_off`` holds both kickers at least 200 mV
+   off. At the five corners and the four supply crossings the CTAT margin is 48.7 to 68.8 degrees
+   (least at ff_cold), the PTAT peak 0.334 to 0.354 and the kickers are off by 546 to 642 mV
+   (``signoff sim signoff/cuypll.toml bias_loops --corner CORNER``, recorded in commit 63572f6).
+   The CTAT loop's DC gain falls to 7.4 at ss_cold and 11.7 at ff_cold at 1.62 V, because xmp1c
+   keeps only 0.16 and 0.21 V there, so the CTAT current rejects the supply less well at those two
+   points.
 
 PTAT kicker left on at ff_cold
-   The first run of ``bias_loops`` gave the beta multiplier a positive DC loop gain of 0.55 at
-   ff_cold, that is negative feedback. The kicker's gate stp sat at 1.31 V in the running state,
-   because the pull-up xmwp gives 0.95 uA at ff_cold and the detector xmdp, at 1/5 of xmn1p, could
-   sink only about a fifth of the 4.2 uA branch current. The ``startup`` bench showed the same state after the en edge and the
-   supply ramp, with 22.66 uA out instead of 22.46 uA, and had not caught it because its forced
-   instance sat in the same state. xmdp is now 2/5 of xmn1p (w = 4 um), which sinks about 1.8
-   times the pull-up at ff_cold. ``bias_startup`` is unchanged at 391 ns worst (ss_cold), and
-   ``pump_start`` stays at 27.3 to 36.6 uA over the five corners.
+   The first run of ``bias_loops`` gave the beta multiplier a DC loop gain of +0.55 at ff_cold,
+   that is negative feedback. The kicker's gate stp sat at 1.31 V in the running state, because
+   the detector xmdp, at 1/5 of xmn1p, could not sink the 0.95 uA of the pull-up xmwp. The
+   ``startup`` bench had not caught it, because its forced instance sat in the same state. xmdp is
+   now 2/5 of xmn1p (w = 4 um). ``bias_startup`` is unchanged at 391 ns worst (ss_cold), and
+   ``pump_start`` stays at 27.3 to 36.6 uA (recorded in commit 63572f6).
 
 Charge pump
 -----------
@@ -317,96 +222,53 @@ dummy cascode, which holds the source node (pu, nd) at its running voltage. The 
 low-threshold PMOS of 18/0.75 um and the sink cascode an NMOS of 11/0.75 um. The reference branches
 repeat every pass gate and cascode so that the units see the same drain voltage.
 
-The figures below come from ``signoff sim`` on the schematic. ``cp_offset`` gives the net charge
-of one in-phase reference period divided by the up current of the same run, as a time, and the
-largest charge packet, which is the peak of the running integral of the pump current inside that
-period. Positive means net charge into vctrl.
+``cp_offset`` gives the net charge of one in-phase reference period divided by the up current of
+the same run, as a time, and the largest charge packet, the peak of the running integral of the
+pump current in that period. Positive means net charge into vctrl. The table comes from
+``signoff sim signoff/cuypll.toml cp_offset --corner CORNER`` and the ``cp`` bench on the
+schematic, recorded in commit 21cd4de.
 
-.. list-table:: Pump and detector together, in-phase offset (ps) at each control voltage
+.. list-table:: Pump figures on the schematic
    :header-rows: 1
 
    * - Corner
-     - 0.6 V
-     - 0.7 V
-     - 0.8 V
-     - 0.9 V
-     - 1.0 V
+     - Offset over 0.6 to 1.0 V (ps)
      - Largest packet (fC)
-     - Up current at 0.8 V (uA)
-   * - tt
-     - 6.1
-     - 3.6
-     - 1.7
-     - -0.2
-     - -2.1
-     - 2.40
-     - 31.45
-   * - ss_cold
-     - -8.2
-     - -14.8
-     - -15.2
-     - -18.9
-     - -23.1
-     - 2.80
-     - 27.08
-   * - ss_hot
-     - 8.5
-     - 4.4
-     - 2.0
-     - -4.4
-     - -26.8
-     - 2.81
-     - 27.83
-   * - ff_cold
-     - 9.7
-     - 8.2
-     - 6.4
-     - 5.1
-     - 3.7
-     - 2.77
-     - 36.92
-   * - ff_hot
-     - 23.8
-     - 21.0
-     - 19.6
-     - 18.1
-     - 16.8
-     - 2.77
-     - 37.16
-
-.. list-table:: Other pump figures (``cp`` and ``cp_start`` benches)
-   :header-rows: 1
-
-   * - Corner
      - Systematic mismatch (%)
      - Worst of 40 mismatch samples (%)
      - Leakage into vctrl (nA)
-     - Up current after en rises (uA)
    * - tt
+     - -2.1 to 6.1
+     - 2.40
      - 0.87
      - 2.09
      - 0.005
-     - 31.46
    * - ss_cold
+     - -23.1 to -8.2
+     - 2.80
      - 1.27
      - 2.94
      - 0.003
-     - 27.10
    * - ss_hot
+     - -26.8 to 8.5
+     - 2.81
      - 1.73
      - 2.92
      - 0.064
-     - 27.84
    * - ff_cold
+     - 3.7 to 9.7
+     - 2.77
      - 0.68
      - 2.02
      - 0.002
-     - 36.92
    * - ff_hot
+     - 16.8 to 23.8
+     - 2.77
      - 0.76
      - 1.72
      - 0.112
-     - 37.17
+
+The notes below were recorded in commit 449d2b4 unless they name another commit.
 
 Reference pin left open
    The pump's iref port was not connected to its reference diode, so the pump current was zero.
@@ -414,201 +276,109 @@ Reference pin left open
 
 Up switch leakage
    A low-threshold switch gave a 1.3% offset at ff_hot, and a minimum-length standard switch
-   leaked 18.8 nA, about 51 ps of static phase offset. Every pass-gate device is a standard-threshold
-   device at L = 0.5 um, and the pump leaks at most 0.11 nA into vctrl (ff_hot).
+   leaked 18.8 nA, about 51 ps of static phase offset. Every pass-gate device is now a
+   standard-threshold device at L = 0.5 um, and the pump leaks at most 0.11 nA into vctrl (ff_hot,
+   ``cp`` bench, recorded in commit 21cd4de).
 
 Pump dead after en rose
-   The first whole-loop run from enable never pumped: vctrl stayed at the precharge voltage while
-   the detector gave up pulses of 10 to 30 ns. The up cascode bias pcas was set by a diode fed
-   from nb, and nb came through the same cascodes, so after en low had pulled nb to vss the two
-   held each other off (16 nA instead of 32 uA). The ``cp`` bench starts with en high from its
-   operating point and never saw it. pcas now takes its 4 uA from a branch of its own, and the
-   ``cp_start`` bench with the project row ``pump_start`` raises en from power-down.
+   The first whole-loop run from enable never pumped (16 nA instead of 32 uA). The up cascode bias
+   pcas came from a diode fed from nb, and nb came through the same cascodes, so after en low had
+   pulled nb to vss the two held each other off. The ``cp`` bench starts with en high and never saw
+   it. pcas now takes its 4 uA from a branch of its own, and the ``cp_start`` bench with the project
+   row ``pump_start`` raises en from power-down.
 
 Charge dumped at every up edge
-   The first locked run settled with fb about 300 ps ahead of ref and still moving, and the
-   ``cp_offset`` bench showed 20.7 fC of net up charge per period at tt. With the switch off, the
-   source node pu rose toward vdd and emptied into vctrl at the next up edge. The idle current of
-   each side is now steered into a dummy cascode, which holds pu and nd at their running voltages.
+   The first locked run settled with fb about 300 ps ahead of ref, and ``cp_offset`` showed 20.7 fC
+   of net up charge per period at tt. With the switch off, the source node pu rose toward vdd and
+   emptied into vctrl at the next up edge. The idle current of each side is now steered into a
+   dummy cascode, which holds pu and nd at their running voltages (recorded in commit 21cd4de).
 
 Cascode source nodes bleeding into vctrl
-   With the switch off, the cascode keeps conducting until its own source node (pus, nds) has
-   fallen below threshold, and the source refills that node at the next edge. The charge is the
-   node capacitance times a swing of 0.3 to 0.6 V, and it reaches vctrl over tens of ns. With the
-   up cascode at lvt 72/1.5 um (about 0.6 pF of gate on pus) and the sink cascode at a tenth of
-   that, the two sides did not cancel, and ``cp_offset`` read 94 to 167 ps at the five corners
-   over 0.6 to 1.0 V with packets of 4.6 to 6.1 fC. Cascodes of 24/0.5 um took the offset at
-   0.8 V to -23 to +29 ps, but the bleed then followed vctrl through drain-induced barrier
-   lowering, and ss_hot read -80 ps at 1.0 V. At L = 0.35 um it read -117 ps there. At L = 0.75 um
-   ss_hot moves by 35 ps from 0.6 to 1.0 V against 45 ps at 0.5 um, so the cascodes are 18/0.75 um
-   (up) and 11/0.75 um (sink). The width of the sink cascode sets the balance of the two bleeds.
+   With the switch off, each cascode conducts until its own source node (pus, nds) falls below
+   threshold, and that charge reaches vctrl over tens of ns. With an lvt 72/1.5 um up cascode and a
+   sink cascode a tenth as large the two bleeds did not cancel, and ``cp_offset`` read 94 to 167 ps
+   with packets of 4.6 to 6.1 fC. Short cascodes made the bleed follow vctrl through drain-induced
+   barrier lowering (ss_hot -80 ps at 1.0 V with L = 0.5 um). At L = 0.75 um ss_hot moves by 35 ps
+   from 0.6 to 1.0 V, so the cascodes are 18/0.75 um (up) and 11/0.75 um (sink), and the width of
+   the sink cascode sets the balance (recorded in commit 21cd4de).
 
 Bleed clipped near the top of the control range
-   When vctrl comes within about 0.3 V of the running voltage of pus (slow corners and low supply
-   at 1.0 V), the up cascode stops pus from falling further and even conducts back from vctrl,
-   so the up side loses part of its bleed charge. This sets the slope of the offset with vctrl
-   at ss_hot (8.5 ps at 0.6 V, -26.8 ps at 1.0 V) and at the low-supply crossings below.
+   When vctrl comes within about 0.3 V of the running voltage of pus, the up cascode stops pus from
+   falling and even conducts back from vctrl, so the up side loses part of its bleed charge. This
+   sets the slope of the offset at ss_hot (8.5 ps at 0.6 V, -26.8 ps at 1.0 V) and at the
+   low-supply crossings (recorded in commit 21cd4de).
 
 Single devices against pass gates
-   The two switch schemes were compared in ``cp_offset`` with the same cascodes. The single
-   scheme has a PMOS (10/0.5 um) or NMOS (4/0.35 um) switch with a half-size dummy on the cascode
-   side. The pass-gate scheme has PMOS 6/0.5 with NMOS 4/0.5 um on the up side and NMOS 2/0.5 with
-   PMOS 1/0.5 um on the sink side, and every steering gate matches its switch. Each scheme had its
-   detector's up_b pull-down sized for the best worst case (0.75 um for the single scheme, 2 um
-   for the pass gates). In the single scheme the dummy's channel sits on pus while the switch is
-   off, which adds to the bleed, and its offset moved by more than 250 ps when that pull-down went
-   from 0.5 to 1 um. The pass gates leave less charge at tt, ff_cold and ff_hot and about the same
-   at ss_hot, the single scheme less at ss_cold and a smaller packet at every corner. The pass
-   gates are kept because their worst offset is 27 ps against 49 ps.
-
-   .. list-table:: Worst offset over 0.6 to 1.0 V (ps) and largest packet (fC), ``cp_offset``
-      :header-rows: 1
-
-      * - Corner
-        - Pump as landed before
-        - Single devices
-        - Pass gates
-      * - tt
-        - 156.2, 4.89
-        - 44.2, 2.11
-        - 6.1, 2.40
-      * - ss_cold
-        - 104.7, 4.64
-        - 14.0, 1.77
-        - -23.1, 2.80
-      * - ss_hot
-        - 138.9, 6.01
-        - -26.0, 2.13
-        - -26.8, 2.81
-      * - ff_cold
-        - 144.1, 5.30
-        - 49.5, 2.62
-        - 9.7, 2.77
-      * - ff_hot
-        - 166.6, 6.10
-        - 48.2, 2.21
-        - 23.8, 2.77
+   Single switches with half-size dummies were compared with complementary pass gates in
+   ``cp_offset``, each with the detector's up_b pull-down sized for its best worst case. The dummy
+   of a single switch adds to the bleed, and that scheme moved by more than 250 ps when the
+   pull-down went from 0.5 to 1 um. The pass gates are kept because their worst offset is 27 ps
+   against 49 ps, while the pump before either change read up to 167 ps (recorded in commit
+   21cd4de).
 
 Offset bench held a fixed current and control
-   ``cp_offset`` divided the net charge by a fixed 32 uA and held vctrl at 0.8 V, so it read 20%
-   high at the slow corners and never saw the top and bottom of the lock window. It now lets fb
-   miss one edge after the measured period, so that up stays on and the deck measures the up
-   current itself, and it repeats the run at 0.6, 0.7, 0.8, 0.9 and 1.0 V. With vctrl held
-   through 1 ohm, the trapezoidal rule rings on the source current by about 0.5 uA from one step
-   to the next. The integral is unaffected because the samples alternate. The five transients
-   take 55 s of CPU at ss_cold.
+   ``cp_offset`` divided the net charge by a fixed 32 uA at vctrl = 0.8 V, so it read 20% high at
+   the slow corners and never saw the ends of the lock window. The deck now lets fb miss one edge
+   so that it measures the up current itself, and it repeats the run at 0.6 to 1.0 V in steps of
+   0.1 V. The trapezoidal rule rings on the held source's current by about 0.5 uA, which does not
+   disturb the integral because the samples alternate (recorded in commit 21cd4de).
 
 DC sweep cost
-   Every point of the ``cp`` bench's DC sweeps fell back on gmin stepping (126 times a run),
-   which made a mismatch sample cost 7.4 to 13.6 s of CPU. Plain Newton iteration did not reach
-   the operating point: the pump's bias nodes (iref, pcas, ncas, nb) started from 0 V, and the
-   bias nodesets were fixed voltages 0.1 to 0.3 V away from the slow and fast corners. Once the
-   first point of a sweep had needed gmin stepping, every later point of that sweep did too. A
-   floating node was ruled out, because a shunt of 1 nS on every node, the KLU solver, looser
-   tolerances and 300 iterations a point changed nothing. The nodesets now follow the supply and
-   include the pump's bias nodes, and none of the 200 samples falls back. A sample costs 1.6 to
-   2.7 s of CPU (``ngspice -b`` on the sample's deck, user time, one thread). The bench's two
-   spare bias outputs were also loaded on nets of other names and left open, which is mended.
+   Every point of the ``cp`` bench's DC sweeps fell back on gmin stepping, because the pump's bias
+   nodes started from 0 V and the bias nodesets were fixed voltages 0.1 to 0.3 V off at the slow
+   and fast corners. A mismatch sample cost 7.4 to 13.6 s of CPU. The nodesets now follow the
+   supply and include the pump's bias nodes, none of the 200 samples falls back, and a sample costs
+   1.6 to 2.7 s (``ngspice -b`` on the sample's deck, recorded in commit 21cd4de).
 
 Supply crossings
-   Each pump and detector bench was run once at slow silicon with 1.98 V and fast silicon with
-   1.62 V, at -40 and 85 C. The offset moves up with the supply by 35 ps (slow) to 80 ps (fast)
-   over 1.62 to 1.98 V, and the bleed is clipped earlier at the low supply, so fast
-   silicon at 1.62 V misses the project limit of 50 ps at 1.0 V (-62.5 ps at 85 C). At the lock
-   voltage that the VCO crossing figures suggest there (about 0.72 V, taking 1 GHz/V from 417 MHz
-   at 0.5 V) it reads -29 to -40 ps. At ff_hot with 1.62 V the up current also falls by 3% from
-   0.5 to 1.1 V, and the worst of 40 mismatch samples is 4.35%. Raising pcas with a wider diode moved the offset by the same amount at both
-   supplies and did not narrow the spread. Two more changes were tried at the crossings
-   (``signoff sim`` runs ``cpx/out_*``). An up pass-gate NMOS of 6 um instead of 4 um, with its
-   steering copy, moved the offset by about -7 ps everywhere (fast at 1.62 V and 1.0 V -71.2 ps,
-   slow at 85 C and 1.98 V +38.6 ps), so it shifts the spread without narrowing it. Cascodes a third
-   as wide (6/0.75 um up, 3.7/0.75 um sink) with a longer pcas diode and narrower ncas diode, to
-   cut the bled charge in proportion to the source-node capacitance, made the slope with vctrl
-   steeper: -106.7 ps at ff_hot, 1.62 V and 1.0 V, and +80.7 ps at ss_hot, 1.98 V and 0.6 V. Both
-   were dropped. The spread of about 110 ps between the two supply extremes is the bled charge of
-   the two cascode source nodes, whose swings follow the supply differently, and it is still open
-   at the fast 1.62 V crossing.
+   At slow silicon with 1.98 V and fast silicon with 1.62 V the offset moves up with the supply by
+   35 to 80 ps, and the bleed is clipped earlier at the low supply. Fast silicon at 1.62 V misses
+   the project limit of 50 ps at 1.0 V (-62.5 ps at 85 C) and reads -29 to -40 ps near its lock
+   voltage of about 0.72 V. A wider pcas diode moved both supplies alike. A 6 um up pass-gate NMOS
+   moved the offset by about -7 ps everywhere, and cascodes a third as wide steepened the slope
+   (-106.7 ps at ff_hot, 1.62 V and 1.0 V). None narrowed the spread of about 110 ps, which is the
+   bled charge of the two cascode source nodes, so all were dropped and the spread is open at the
+   fast 1.62 V crossing (``signoff sim`` at the crossings, recorded in commits 21cd4de and
+   c5ca980).
 
-   .. list-table:: Crossings, schematic
+   .. list-table:: Crossings on the schematic, recorded in commit 21cd4de
       :header-rows: 1
 
       * - Case
         - Offset at 0.6 / 0.8 / 1.0 V (ps)
         - Largest packet (fC)
         - Systematic mismatch (%)
-        - Up current after en rises (uA)
         - Reset pulse (ps)
       * - ss_cold, 1.98 V
         - 25.9 / 21.7 / 16.6
         - 3.45
         - 0.59
-        - 30.15
         - 278.8
       * - ss_hot, 1.98 V
         - 46.0 / 40.8 / 36.6
         - 3.54
         - 0.61
-        - 29.33
         - 312.2
       * - ff_cold, 1.62 V
         - -38.9 / -40.5 / -49.6
         - 1.77
         - 1.59
-        - 34.24
         - 306.2
       * - ff_hot, 1.62 V
         - -26.9 / -32.5 / -62.5
         - 2.31
         - 3.15
-        - 35.49
         - 297.5
 
 Phase detector and sequencer
 ----------------------------
 
-The detector drives the pump's pass gates directly: up and up_b each carry about 50 fF of gate
-and wire, dn and dn_b about 20 fF. Its ``pfd`` bench loads every detector with a pump and its
-bias, held at 0.8 V.
-
-.. list-table:: ``pfd`` bench with the pump as the load, schematic
-   :header-rows: 1
-
-   * - Corner
-     - Reset pulse (ps)
-     - up and dn at vdd/2, in phase (ps)
-     - Worst true-to-complement skew (ps)
-     - Gain error (ps)
-     - Outputs out of reset while held
-   * - tt
-     - 289.8
-     - 268 / 312
-     - 53.2
-     - 26.7
-     - 0
-   * - ss_cold
-     - 436.6
-     - 409 / 464
-     - 61.0
-     - 28.1
-     - 0
-   * - ss_hot
-     - 436.5
-     - 412 / 461
-     - 67.8
-     - 33.3
-     - 0
-   * - ff_cold
-     - 210.4
-     - 190 / 230
-     - 48.2
-     - 17.5
-     - 0
-   * - ff_hot
-     - 220.0
-     - 199 / 241
-     - 56.3
-     - 24.0
-     - 0
+The detector drives the pump's pass gates directly. up and up_b each carry about 50 fF of gate and
+wire, dn and dn_b about 20 fF. The ``pfd`` bench loads every detector with a pump and its bias
+held at 0.8 V. On the schematic the reset pulse is 210 to 437 ps (290 ps at tt), the worst
+true-to-complement skew 48 to 68 ps and the gain error 17.5 to 33.3 ps over the five corners
+(``signoff sim signoff/cuypll.toml pfd --corner CORNER``, recorded in commit 21cd4de). The notes
+below were recorded in commit 449d2b4 unless they name another commit.
 
 Reset pulse too long
    The reset chain at L = 0.5 um gave 490 ps at tt. L = 0.25 um gives 299 ps.
@@ -618,29 +388,25 @@ Output skew
    1 um PMOS, a skew of 18.5 ps at ss_cold. 1.5 um PMOS and 0.42 um NMOS give 8.2 ps.
 
 Output stages sized for 15 fF
-   The bench loaded every output with 15 fF, while the single switches and their dummies loaded up
-   about four times as heavily as dn. With that pump as the load, up was 400 ps wide at vdd/2
-   against 467 ps for dn at ss_cold. The bench now loads each detector with a real pump. With the pass gates every output carries
-   one PMOS and one NMOS gate, but up and up_b still differ from dn and dn_b: the up-side PMOS
-   gates hold their channel at low gate voltage and the sink-side NMOS gates at high gate
-   voltage. The widths at vdd/2 (up 268 ps, dn 312 ps at tt) therefore do not give the charge,
-   and the stages are sized on ``cp_offset``.
+   The bench loaded every output with 15 fF, while the pump loaded up about four times as heavily
+   as dn, so at ss_cold up was 400 ps wide at vdd/2 against 467 ps for dn. The bench now loads each
+   detector with a real pump. The up-side and sink-side gates still hold their channels at opposite
+   gate levels, so the widths at vdd/2 (up 268 ps, dn 312 ps at tt) do not give the charge, and the
+   stages are sized on ``cp_offset`` (recorded in commit 21cd4de).
 
 Up switch late at the slow corners
    At ss_cold the up cascode started to conduct about 250 ps after up_b fell, because pus had to
-   be refilled from its bled level first, so the pump read -58 ps. Doubling the pull-down of the
-   up_b inverter (xuo4, 2 um) turns the up switch on earlier, most of all where the edges are
-   slow. Doubling or tripling every output stage instead shortened the pulses, and the up side
-   lost more than it gained (-84 ps and -324 ps at ss_cold). The true-to-complement skew is
-   therefore 48 to 68 ps by design.
+   be refilled first, so the pump read -58 ps. Doubling the pull-down of the up_b inverter (xuo4,
+   2 um) turns the up switch on earlier where the edges are slow. Larger output stages shortened
+   the pulses and cost more than they gained (-84 ps and -324 ps at ss_cold). The
+   true-to-complement skew of 48 to 68 ps is therefore by design (recorded in commit 21cd4de).
 
 Release from reset
    The locked run holds rst_b low until a falling reference edge. The hold case of the ``pfd``
-   bench starts with both latches set (ru, fu and rc, fc high), holds rst_b low through the first
-   reference edge and releases it at the falling edge at 70 ns. Every output stays at its reset
-   level from 2 ns on at every corner and crossing (project row ``pfd_hold``), and the next
-   pulses differ from the phase case by at most 9.7 ps (ff_cold at 1.62 V). With four pumps and
-   their biases as loads the bench takes 18 s of CPU at ss_cold.
+   bench starts with both latches set, holds rst_b through the first reference edge and releases
+   it at 70 ns. Every output stays at its reset level from 2 ns on at every corner and crossing
+   (project row ``pfd_hold``), and the next pulses differ from the phase case by at most 9.7 ps
+   (ff_cold at 1.62 V, recorded in commit 21cd4de).
 
 Lag and lead not symmetric
    The series PMOS order in the four-input NOR made the reset delay depend on which input arrived
@@ -743,8 +509,8 @@ curve bends over as the stack runs out of headroom.
 Precharge
 ---------
 
-While pre is high, the block mirrors iref_pre into a replica of the VCO control device at eight times
-its current (lvt NMOS of 144/0.5 um over 32 res_high_po_0p35 of l = 1.68 um and a clamp of
+While pre is high, the block mirrors iref_pre into a replica of the VCO control device at eight
+times its current (lvt NMOS of 144/0.5 um over 32 res_high_po_0p35 of l = 1.68 um and a clamp of
 138.4/0.65 um on its own copy of the clamp bias) and connects the diode-connected replica to vctrl
 and vc1 through pass gates. The feed is 53 times iref, less the current of a long NMOS (4.6/4 um)
 whose gate is pre. With pre low, the reference mirror and the sink are off and both pass gates are
@@ -752,155 +518,72 @@ open, so the block draws only leakage. The ``precharge`` bench loads the ring wi
 div32, as in the loop, and reads the VCO frequency 14 to 30 ns after pre falls.
 
 With the drawn VCO the landing is 552 MHz at ss_cold and 581 to 696 MHz at the other corners, so
-precharge_start is missed at ss_cold (see Refit for the drawn ring below). The table below is the
-landing with the schematic ring, before the VCO was drawn.
-
-.. list-table:: Landing after pre with the schematic ring (``signoff sim signoff/cuypll.toml precharge`` at the corners and through ``crossings/cuypll_crossings.toml`` at the crossings, recorded in commit 6dea5ee; lock voltage from VCO copies with their prescaler and divider at fixed controls, same commit)
-   :header-rows: 1
-
-   * - Corner or crossing
-     - Frequency (MHz)
-     - vctrl at 401 ns (V)
-     - vc1 at 401 ns (V)
-     - Lock voltage (V)
-   * - tt
-     - 680
-     - 0.761
-     - 0.761
-     - 0.720
-   * - ss_cold
-     - 599
-     - 0.758
-     - 0.780
-     - 0.818
-   * - ss_hot
-     - 603
-     - 0.753
-     - 0.724
-     - 0.793
-   * - ff_cold
-     - 651
-     - 0.739
-     - 0.739
-     - 0.729
-   * - ff_hot
-     - 633
-     - 0.763
-     - 0.762
-     - 0.766
-   * - ss_cold_hv
-     - 681
-     - 0.755
-     - 0.755
-     - 0.714
-   * - ss_hot_hv
-     - 624
-     - 0.777
-     - 0.775
-     - 0.790
-   * - ff_cold_lv
-     - 646
-     - 0.714
-     - 0.716
-     - 0.710
-   * - ff_hot_lv
-     - 666
-     - 0.738
-     - 0.735
-     - 0.708
-   * - ss_cold_rlo
-     - 660
-     - 0.780
-     - 0.801
-     - 0.771
-   * - ss_hot_rlo
-     - 674
-     - 0.777
-     - 0.758
-     - 0.717
-   * - ff_cold_rhi
-     - 452
-     - 0.680
-     - 0.680
-     - 0.851
-   * - ff_hot_rhi
-     - 443
-     - 0.699
-     - 0.699
-     - 0.900
-
-At the slow corners vc1 has not settled when pre falls, and the frequency follows vc1 because C1
-dominates the filter. The crossings were run on the same deck through
-``crossings/cuypll_crossings.toml``.
-
-With pre low the block's supply current was 0.02 to 0.06 nA before the first pre (``idle_before_na``,
-same runs). After pre falls, mpoff pulls the reference node up to the supply, and the
-feed mirror conducts a tail that averaged 84 to 308 nA over 9 to 39 ns after pre (same runs) and
-4.3 nA 400 to 500 ns after pre at ss_hot (a plain ngspice deck of the block, recorded in commit af100af).
+precharge_start is missed at ss_cold (recorded in commit 6dea5ee). With the schematic ring it was
+599 to 681 MHz at the corners and the supply and resistor crossings, except 443 and 452 MHz with
+fast silicon and high resistance (``signoff sim signoff/cuypll.toml precharge --corner CORNER`` and
+``signoff sim crossings/cuypll_crossings.toml precharge`` at the crossings, recorded in commit
+af100af). The block draws 0.02 to 0.06 nA before the first pre. After pre falls, mpoff pulls the
+reference node to the supply, and the feed mirror conducts a tail that averages 84 to 308 nA over
+9 to 39 ns after pre (same runs, recorded in commit af100af) and 4.3 nA 400 to 500 ns after pre at
+ss_hot (a plain ngspice deck of the block, recorded in commit af100af).
 
 Cut switch nearly off
-   The switch that connects the replica's reference diode was a PMOS driven by pre_b, passing a
-   node at about 0.76 V with only that much gate drive, so the replica got well under its current
-   and landed about 0.2 V short. An NMOS gated by pre replaced it.
+   The switch that connects the replica's reference diode was a PMOS driven by pre_b, with only
+   about 0.76 V of gate drive, so the replica got well under its current and landed about 0.2 V
+   short. An NMOS gated by pre replaced it (recorded in commit 449d2b4).
 
 Ring without its divider load
-   The first bench left osc without the prescaler and div32. At tt the old replica then read
-   704 MHz, against 661 MHz with the load (``precharge`` bench at tt, recorded in commit af100af). The bench now loads osc with the drawn prescaler and div32.
+   The first bench left osc without the prescaler and div32, and the replica then read 704 MHz at
+   tt against 661 MHz with the load (``precharge`` bench at tt, recorded in commit af100af). The
+   bench now loads osc with the drawn prescaler and div32.
 
 Replica of the old control device
-   After the VCO was redesigned, the replica still copied the old control device (w = 8 um, four
-   resistors of l = 3 um, clamp 14.5 um). With the loaded bench it landed at 578 MHz at ss_hot and
-   at 430 to 713 MHz over the crossings (``precharge`` bench at the corners and crossings, recorded in commit af100af). The replica now copies the new device, eight times.
+   After the VCO was redesigned, the replica still copied the old control device and landed at
+   578 MHz at ss_hot and at 430 to 713 MHz over the crossings (``precharge`` bench at the corners
+   and crossings, recorded in commit af100af). The replica now copies the new device, eight times.
 
 Hot corners low with a plain copy
-   With the feed at 25 times iref, set for 640 MHz at tt, the new copy landed at 565 MHz at ss_hot,
-   566 MHz at ff_hot and 688 MHz at ss_cold at 1.98 V (``precharge`` bench, recorded in commit af100af).
-   The ring needs 6 to 24% more current at 85 C than at -40 C for 640 MHz while iref is flat over
-   temperature, and slow silicon at -40 C needs 125 uA at 1.98 V against 133 uA at 1.62 V, while
-   iref rises with the supply. A long NMOS gated by pre now sinks part of a larger feed. Its current
-   is mobility-limited, so it falls at 85 C and rises with the supply, which narrowed the spread over
-   the corners and supply crossings from 565 to 688 MHz to 599 to 681 MHz. The feed and the sink
-   were set from three runs of the ``precharge`` bench with other feeds and sinks (recorded in commit af100af) by a linear fit of the landing frequency.
+   With the feed at 25 times iref the new copy landed at 565 MHz at ss_hot, 566 MHz at ff_hot and
+   688 MHz at ss_cold with 1.98 V. The ring needs 6 to 24% more current at 85 C than at -40 C,
+   while iref is flat over temperature and rises with the supply. A long NMOS gated by pre now
+   sinks part of a larger feed. Its mobility-limited current falls at 85 C and rises with the
+   supply, which narrowed the landing from 565 to 688 MHz to 599 to 681 MHz. The feed and sink
+   come from a linear fit to three runs with other values (``precharge`` bench, recorded in commit
+   af100af).
 
 High resistance with fast silicon
-   At ff_cold and ff_hot with high resistance at 1.98 V the replica lands at 452 and 443 MHz, where
-   the lock voltages are 0.851 and 0.900 V. The ring's floor is 4.9 times iref, and iref falls by
-   26% from low to high resistance at fast silicon, while the ring's current at 640 MHz does not
-   depend on the resistors. A feed taken from iref therefore moves the wrong way. No static
-   combination of iref with currents set by transistors alone fitted the thirteen cases: the best
-   three-term fit left 54 MHz of error against the 60 MHz that the row allows (the ring's current at lock over every corner and crossing, from plain ngspice decks recorded in commit af100af). This is open.
-   A precharge that measures the ring against the reference is the likely fix.
-   With the drawn VCO and the refitted sink the landing there is 490 and 471 MHz (``make crossings`` on the sources of commit dfdffe6, page Crossings of the documents).
+   At ff_cold and ff_hot with high resistance and 1.98 V the replica lands at 452 and 443 MHz. iref
+   falls by 26% from low to high resistance at fast silicon, while the ring's current at 640 MHz
+   does not depend on the resistors, so a feed taken from iref moves the wrong way. The best
+   three-term fit of iref and transistor-set currents left 54 MHz of error against the 60 MHz that
+   the row allows (plain ngspice decks of the ring at lock, recorded in commit af100af). With the
+   drawn VCO the landing there is 490 and 471 MHz (``make crossings``, recorded in commit dfdffe6).
+   This is open, and a precharge that measures the ring against the reference is the likely fix.
 
 Reference diode out of headroom
-   The reference diodes of the VCO and the precharge (PMOS of 2/1 um) needed about 1.4 V at ss_hot,
-   which left the bias output at about 0.19 V and in triode at 1.62 V (a plain ngspice deck of the bias and VCO, recorded in commit af100af). iref at the VCO is 14.0 uA at ss_cold and 1.62 V
-   against 17.3 uA at 1.98 V, which adds to the supply dependence of the lock voltage.
+   The reference diodes of the VCO and the precharge (PMOS of 2/1 um) needed about 1.4 V at
+   ss_hot, which left the bias output at about 0.19 V, in triode at 1.62 V. iref at the VCO is
+   14.0 uA at ss_cold and 1.62 V against 17.3 uA at 1.98 V, which adds to the supply dependence of
+   the lock voltage (a plain ngspice deck of the bias and VCO, recorded in commit af100af).
 
 vc1 late at the slow corners
-   At 401 ns vc1 was 22 mV above vctrl at ss_cold and 29 mV below it at ss_hot (``precharge`` bench, recorded in commit 6dea5ee). The pass gate to vc1 had little gate drive at 1.62 V
-   and slow silicon, so C1 had not settled within the four reference periods. The vc1 pass gate is
-   now three times wider (12 and 24 um). With vc1 settled, the landing at ss_cold fell from 599 to
-   585 MHz and at ss_hot rose from 603 to 617 MHz (``precharge`` bench, recorded in commit 6dea5ee), so the
-   earlier fit had leaned on the unsettled vc1.
+   At 401 ns vc1 was 22 mV above vctrl at ss_cold and 29 mV below it at ss_hot, because the vc1
+   pass gate had little gate drive at 1.62 V and slow silicon. It is now three times wider (12 and
+   24 um). With vc1 settled, the landing moved from 599 to 585 MHz at ss_cold and from 603 to
+   617 MHz at ss_hot (``precharge`` bench, recorded in commit 6dea5ee).
 
 Refit for the drawn ring
-   The drawn VCO has a new control device (18/0.5 um, resistors of l = 1.68 um, clamp
-   17.3/0.65 um) and a floor of 4.25 times iref. The replica follows it eight times. With the feed
-   and sink scaled from the last fit (76 times iref, sink 7.14/4 um) the landing was 578 MHz at
-   ss_cold and 766 to 802 MHz at tt, ff_cold and ff_hot (``precharge`` bench, recorded in commit d709d0d). Runs with the feed 10%
-   lower and with the sink removed (same bench) gave a linear model,
-   whose best point still left 58 MHz of error. That point (feed 51 times iref, sink 4.14/4 um,
-   same bench) and a neighbour (53 times iref, sink 4.6/4 um)
-   landed at 553 and 552 MHz at ss_cold and at 578 to 695 and 581 to 696 MHz elsewhere. The
-   second is kept. The landing ratio between ff_cold and ss_cold is 1.26 against the 1.21 that the
-   window leaves, because the drawn ring's Kvco at ff_cold (1.70 GHz/V) turns each millivolt of the
-   replica's error into more frequency than before. This is the third recorded attempt on
-   precharge_start (plain copy, sink fitted for the schematic ring, sink refitted for the drawn
-   ring), and the row stays open at ss_cold with 551.8 MHz. The landing is above the prescaler's
-   300 MHz floor, so the detector sees the right sign of error, but the lock time from there has
-   not been run and waits for the loop model. A frequency-locked step during pre,
-   which compares the ring with the reference, is the scheme to try next (design review row 26).
+   The drawn VCO has a new control device (18/0.5 um, clamp 17.3/0.65 um) and a floor of 4.25 times
+   iref, and the replica follows it eight times. The feed and sink scaled from the last fit landed
+   at 578 MHz at ss_cold and 766 to 802 MHz at the fast corners and tt. A linear model from two more
+   runs gave a best point with 58 MHz of error. Its neighbour (feed 53 times iref, sink 4.6/4 um)
+   is kept with 552 MHz at ss_cold and 581 to 696 MHz elsewhere (``precharge`` bench, recorded
+   in commit 6dea5ee). The ratio of 1.26 between the ff_cold and ss_cold landings exceeds the 1.21
+   that the window leaves, because the drawn ring's Kvco at ff_cold (1.70 GHz/V) turns each
+   millivolt of replica error into more frequency. This is the third attempt on precharge_start, and
+   the row stays open at ss_cold. The landing is above the prescaler's 300 MHz floor, so the
+   detector sees the right sign of error. A frequency-locked step during pre is the scheme to try
+   next (design review, row 26).
 
 Prescaler layout
 ----------------
@@ -925,13 +608,11 @@ that the keepers, the sampling devices and, above them, the loads of the true an
 stand side by side as mirror images about the foot. The drains of a keeper and its sampling device
 form one metal 1 block, and the load sits above the block. The gate of each keeper is the
 complement node, and its drop to the tracks is jogged 0.42 um outward, away from the drop of the
-keeper's own drain node. The two tracks of a node pair have equal length, the master pair spanning
-the master latch to the slave's sampling gates and the slave pair spanning the master's sampling
-gates to the output inverters. Every drop of a pair reaches down to the lower of its two tracks,
-so each drop has the same length and each node passes under the other's track the same number of
-times. The shield between master and master_b spans the master pair and is tied to ground at the
-source of mnhm. The sources of each sampling pair meet on one metal 2 bar across the foot. The foot,
-a single finger of w = 1 um, is the one device that is not symmetric about the latch axis.
+keeper's own drain node. The two tracks of a node pair have equal length, and every drop of a pair
+reaches down to the lower of its two tracks, so each node passes under the other's track the same
+number of times. The shield between master and master_b spans the master pair and is tied to
+ground at the source of mnhm. The foot, a single finger of w = 1 um, is the one device that is not
+symmetric about the latch axis.
 
 The slave loads are 1.25 um wide and the master loads 1 um, both with l = 0.3 um. A wider load is
 raised in the PMOS row so that its gate contact stays on the en_b line.
@@ -940,11 +621,9 @@ Power-down state
 ~~~~~~~~~~~~~~~~
 
 With en low all four loads are off. The holders below set a state that no sampling device
-opposes whether the input stops high, stops low or keeps running, and d2 stays low. Once the input
-rests, the block draws leakage only. While the input still runs, the clock inverter keeps switching
-in_b and draws about 4 uA at ff_hot and 640 MHz (schematic, ``prescaler_off`` bench, recorded in commit bb9a208). All holders are 0.42/0.15 um with their gates contacted on top. The NMOS
-holders sit beyond the keepers and join their nodes on metal 2 over them. mphsb and mpds sit in the
-PMOS row beside the slave loads and join their nodes on metal 1.
+opposes whether the input stops high, stops low or keeps running, and d2 stays low. All holders
+are 0.42/0.15 um. The NMOS holders sit beyond the keepers and join their nodes on metal 2 over
+them, and mphsb and mpds sit in the PMOS row beside the slave loads.
 
 .. list-table:: Power-down holders
    :header-rows: 1
@@ -978,171 +657,38 @@ PMOS row beside the slave loads and join their nodes on metal 1.
      - vdd
      - off dummy, same load as mphsb
 
-The ``prescaler_off`` bench drives the prescaler from a starved stage at 640 MHz, takes en low at
-3 ns, lets the input run for 4.5 ns more and then rests it low, as the VCO holds osc while
-disabled. It prints the prescaler's own supply current over 2 ns from 2 ns after the input stops
-(``prescaler_off.idle_na``) and the highest level of d2 from 2 ns after en falls
-(``prescaler_off.out_mv``). An output edge already under way when en falls still leaves within
-about 1.3 ns at ss_cold, which is why the level is taken from 2 ns.
-The bench's starved stage first copied the ring before its resize (16/0.5 um mirrors). It now
-copies the resized stage (98/0.5 um mirrors, 6.6 and 3.3 um switches), and the divider's first two
-stages load d2 as in the ``prescaler`` bench. With the extracted prescaler at the five corners (run
-``signoff sim signoff/cuypll.toml prescaler_off``, sources of commit dfdffe6) the idle current reads 0.02 to 56.2 nA and the highest d2 level 1.8 to
-2.6 mV.
+The ``prescaler_off`` bench drives the prescaler from a copy of the resized ring stage at 640 MHz
+with the divider's first two stages on d2, takes en low at 3 ns, lets the input run for 4.5 ns
+more and then rests it low, as the VCO holds osc while disabled. It prints the prescaler's supply
+current over 2 ns from 2 ns after the input stops (``prescaler_off.idle_na``) and the highest d2
+level from 2 ns after en falls (``prescaler_off.out_mv``), because an output edge under way when
+en falls still leaves within about 1.3 ns at ss_cold. On the extracted block at the five corners
+the idle current is 0.02 to 56.2 nA (the most at ff_hot) and the highest d2 level 1.8 to 2.6 mV
+(``signoff sim signoff/cuypll.toml prescaler_off --corner CORNER``, recorded in commit dfdffe6).
+While the input still runs, the clock inverter keeps switching in_b and draws about 4 uA at ff_hot
+(schematic, recorded in commit bb9a208).
 
-.. list-table:: prescaler_off (``signoff sim signoff/cuypll.toml prescaler_off`` with and without ``--schematic``, recorded in commit 78d5d48)
-   :header-rows: 1
+The redrawing cut the coupling between master and master_b from 1.32 to 0.57 fF. Each master node
+carries about 6 fF of wiring and each slave node about 7.6 fF, of which the largest part (2.2 to 2.7
+fF) is to vss, and the input port adds 3.7 fF to the ring node that drives it (``signoff extract
+signoff/prescaler.toml prescaler``, recorded in commit 78d5d48, against the first drawing of commit
+02a5476).
 
-   * - Corner
-     - Idle current (nA), schematic / extracted
-     - Highest d2 level (mV), schematic / extracted
-   * - tt
-     - 0.35 / 0.35
-     - 0.08 / 1.06
-   * - ss_cold
-     - 0.02 / 0.01
-     - 0.06 / 0.89
-   * - ss_hot
-     - 0.94 / 0.95
-     - 0.09 / 1.21
-   * - ff_cold
-     - 0.09 / 0.09
-     - 0.06 / 0.87
-   * - ff_hot
-     - 56.2 / 56.2
-     - 0.20 / 1.36
+``signoff run signoff/prescaler.toml`` ended SIGNOFF PASS on the sources of commit 144b57b, with
+DRC clean in KLayout and in Magic's full rules, LVS matched, the planted fault caught and
+prescaler_range met on the extracted block at every corner. No case at 300 MHz or 1.2 GHz
+miscounted, the worst low level was 178 mV (ss_hot, 1.2 GHz) and the delay 278 to 770 ps. In
+prescaler_mismatch at ss_cold and 1.2 GHz none of 40 samples failed, with a worst low level of
+103 mV against 469 mV for the first drawing (``signoff sim signoff/cuypll.toml prescaler --corner
+ss_cold``, recorded in commit 144b57b, and recorded in commit 02a5476 for the first drawing). All
+four mismatch cases have since run in the loop's sign-off, and in ``.ci/run`` on a fresh clone of
+commit 5d3ad37 no sample of the 160 miscounted (recorded in commit 6f1afb0).
 
-.. list-table:: Wiring capacitance of the extracted block (``signoff extract``, Magic, "c")
-   :header-rows: 1
-
-   * - Node
-     - First drawing (fF)
-     - Present drawing (fF)
-     - Largest part, present drawing
-   * - master, master_b
-     - 4.80, 4.79
-     - 5.95, 6.06
-     - 2.6 and 2.7 to vss
-   * - master to master_b
-     - 1.32
-     - 0.57
-     -
-   * - slave, slave_b
-     - 6.57, 6.52
-     - 7.54, 7.73
-     - 2.2 and 2.6 to vss
-   * - slave to slave_b
-     - 1.35
-     - 1.18
-     -
-   * - mfoot, sfoot
-     - 1.34, 1.34
-     - 1.35, 1.35
-     -
-   * - in_b
-     - 3.31
-     - 3.35
-     - 0.68 to in
-   * - in (ring node)
-     - 3.51
-     - 3.67
-     - 0.68 to in_b and to slave_b
-
-Both netlists come from ``signoff extract signoff/prescaler.toml prescaler`` (commit 78d5d48 and the one before it). The input port adds 3.7 fF of drawn wiring to the
-ring node that drives it, which the VCO's copies of the prescaler input on its other nodes do not
-yet carry.
-
-The figures below come from the whole configuration ``signoff/prescaler.toml``, which ended SIGNOFF
-PASS in ``signoff run signoff/prescaler.toml`` on the sources of commit 144b57b (DRC clean in KLayout and in Magic's full rules,
-LVS match, prescaler_range met on the extracted block at every corner, planted fault caught).
-
-.. list-table:: prescaler_range on the extracted block (bench ``prescaler``, ``signoff run signoff/prescaler.toml`` on the sources of commit 144b57b)
-   :header-rows: 1
-
-   * - Corner
-     - Input (MHz)
-     - Miscounts
-     - Worst low level (mV)
-     - Delay (ps)
-   * - tt
-     - 300
-     - 0
-     - 71
-     - 472
-   * - tt
-     - 1200
-     - 0
-     - 81
-     - 375
-   * - ss_cold
-     - 300
-     - 0
-     - 37
-     - 770
-   * - ss_cold
-     - 1200
-     - 0
-     - 82
-     - 591
-   * - ss_hot
-     - 300
-     - 0
-     - 73
-     - 640
-   * - ss_hot
-     - 1200
-     - 0
-     - 178
-     - 530
-   * - ff_cold
-     - 300
-     - 0
-     - 69
-     - 358
-   * - ff_cold
-     - 1200
-     - 0
-     - 65
-     - 280
-   * - ff_hot
-     - 300
-     - 0
-     - 105
-     - 340
-   * - ff_hot
-     - 1200
-     - 0
-     - 101
-     - 278
-
-.. list-table:: prescaler_mismatch at ss_cold and 1.2 GHz, 40 fixed-seed samples on the extracted block
-   :header-rows: 1
-
-   * - Drawing
-     - Run
-     - Failing samples
-     - Worst low level (mV)
-     - Delay range (ps)
-   * - first
-     - as recorded in the earlier notes, run not named
-     - 0 of 40
-     - 469
-     - 560 to 621
-   * - present
-     - ``signoff sim signoff/cuypll.toml prescaler --corner ss_cold``, commit 144b57b
-     - 0 of 40
-     - 103
-     - 563 to 611
-
-The mismatch samples of the present drawing have been run at ss_cold and 1.2 GHz only. The other
-three cases of prescaler_mismatch (ss_cold at 300 MHz, ss_hot at 300 MHz and 1.2 GHz) have not been
-rerun since the redrawing.
-Since then the loop's sign-off runs all four cases with the present drawing, 40 samples each: in
-``.ci/run`` on a fresh clone of commit 5d3ad37 no sample of the 160 miscounted.
+The notes below were recorded in commit 02a5476 unless they name another commit.
 
 Top cell named after the save path
-   Magic's ``save build/layout/prescaler.mag`` renamed the top cell to the path, and the GDS then
-   held no cell ``prescaler``. The script now writes the GDS only.
+   Magic's ``save`` to a path under the build folder renamed the top cell to the path, and the GDS
+   then held no cell ``prescaler``. The script now writes the GDS only.
 
 N-well overlap of the supply tap
    The tap rails ended 0.1 um inside the n-well at both ends of the block, under the 0.18 um of
@@ -1153,67 +699,58 @@ GDS removed as an intermediate file
    deleted it afterwards. It is kept as precious.
 
 Ratioed nodes too slow with the drawn wiring
-   The first drawing gave 4.9 fF on master and 6.4 fF on slave, of which about 1.5 fF couples the
-   two nodes of a pair. With the schematic's estimates raised on the four ratioed nodes alone, the
-   divider still counted correctly at ss_cold and 1.2 GHz with 1.5 fF, missed 2 edges with 2 fF and
-   19 with 2.5 fF. The drawing cannot come near 1.5 fF a node, because each node's track must reach
-   the sampling gate of the other latch across the block. The four PMOS loads are therefore twice as
-   wide (w = 1 um, l = 0.3 um). On the schematic, these loads with 3 fF on each ratioed node divided
-   at ss_cold and 1.2 GHz with a delay of 470 ps, against 519 ps for the first loads with 1 fF. On the extracted block without mismatch the low level stays below 140 mV at
-   every corner (table below), well under the NMOS threshold that the ratio was chosen for. The keepers and sampling devices are unchanged.
+   The first drawing gave 4.9 fF on master and 6.4 fF on slave, about 1.5 fF of it between the
+   nodes of a pair. On the schematic the divider counted at ss_cold and 1.2 GHz with 1.5 fF on the
+   ratioed nodes, missed 2 edges with 2 fF and 19 with 2.5 fF, and the drawing cannot come near
+   1.5 fF because each track must cross the block. The four PMOS loads are therefore twice as wide
+   (w = 1 um, l = 0.3 um), which with 3 fF a node divided there with 470 ps of delay against
+   519 ps for the first loads with 1 fF.
 
 Slave clock late with the drawn wiring
-   With the wider loads the extracted block still missed 19 edges at ss_cold and 1.2 GHz. in_b
-   carried 3.7 fF of wiring, 0.9 fF of it coupled to in, and the weak clock PMOS opened the slave
-   too late. On a copy of the extracted netlist, cutting the in_b wiring to a quarter, or the node
-   wiring to 30%, each restored the count. The clock inverter moved between the latches, its gate
-   wire to the PMOS now runs 1 um from the in_b wire (0.71 fF left between them), and mpck is
-   widened from 0.42 to 0.7 um, in proportion to the drawn load on in_b, so that the slave still
-   opens late on a falling input, as in the schematic with its estimate.
+   With the wider loads the extracted block still missed 19 edges at ss_cold and 1.2 GHz, because
+   in_b carried 3.7 fF of wiring, 0.9 fF of it to in, and the weak clock PMOS opened the slave too
+   late. The clock inverter now sits between the latches with its PMOS gate wire 1 um from in_b
+   (0.71 fF left), and mpck is widened from 0.42 to 0.7 um in proportion to the drawn load.
 
 Power-down holders against the sampling devices
-   The first holders held master high and master_b low. While the input is high the master
-   latch is transparent and its sampling device pulls master low against the holder, so the
-   disabled block drew 74 uA at ff_hot with the input running (``prescaler_off`` bench) and 122 uA with the input held high
-   (same bench), against 92.7 nA with the input held low
-   (same bench), all on the schematic and recorded in commit 78d5d48. Both master
-   nodes are now held low, which turns every master device off, and slave_b is held high.
+   The first holders held master high and master_b low, and the sampling device pulled master low
+   against its holder whenever the input was high. The disabled block drew 74 uA at ff_hot with
+   the input running and 122 uA with it held high, against 92.7 nA with it held low
+   (``prescaler_off`` bench on the schematic, recorded in commit 78d5d48). Both master nodes are
+   now held low, which turns every master device off, and slave_b is held high.
 
 Shield between the master tracks alone
-   A ground track between the master and master_b tracks left 1.28 fF between the two nodes
-   (``signoff extract signoff/prescaler.toml prescaler``, commit 78d5d48). Most of it was between each node's drop and the
-   neighbouring keeper gate drop, which carries the complement node, 0.32 um away over about
-   3 um. The keeper gate drops are now jogged 0.42 um outward. With the shield and the jogs the
-   coupling is 0.57 fF.
+   A ground track between the master tracks left 1.28 fF between the two nodes, most of it from
+   each node's drop to the neighbouring keeper gate drop 0.32 um away. The keeper gate drops are
+   now jogged 0.42 um outward, and the coupling is 0.57 fF (``signoff extract
+   signoff/prescaler.toml prescaler``, recorded in commit 78d5d48).
 
 Holder drains on the tracks
-   The first holders stood in columns at the ends of both latches and reached their nodes through
-   drops to the tracks, beside their own gate drops. The slave nodes then carried 8.6 fF and the
-   extracted block missed 19 edges at ss_cold and 1.2 GHz (``prescaler`` bench with mismatch, recorded in commit 78d5d48).
-   The NMOS holders now join their nodes on metal 2 over the keepers, the PMOS holder of slave_b
-   and its dummy sit beside the slave loads, and the track pitch is 0.5 um in place of 0.7 um.
+   The first holders reached their nodes through drops to the tracks, so the slave nodes carried
+   8.6 fF and the extracted block missed 19 edges at ss_cold and 1.2 GHz (``prescaler`` bench with
+   mismatch, recorded in commit 78d5d48). The NMOS holders now join their nodes on metal 2 over the
+   keepers, the PMOS holder of slave_b and its dummy sit beside the slave loads, and the track
+   pitch is 0.5 um in place of 0.7 um (recorded in commit 144b57b).
 
 Slave pair held by one PMOS holder
-   A drawing that held slave_b high through mphsb alone, leaving slave to its keeper, kept d2
-   high at ff_cold on the schematic and drew 111 uA there (commit 4d717a9, ``prescaler_off``).
-   When en falls with slave high, the keeper of slave_b holds that node low against the weaker
-   PMOS holder. mnhs now pulls slave low, which turns that keeper off.
+   With slave_b held high through mphsb alone, the keeper of slave_b held that node low against the
+   weaker holder whenever en fell with slave high, so d2 stayed high at ff_cold and the block drew
+   111 uA there (``prescaler_off`` on the schematic of commit 4d717a9, recorded in commit 144b57b).
+   mnhs now pulls slave low, which turns that keeper off.
 
 Slave too slow in mismatch
-   With 1 um slave loads the redrawn block counted correctly at ss_cold and 1.2 GHz without
-   mismatch, but 22 of 40 mismatch samples failed there and the low level reached 807 mV
-   (same bench). The slave nodes rose too slowly through
-   their loads under the longer slave tracks and the holder. On the extracted netlist of the worst
-   sample, slave loads of 1.25 um restored the count (same bench),
-   and they are now drawn that way.
+   With 1 um slave loads the redrawn block counted at ss_cold and 1.2 GHz without mismatch, but 22
+   of 40 mismatch samples failed there with low levels up to 807 mV, because the slave nodes rose
+   too slowly under the longer tracks and the holder. Slave loads of 1.25 um restored the count on
+   the worst sample (``prescaler`` bench, recorded in commit 78d5d48).
 
 Planted wide pull-up
-   The patch of the planted fault ``prescaler_wide_pullup`` widens the four loads ten times in the
-   schematic and in the layout. The wide loads do not fit the PMOS row, so the patch draws them
-   turned in rows above the block and reaches them on metal 3, which keeps LVS matched in the
-   faulty copy. The fault is judged by ``signoff/prescaler.toml`` against prescaler_range, because
-   the whole-loop configuration simulates the extracted layout and a patch to the schematic alone
-   changes nothing there.
+   The planted fault ``prescaler_wide_pullup`` widens the four loads ten times in the schematic and
+   the layout. The wide loads do not fit the PMOS row, so the patch draws them in rows above the
+   block and reaches them on metal 3, which keeps LVS matched. The fault is judged by
+   ``signoff/prescaler.toml`` against prescaler_range, because the whole-loop configuration
+   simulates the extracted layout and a patch to the schematic alone changes nothing there
+   (recorded in commit 78d5d48).
 
 VCO layout
 ----------
@@ -1460,108 +997,97 @@ Planted contact fault failed to build
 Benches
 -------
 
+The notes below were recorded in commit 449d2b4 unless they name another commit.
+
 Slope points off the bend of the tuning curve
    At slow silicon with low resistance and 1.98 V (crossing ss_cold_rlo) the ``vco`` bench gave no
-   figures: the curve bends between the coarse points at 0.5 and 0.7 V (564 and 694 MHz), so the
-   interpolated lock voltage put the two slope points 40 mV below 640 MHz and the post refused
-   them. The bench now takes a second pair around the first pair's crossing when that crossing is
-   more than 10 mV from their middle; it then read 0.651 V and 1.02 GHz/V there (run
-   ``make crossings``, sources of commit c9e03f0, extracted VCO and prescaler).
+   figures, because the curve bends between the coarse points at 0.5 and 0.7 V (564 and 694 MHz)
+   and the interpolated slope points fell 40 mV below 640 MHz. The bench now takes a second pair
+   around the first pair's crossing when that crossing is more than 10 mV from their middle, and
+   it then read 0.651 V and 1.02 GHz/V there (``make crossings`` on the sources of commit c9e03f0,
+   extracted VCO and prescaler, recorded in commit c9e03f0).
 
 Crossing page never written
-   ``make crossings`` stopped when signoff sim exited with 1 for a missed row, before the page
-   generator ran, so doc/crossings.rst was never made. The target now accepts that exit status and
-   the generator stops instead on a row that no run measured.
+   ``make crossings`` stopped when ``signoff sim`` exited with 1 for a missed row, before the page
+   generator ran. The target now accepts that exit status, and the generator stops instead on a
+   row that no run measured (recorded in commit c9e03f0).
 
 Lock voltage found without wire loads
-   The first ``lock`` search ran the VCO copies without the 5 fF wire loads of the top cell, so
-   it found 0.734 V at tt where the loop settled at 0.770 V, and the locked run was still
-   settling after 3.4 us. The search now carries the same wire loads as the top cell.
+   The first ``lock`` search ran the VCO copies without the 5 fF wire loads of the top cell, so it
+   found 0.734 V at tt where the loop settled at 0.770 V. The search now carries the same wire
+   loads as the top cell.
 
 Search too slow
-   The first search ran twelve VCO copies with their whole divider for 60 ns, which took more
-   than 13 minutes of CPU for one round. Only the first divider stage reaches the prescaler, so
-   the search now loads it with that stage alone and runs seven copies for 40 ns.
+   The first search ran twelve VCO copies with their whole divider for 60 ns, more than 13 minutes
+   of CPU a round. Only the first divider stage reaches the prescaler, so the search now loads it
+   with that stage alone and runs seven copies for 40 ns.
 
 ngspice control code
-   A failed ``meas`` in a control block voids the whole run, each ``tran`` starts a new plot so
-   vectors of earlier runs are lost, and a control loop cannot read a ``.param``. The VCO bench
-   keeps its figures in variables, reads the run length from the ``.tran`` line and takes the
-   floor point in its post script.
+   A failed ``meas`` in a control block voids the whole run, each ``tran`` starts a new plot, and a
+   control loop cannot read a ``.param``. The VCO bench keeps its figures in variables, reads the
+   run length from the ``.tran`` line and takes the floor point in its post script.
 
 Fault run that crashed
-   With the planted wide pull-ups the prescaler output stops, and the first post script then
-   failed on its divider check after printing the miscount, so the fault counted as a crash and
-   not as a catch. The divider check is now skipped with a message when there are too few output
-   edges, and the miscount stands as the row's figure.
+   With the planted wide pull-ups the prescaler output stops, and the post script then failed on
+   its divider check after printing the miscount, so the fault counted as a crash and not as a
+   catch. The divider check is now skipped with a message when there are too few output edges.
 
 Prescaler bench left behind by the ring
-   After the ring's switches were made three times wider and its starving devices twice as
-   wide, the starved stages that feed the prescaler in its bench still had the first sizes, so
-   the bench no longer showed the ring's edges. The bench stages now copy the ring's devices and
-   take a starving current scaled to the input frequency (about 120 uA at 640 MHz).
+   After the ring's switches and starving devices were widened, the starved stages that feed the
+   prescaler in its bench still had the first sizes. The bench stages now copy the ring's devices
+   and take a starving current scaled to the input frequency (about 120 uA at 640 MHz, recorded in
+   commit fc8f188).
 
 Filter current read as pump current
    The first ``cp_start`` deck connected the filter to the held control node, and the charging
-   current of C1 through R (about 60 uA at first) swamped the pump current (2 uA up, 55 uA down at
-   tt). The deck now holds vctrl with a source and puts 1 pF on vc1.
+   current of C1 through R (about 60 uA at first) swamped the pump current. The deck now holds
+   vctrl with a source and puts 1 pF on vc1 (recorded in commit fc8f188).
 
 Locked run read its own settling
-   The first ``lock`` bench released the dividers on a reference edge, so the first fb edge came
-   2 to 6 ns late, and the detector came out of the operating point in whatever state it found
-   (dn on at ss_cold, which pulled vctrl down by 370 mV in 120 ns). After 3.4 us the slow pole of
-   the loop still carried that error, so the figure was settling and not offset. The bench now
-   starts with every latch preset: the sequencer done, the detector idle, the prescaler output low
-   and the divider three d2 edges from its wrap. A run of 40 ns with ref held low times the first
-   fb edge, and the reference's first edge is placed on it.
+   The first ``lock`` bench released the dividers on a reference edge, so the first fb edge came 2
+   to 6 ns late, and the detector started in whatever state the operating point gave (dn on at
+   ss_cold, which pulled vctrl down by 370 mV in 120 ns). After 3.4 us the slow pole still carried
+   that error. The bench now starts with every latch preset and the divider three d2 edges from
+   its wrap, times the first fb edge in a run of 40 ns with ref held low and places the first
+   reference edge on it (recorded in commit 98386a7).
 
 Preset of C1 off the loop's voltage
    Each 0.1 mV left on C1 needs tens of ps of phase error over the slow pole to remove, so the
-   filter preset must be the loop's own lock voltage. The loop held open (detector in reset, ref
-   low) at the search's voltage for 150 ns gives the correction from its own output frequency.
-   It was -0.002 mV at tt with the search at the loop's step settings, and -0.09 mV at ss_cold
-   and ss_hot. Without matched step settings the search and the loop differed by 0.2%, about
-   2 mV.
+   filter preset must be the loop's own lock voltage. The loop held open at the search's voltage
+   gives the correction from its own output frequency, -0.002 mV at tt and -0.09 mV at ss_cold and
+   ss_hot with the search at the loop's step settings, against about 2 mV without them (recorded
+   in commit 98386a7).
 
 Loop started in phase with a pump offset
-   Started with fb on ref, a loop whose pump needs 220 ps of offset took about 1 us to get there,
-   with the slow tail of the loop's doublet near R C1. A copy of the detector, pump and filter at
-   three fixed skews of fb (driven through two kit inverters, the output stage of the divider's
-   last flip-flop) gives the skew of zero net charge, and the reference is placed there. That
-   estimate read -170 ps where the loop settled near -220 ps with the first pump, because the
-   pump's first event from its operating point is not one of its periodic events, but it brought
-   the change of the mean offset from 21 to 4 ps. With the pass-gate pump the estimate reads
-   -12 ps at tt and the loop settles at -1 ps.
+   Started with fb on ref, a loop whose pump needs 220 ps of offset took about 1 us to get there.
+   A copy of the detector, pump and filter at three fixed skews of fb now gives the skew of zero net
+   charge, and the reference is placed there. With the pass-gate pump the estimate reads -12 ps at
+   tt and the loop settles at -1 ps (recorded in commit 98386a7).
 
-Fourteen reference periods
-   The locked run lasts 14 reference periods after the first reference edge. With 10 periods the
-   first pump read a change of 64 ps between the two windows; with 12 periods and the placed
-   reference, 21 ps. With the pass-gate pump and 14 periods the change is 0.2 ps at tt and 0.5 ps
-   at ss_cold and ff_cold (``lock`` on the schematic with the extracted prescaler).
+Too few reference periods
+   With 10 locked periods the first pump read a change of 64 ps between the last two windows. With
+   14 periods and the pass-gate pump the change was 0.2 ps at tt and 0.5 ps at ss_cold and ff_cold
+   (``lock`` on the schematic with the extracted prescaler, recorded in commit 98386a7). The run
+   went back to ten periods once the preset below was added (recorded in commit ecbb2fc).
 
 First pump event from the operating point
-   All runs in this note simulate the extracted VCO and prescaler. With 10 locked periods and 12 ps steps the settling figure read 9.6 ps at ss_hot and 3.8 ps at
-   ss_cold (``signoff sim signoff/cuypll.toml lock`` at every corner, recorded in commit ecbb2fc). fb moved from -23.9 ps to -46.1 ps against ref in the
-   first period alone and took about 1 us to come back. The operating point leaves the series
-   nodes of the detector's gates and the pump's switch nodes where a long idle puts them, up to
-   0.6 V from where a period in lock leaves them (pump node nds 0.787 V at the start and 0.556 V
-   one period later), and the charge that they share at the first edge raised vctrl by 1.2 mV
-   against 0.4 mV at later edges. The offset deck's copy at -50 ps, the skew nearest the offsets
-   found (-10 to -33 ps), now keeps these nodes, and their values just before its second reference
-   edge preset the loop. Over the first four periods fb then read -23.7, -25.5, -24.5, -23.6 and -22.5 ps at ss_hot (run
-   ``lock`` bench at ss_hot, recorded in commit ecbb2fc), and the settling figure 0.3 to 1.9 ps at the five corners with ten
-   periods (same bench, commit ecbb2fc).
+   With 10 locked periods and 12 ps steps the settling figure read 9.6 ps at ss_hot, and fb moved
+   from -23.9 to -46.1 ps against ref in the first period alone. The operating point leaves the
+   series nodes of the detector and the pump's switch nodes up to 0.6 V from where a period in lock
+   leaves them, and the charge that they share at the first edge raised vctrl by 1.2 mV against
+   0.4 mV at later edges. The offset deck's copy at -50 ps now keeps these nodes, and their values
+   before its second reference edge preset the loop. The settling figure then read 0.3 to 1.9 ps at
+   the five corners (``signoff sim signoff/cuypll.toml lock --corner CORNER``, extracted VCO and
+   prescaler, recorded in commit ecbb2fc).
 
 Long locked run
-   ``make lock-long CORNER=ss_hot`` (extracted VCO and prescaler) ran 60 reference periods (6.1 us of loop, 513,684 points,
-   4051 s of CPU for the whole bench) through ``crossings/cuypll_long.toml``, whose only change is
-   more time: the sign-off configuration stops a lock run after 40 minutes, which is why the first
-   try of the long run (``make lock-long CORNER=ss_hot``) ended with no figures. In run
-   ``build/lock_long_ss_hot`` of 24 December 2026 the last four periods read a phase offset of
-   20.93 ps and a change of 0.02 ps, against 20.90 ps and 1.70 ps for the ten-period run of CI. Over
-   the long run the offset at single reference edges wanders between -18.8 and -21.0 ps after the
-   first 600 ns (-20.9 ps at 1 us, -18.8 ps at 2 us, -19.4 ps at 4 us, -20.9 ps at 6 us), so the
-   short run's figure stands within about 2 ps of any later window.
+   The sign-off configuration stops a lock run after 40 minutes, so the first long run gave no
+   figures. ``make lock-long CORNER=ss_hot`` now runs 60 reference periods (6.1 us of loop, 4051 s
+   of CPU) through ``crossings/cuypll_long.toml``, whose only change is more time. The last four
+   periods read a phase offset of 20.93 ps and a change of 0.02 ps, against 20.90 ps and 1.70 ps
+   in the ten-period run, and after the first 600 ns single edges stay between -18.8 and -21.0 ps,
+   so the short run's figure stands within about 2 ps (extracted VCO and prescaler, recorded in
+   commit 6f1afb0).
 
 Loop model
 ----------
@@ -1569,76 +1095,68 @@ Loop model
 The model (model/pll_model.sv under Verilator) takes its blocks from runs at each corner through
 ``cuypll/characterise.py``: the VCO's tuning table in the loop's surroundings, Kvco from a pair
 10 mV either side of 640 MHz, the pump's up and down currents over the whole control range, the
-detector's reset pulse with the pump as load, the prescaler and divider delays, the exponential
-that the precharge of vctrl and vc1 settles on, the time from en to bias_ok, and R, C1 and C2
-fitted to an AC sweep of the filter. At tt the table and Kvco agree with the ``lock`` bench's own
-search to 0.3 mV and 0.8%, the reset pulse with the ``pfd`` bench to 1 ps and bias_ok with the
-``startup`` bench to 1 ns. The model bench takes 99 to 130 s of CPU a corner, nearly all of it the
-characterisation, with 13 s for the jitter estimate at tt and about 0.5 s for each model run
-(``signoff sim signoff/cuypll.toml model --corner CORNER``, one corner at a time).
+detector's reset pulse with the pump as load, the prescaler and divider delays, the curve that the
+precharge of vctrl and vc1 follows, the time from en to bias_ok, and R, C1 and C2 fitted to an AC
+sweep of the filter. At tt the table and Kvco agree with the ``lock`` bench's search to 0.3 mV and
+0.8%, the reset pulse with the ``pfd`` bench to 1 ps and bias_ok with the ``startup`` bench to
+1 ns. The model bench takes 99 to 130 s of CPU a corner, nearly all of it in the characterisation
+(``signoff sim signoff/cuypll.toml model --corner CORNER``, recorded in commit 1690e6a). The notes
+below were recorded in commit 6050f81 unless they name another commit.
 
 Divider's first edge
-   The five ripple stages count down, so the first d2 edge after release takes the divider from
-   zero to its top count and fb rises one d2 edge after release, through the whole ripple (1.07 ns
-   at tt, 1.76 ns at ss_cold). A first model that assumed an up counter put the first fb edge 16
-   d2 edges late, about 50 ns ahead of the reference, and started every acquisition with a large
-   phase error. The characterisation now counts the d2 edges from release to the first fb edge.
+   The five ripple stages count down, so fb rises one d2 edge after release, through the whole
+   ripple (1.07 ns at tt, 1.76 ns at ss_cold). A first model that assumed an up counter put the
+   first fb edge 16 d2 edges late, about 50 ns ahead of the reference. The characterisation now
+   counts the d2 edges from release to the first fb edge.
 
 Sampled margin at ff_cold
-   With R at 13.0 kOhm the model's parameters gave a sampled phase margin of 50.0 deg at ff_cold,
-   on the limit, because Kvco at lock there is 1.69 GHz/V against the 1.18 GHz/V of the plan and
-   the crossover reached 1.84 MHz. Margins and model lock times over R and C2 from the same
-   parameters (a sweep outside the project's targets) showed that R is the lever: at 0.8 R the margin
-   is 53.1 deg at ff_cold and 59.4 deg at tt, and the lock time at ss_cold falls from 3.65 to
-   3.25 us, while C2 moved the margin by under 1 deg. R is now 10.4 kOhm (two res_high_po of
-   l = 4.26 um). The lowest margin is then 53.1 deg at ff_cold (``model`` bench at ff_cold).
+   With R at 13.0 kOhm the sampled phase margin was 50.0 deg at ff_cold, on the limit, because
+   Kvco at lock there is 1.69 GHz/V against the 1.18 GHz/V of the plan. A sweep of R and C2 on the
+   same parameters, outside the project's targets, showed that R is the lever and C2 moves the
+   margin by under 1 deg. R is now 10.4 kOhm (two res_high_po of l = 4.26 um), the lowest margin is
+   53.1 deg at ff_cold and the lock time at ss_cold falls from 3.65 to 3.25 us (``signoff sim
+   signoff/cuypll.toml model --corner ff_cold``).
 
 Table deck cost
-   One deck with all 19 VCO copies of the tuning table took 115 s of CPU at tt, because every
-   time step waits for the copy that converges last. The table runs in decks of four from the
-   bottom of the curve up, each stopped at 5.6 periods of the fastest ring found below it, in
-   about 45 s.
+   One deck with all 19 VCO copies of the tuning table took 115 s of CPU at tt, because every time
+   step waits for the copy that converges last. The table now runs in decks of four from the
+   bottom of the curve up, each stopped at 5.6 periods of the fastest ring below it, in about 45 s.
 
 Table deck cut short
-   At ss_hot the characterisation failed because the deck's stop time was written with four
-   digits (1.089e-08 s) where its reader expected 1.08923e-08 s. The stop is now written in full.
+   At ss_hot the characterisation failed because the deck's stop time was written with four digits
+   (1.089e-08 s) where its reader expected 1.08923e-08 s. The stop is now written in full.
 
 Filter fit
    A linear least-squares start for R, C1 and C2 returned negative values, because the unknowns
    differ by about 20 decades. The columns are solved at unit norm and a Gauss-Newton refinement
-   follows; the worst residual is below 1e-6 relative.
+   follows, and the worst residual is below 1e-6 relative.
 
 Precharge time constant
-   Started from the precharge bench's operating point, vctrl sat at 0.65 V from leakage and
+   Started from the ``precharge`` bench's operating point, vctrl sat at 0.65 V from leakage and
    dipped before rising, which gave 35 ns. The deck starts the filter at 0 V, as the loop has it
    after en.
 
 Precharge landing
-   The model took vctrl 400 ns after pre rises as the final value of an exponential from 0 V, with
-   the time to 63% of the change as its time constant (69 ns at tt, 91 ns at ss_cold). That
-   exponential is still short of its final value when pre falls, so the model's loop started
-   2.2 mV low at tt, 5 mV at ss_hot and 9 mV at ss_cold. The replica's approach is not one
-   exponential: it stays near 0 V for about 20 ns, rises almost linearly for two thirds of the
-   change and then settles, and at the slow corners its tail is slower than its start. The characterisation now
-   fits the final value, time constant and start of an exponential to the last 2% of the change
-   on vctrl and on vc1, and the model follows that curve from pre's rise, held at 0 V before its
-   start. At tt the tail settles with 34 ns and ends 10 uV above vctrl at 400 ns. At ss_cold it
-   is 109 ns and still 4.3 mV short at 400 ns, and its start lies 164 ns before pre because the
-   slew outruns the tail. The model's lock time moved from 2.145 to 2.245 us at tt, which is now
-   the acquisition's 2.245 us on transistors, and from 3.045 to 2.945 us at ss_hot. ss_cold,
-   ff_cold and ff_hot are unchanged, and so are the margins, because the filter and Kvco are.
+   The model first took vctrl 400 ns after pre rises as the final value of one exponential from
+   0 V, so it started the loop 2.2 mV low at tt, 5 mV at ss_hot and 9 mV at ss_cold. The replica
+   stays near 0 V for about 20 ns, slews, and then settles on a tail that is slower than its start
+   at the slow corners. The characterisation now fits an exponential to the last 2% of the change
+   on vctrl and on vc1, and the model follows it from pre's rise (34 ns at tt, 109 ns at ss_cold).
+   The model's lock time moved from 2.145 to 2.245 us at tt, equal to the acquisition on
+   transistors, and from 3.045 to 2.945 us at ss_hot, while the other corners and the margins did
+   not change (recorded in commit 1690e6a).
 
 Precharge fit under the swapped filter
-   The first fit also refused a time constant over twice the stretch it was fitted on, to keep the
-   final value from a long extrapolation. Under the ``filter_swap`` fault the tail at ss_cold is
-   177 ns over 62 ns, and the model bench stopped there instead of reporting the lost margin. The
-   model reads the fitted curve only up to the fall of pre, where the run ends, so the fit is now
-   held only to the samples (0.1% of the change).
+   The fit refused a time constant over twice the stretch it was fitted on. Under the
+   ``filter_swap`` fault the tail at ss_cold is 177 ns over 62 ns, so the model bench stopped
+   there instead of reporting the lost margin. The model reads the curve only up to the fall of
+   pre, so the fit is now held only to the samples (0.1% of the change, recorded in commit
+   7cf1d0a).
 
 Divider delay step
-   At the table's 20 ps step the divider delay read 6 to 14 ps long against a 5 ps run and moved
-   by 8 ps between runs. The pair deck uses the ``lock`` bench's 12 ps step, where the error is
-   about 3 ps.
+   At the table's 20 ps step the divider delay read 6 to 14 ps long against a 5 ps run and moved by
+   8 ps between runs. The pair deck uses the ``lock`` bench's 12 ps step, where the error is about
+   3 ps.
 
 Ring start-up in the table
    A ring started from the operating point runs its first two periods about 0.2% short while the
@@ -1646,115 +1164,53 @@ Ring start-up in the table
    are left out of every frequency.
 
 First detector pulse
-   The first detector pulse after the operating point is 9 ps wider than the second, so the
-   reset pulse is read on the second reference edge, as the ``pfd`` bench does.
+   The first detector pulse after the operating point is 9 ps wider than the second, so the reset
+   pulse is read on the second reference edge, as the ``pfd`` bench does.
 
 Time step
-   The model advances in 5 ps steps, in which the VCO runs at the frequency of the control voltage
-   at the step's start and every edge is placed at its own time. The first check of the step
-   compared lock times at 5 and 2.5 ps, but lock time moves in whole reference periods (3.1 to
-   5.4% of it), so that figure reads 0 or at least 3% and cannot resolve its 1% limit. The bench
-   now prints the largest difference of vctrl at the reference edges of the two acquisitions
-   (``step_vctrl_uv``, row ``model_step``). The 0.2% lock band is 1.28 MHz, which at 1.69 GHz/V,
-   the steepest Kvco at lock (ff_cold), is 0.757 mV of control, and the limit of 7.5 uV is 1% of
-   that. The runs read 0.55 to 4.3 uV, largest at tt in the periods after the detector's release.
+   The model advances in 5 ps steps. A check of lock time at 5 and 2.5 ps could not resolve its 1%
+   limit, because lock time moves in whole reference periods (3.1 to 5.4% of it). The bench now
+   prints the largest difference of vctrl at the reference edges of the two acquisitions (row
+   ``model_step``, at most 7.5 uV, which is 1% of the 0.2% lock band at the steepest Kvco). The
+   runs read 0.55 to 4.3 uV (recorded in commit 1690e6a).
 
 Agreement with the transistors
-   From 20 mV below the lock voltage at tt, the transistor loop moved vctrl by 7.70 mV over four
-   reference periods and the model, started from the transistors' state half a VCO period before
-   the edge that makes the first fb edge, by 7.88 mV: 2.3% (``signoff sim signoff/cuypll.toml
-   agreement --corner tt``, extracted VCO and prescaler). The model's first fb edge fell within
-   0.01 ps of the transistors'. The run starts in lock, so the precharge fit does not enter it.
-   From enable at tt the model now locks in 2.245 us, as the acquisition on transistors does. The
-   run costs 7.3 minutes of CPU.
+   From 20 mV below the lock voltage at tt the transistor loop moved vctrl by 7.70 mV over four
+   reference periods and the model by 7.88 mV, 2.3%, with the first fb edge within 0.01 ps
+   (``signoff sim signoff/cuypll.toml agreement --corner tt``, extracted VCO and prescaler, 7.3
+   minutes of CPU, recorded in commit 5aa6008).
 
 Landing below the window
    The precharge lands at 443 to 490 MHz at some crossings (design review, row 29). The model with
    each corner's parameters and the precharge moved to land there locks in 2.25 to 3.45 us from
-   enable, against 1.85 to 3.25 us from its own landing (runs outside the project's targets, with
-   the precharge as an exponential from 0 V before the landing was refitted), so the acquisition
-   still fits in 4 us. The crossings' own block parameters were not characterised.
+   enable, so the acquisition still fits in 4 us (Verilator model runs with the parameters of
+   ``make model-parameters`` and the precharge voltage set by hand, recorded in commit 8699851).
+   The crossings' own block parameters were not characterised.
 
 Top cell and lock port
    The top cell lost its lock pin when the lock detector's gates moved out of ngspice into a replay
-   in Icarus on the transistor run's edges, which the datasheet's pin table did not follow. ``cuypll`` (spice/cuypll_top.spice) now holds the analog
-   loop ``cuypll_loop`` (spice/cuypll.spice), which brings out d2, fb and rst_div_b, and the
-   detector's gates ``lockdet`` (spice/lockdet.spice). ``make lockdet-spice`` writes the gates with
-   Yosys's write_spice from the netlist of ``make lockdet``, with each cell's pins in the order of
-   the kit's sky130_fd_sc_hd SPICE library and its supply pins on vdd and vss. The benches that
-   simulate the loop instantiate ``cuypll_loop`` alone and keep the replay, so their cost is
-   unchanged, and they now read d2, fb and rst_div_b at the instance's pins.
-
-   The gate netlist has no clock tree, so its 57 clock pins would load d2 with 102 fF at tt (from
-   the Liberty pin capacitances) against the 5 fF wire load that the loop benches give it. The top
-   cell drives them through one clkbuf_4, which adds 2.1 fF to d2. The buffer's delay on the
-   detector's clock is left out of the replay and was not simulated.
-
-   ``tests/test_top.py`` checks that every subcircuit below ``cuypll`` is defined, in the project or
-   in the kit's library, with its pin count, that the top's pins are the datasheet's, and that the
-   committed gates equal a fresh write from the RTL. The ``top`` bench elaborates the whole top cell
-   with the extracted VCO and prescaler and the kit's cell netlists and holds it disabled for 80 ns.
-   At the five corners lock stays within 0.001 mV of ground and the macro draws 0.70 to 5.0 uA, the
-   most at ff_hot, for 34 to 52 s of CPU a corner (``signoff sim signoff/cuypll.toml top --corner
-   CORNER``, one corner at a time).
+   in Icarus. ``cuypll`` (spice/cuypll_top.spice) now holds the analog loop ``cuypll_loop``
+   (spice/cuypll.spice) and the detector's gates ``lockdet`` (spice/lockdet.spice), which ``make
+   lockdet-spice`` writes with Yosys's write_spice. The loop benches instantiate ``cuypll_loop``
+   alone and keep the replay. The gates' 57 clock pins would load d2 with 102 fF at tt, so the top
+   cell drives them through one clkbuf_4, which adds 2.1 fF to d2. The buffer's delay is left out of
+   the replay and was not simulated. The ``top`` bench holds the whole top cell disabled for 80 ns,
+   and at the five corners lock stays within 0.001 mV of ground and the macro draws 0.70 to 5.0 uA
+   (``signoff sim signoff/cuypll.toml top --corner CORNER``, recorded in commit 5aa6008).
 
 Cost of the model and lock detector benches
 -------------------------------------------
 
-Wall times of each bench in the sign-off run of commit 6def1bc, from its run folders' file times
-(one thread a run, eight runs side by side), against the run of commit 5d3ad37:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Runs
-     - Seconds, 6def1bc
-     - Seconds, 5d3ad37
-   * - lock
-     - 5
-     - 7724
-     - 5500
-   * - acquire (4.3 us in place of 3.85 us)
-     - 1
-     - 1960
-     - 1289
-   * - prescaler
-     - 175
-     - 1428
-     - 1148
-   * - vco (two divider stages as load in place of div32)
-     - 9
-     - 749
-     - 815
-   * - sequence
-     - 5
-     - 684
-     - 509
-   * - cp
-     - 200
-     - 579
-     - 520
-   * - model
-     - 5
-     - 639
-     - new
-   * - agreement
-     - 1
-     - 498
-     - new
-   * - lockdet_flow, lockdet, lockdet_reset
-     - 3
-     - 131
-     - new
-
-The planted faults of the configuration took 200 s of wall time on eight cores, most of it the
-model bench at five corners under the swapped filter. The unchanged open-loop deck of the ``lock``
-bench at tt took 73 s in the earlier run and 114 s alone on the idle machine after this one, so the
-machine ran about 1.5 times slower than in the earlier run, and the whole run took 264 CPU minutes.
-The new benches, the two new faults and the longer acquisition account for about 37 of them. The
-vco bench's lighter load saved about a third of its time, and the agreement bench's coarser step
-did not measurably change its time.
+The wall times below come from the file times of the runs of ``.ci/run`` (``signoff run
+signoff/cuypll.toml``) on fresh clones of commits 6def1bc and 5d3ad37, one thread a run and eight
+runs side by side (recorded in commit 4a70f13). The ``lock`` runs took 7724 s against 5500 s, and
+``acquire``, at 4.3 us in place of 3.85 us, 1960 s against 1289 s. The new benches took 639 s
+(``model``), 498 s (``agreement``) and 131 s (``lockdet_flow``, ``lockdet`` and ``lockdet_reset``),
+and the planted faults 200 s, most of it the model bench under the swapped filter. The ``vco``
+bench's two-stage divider load cut it from 815 to 749 s. The unchanged open-loop deck of the
+``lock`` bench took 73 s in the earlier run and 114 s alone on the idle machine afterwards, so the
+machine ran about 1.5 times slower than in the earlier run. That run took 264 CPU minutes, of which
+the new benches, the new faults and the longer acquisition account for about 37.
 
 Jitter estimate
 ---------------
@@ -1794,7 +1250,8 @@ The detector (rtl/lockdet.sv) samples ref and fb on both edges of d2, so its rul
 period, and accepts a reference edge whose divider edge is at most one slot away. Its window is
 given in the lock detector page. The figures below come from ``make lockdet-flow``, the
 ``lockdet_reset`` bench and ``signoff sim signoff/cuypll.toml lockdet --corner CORNER`` unless a
-note names another run.
+note names another run. The notes were recorded in commit 8699851 unless they name another
+commit.
 
 Port named ref
    ref is a SystemVerilog keyword, so the port is ref_in in the RTL and ref only in the SPICE
@@ -1802,125 +1259,109 @@ Port named ref
 
 Fake first edge after reset
    The sample registers reset low, so a reference already high at release looked like a rising
-   edge, and with fb running this counted as a good period: lock rose after 15 real periods in the
-   first d_cosim run. Every sample register now resets high.
+   edge, and with fb running lock rose after 15 real periods in the first d_cosim run. Every sample
+   register now resets high.
 
 Falling-edge registers too slow
-   At the flow's slow corner (ss, 100 C, 1.60 V) a register takes 0.9 ns from clock to output, and
-   with 0.2 ns of setup the half-cycle transfer of 0.835 ns could not close; the falling-edge
-   register also failed its removal check. The falling-edge sample is held by a latch open while
+   At the flow's slow corner (ss, 100 C, 1.60 V) a register takes 0.9 ns from clock to output, so
+   with 0.2 ns of setup the half-cycle transfer of 0.835 ns could not close, and the falling-edge
+   register also failed its removal check. The falling-edge sample is now held by a latch open while
    d2 is high and taken by a rising-edge register, so every timed path is a whole cycle.
 
 Latch race in simulation
-   With zero delays the register took the latch's new value on the edge that opens it. The latch
-   uses a non-blocking assignment, and the gate-level models for ngspice give every register and
-   latch 300 ps from clock to output. Verilator still ran the latch ahead of the rising-edge
-   registers, so the window gained a whole slot on the positive side (5.0 ns accepted against a
-   bound of 3.62 ns at a divider delay of 1.07 ns). Under Verilator alone the latch is a
-   falling-edge register, which holds the same value when read; Icarus, Yosys and the flow take the
-   latch.
+   Verilator ran the latch ahead of the rising-edge registers, so the register took the latch's new
+   value on the edge that opens it, and the window gained a whole slot on the positive side (5.0 ns
+   accepted against a bound of 3.62 ns at a divider delay of 1.07 ns). Under Verilator alone the
+   latch is a falling-edge register, which holds the same value when read, while Icarus, Yosys and
+   the flow take the latch.
 
 Wrong latch cell
    Yosys's dfflibmap picked the kit's isolation latch (lpflow_inputisolatch_1) and ignored
    -dont_use. Latches are mapped with the stock flow's cells_latch_hd.v to dlxtp_1.
 
 Window of two slots
-   The first window accepted a divider edge at most one slot from the reference edge. Because it
-   could reject an edge 1.1 T away, it was widened to two slots, -(2 + f) T < e <= (3 - f) T, which
-   takes every edge within 2 T but also edges up to 3 T away on one side. At the ss_cold divider
-   delay of 1.763 ns it accepted -2.13 T to +2.87 T, so a reference edge 4.4 ns after the divider
-   edge counted as good and sixteen of them raised lock. A ruler of one VCO period cannot both take
-   every edge within 2 T and refuse every edge beyond, so the window went back to one slot,
-   -(1 + f) T < e < (2 - f) T. Samples two slots apart are one d2 cycle apart whatever the duty
-   cycle, so no edge of 2 T or more passes at any divider delay, mismatch or supply. Edges within
-   the shorter half of d2 always pass. The Icarus sweep of ``tests/test_lockdet_window.py`` holds
-   both bounds for d2 high 0.9, 1 and 1.1 T. The flow closes with setup slack +0.067 ns and hold
-   +0.162 ns and no route violation (86 s, 111 s of CPU). In the acquisition on the model lock now
-   rises 3.366 us after enable at tt, against 3.066 us with two slots, because the edges at 1.3 to
-   2 T that the loop passes on its way in no longer count. At ss_cold it rises after 4.365 us, inside
-   the 5.6 us that the testbench allows. On transistors, in the acquisition at tt with the
-   detector's gates replayed on the run's edges (``signoff sim signoff/cuypll.toml acquire --corner
-   tt``, 1405 s of CPU), lock rises 3.566 us after enable, against 3.166 us with two slots, and
-   1.321 us after the output is within 0.2%.
+   A window of two slots, -(2 + f) T < e <= (3 - f) T, was tried so that every edge within 2 T
+   would pass. At the ss_cold divider delay of 1.763 ns it accepted -2.13 T to +2.87 T, so a
+   reference edge 4.4 ns after the divider edge counted as good and sixteen of them raised lock. A
+   ruler of one VCO period cannot both take every edge within 2 T and refuse every edge beyond, so
+   the window is back to one slot, -(1 + f) T < e < (2 - f) T. Samples two slots apart are one d2
+   cycle apart whatever the duty cycle, so no edge of 2 T or more passes at any divider delay,
+   mismatch or supply. The Icarus sweep of ``tests/test_lockdet_window.py`` holds both bounds for
+   d2 high 0.9, 1 and 1.1 T, and the flow closes with setup slack +0.067 ns and hold +0.162 ns
+   (recorded in commit 1313695). On the model lock rises 3.366 us after enable at tt against
+   3.066 us with two slots, and 4.365 us at ss_cold, inside the 5.6 us that the testbench allows.
+   In the acquisition on transistors at tt, with the gates replayed
+   on the run's edges, lock rises 3.566 us after enable against 3.166 us with two slots, and
+   1.321 us after the output is within 0.2% (``signoff sim signoff/cuypll.toml acquire --corner
+   tt``, 1405 s of CPU, recorded in commit 06df108).
 
 Ruler stretched by the pump
-   During the pump pulse of a large error the ring's speed changes, and the detector's ruler with
-   it. A first guard of 0.2 T was set from tt, where a step of 2.3 T slowed the ring by up to 8% in
-   one period and two periods around the edge spanned 2.127 T. At ff_cold, with the ring's gain at
-   1.59 GHz/V against 1.16 GHz/V at tt, the same step slowed it by 16% and the span reached
-   2.263 T, past 2.2 T, so a correct detector could have taken an edge that the bench calls bad.
-   The guard is now 0.3 T, which also covers the aperture and the unequal halves of d2 (1.06 T and
-   0.94 T at tt). With steps of up to 2.4 T the span is 2.269 T at ff_cold and 2.071 to 2.222 T at
-   the other corners, which leaves the aperture 0.03 T (47 ps) at ff_cold.
+   During the pump pulse of a large error the ring's speed changes, and the ruler with it. A guard
+   of 0.2 T was set from tt, where two periods around the edge spanned 2.127 T. At ff_cold, where
+   Kvco is 1.59 GHz/V against 1.16 GHz/V at tt, the span reached 2.263 T, past 2.2 T, so a correct
+   detector could have taken an edge that the bench calls bad. The guard is now 0.3 T, which also
+   covers the aperture and the unequal halves of d2. With steps of up to 2.4 T the span is 2.269 T
+   at ff_cold, which leaves 0.03 T (47 ps) of aperture (recorded in commit 1313695).
 
 Testbench limits from the detector's formula
-   The bench computed its good and bad limits from the detector's own window formula at each
-   corner's divider delay, so a wrong window could not fail it. The limits are now 0.7 T and 2.3 T
-   from the two VCO periods of the lock rule and the guard, and the phase steps lie either side of
-   both. The planted fault lockdet_window restores the two-slot window and fails the bench.
+   The bench computed its good and bad limits from the detector's own window formula, so a wrong
+   window could not fail it. The limits are now 0.7 T and 2.3 T, from the two VCO periods of the
+   lock rule and the guard, and the planted fault lockdet_window restores the two-slot window and
+   fails the bench (recorded in commit 1313695).
 
 Count of 17 passed
-   The check "lock low after 17 good edges" fired only with 17 clean edges before the check at the
-   next reference edge, so a detector counting 17 passed (lock rose at 3.2158 us in place of
-   3.1158 us at tt). The bench also counted the reference edge that releases the dividers, which the
-   detector never sees out of reset, so "lock high before 16 edges" was one edge lenient. Lock must
-   now be high once the last 16 judged edges were good, and the release edge is not paired. Every
-   recovery in the testbench still passes through edges between the good and bad limits, which the
-   detector may take, so a count of 17 could hide behind one of them (it passed again at tt on
-   fresh parameters with the limits at 0.7 T and 2.3 T). The events case therefore holds the
-   detector alone in reset for 250 ns while the loop stays locked, and lock must rise at exactly the
-   16th edge after release. The planted faults lockdet_count15 and lockdet_count17 both fail there.
+   The check "lock low after 17 good edges" fired only with 17 clean edges before the next
+   reference edge, so a detector counting 17 passed (lock at 3.2158 us in place of 3.1158 us at
+   tt), and the bench also paired the release edge that the detector never sees. Lock must now be
+   high once the last 16 judged edges were good, and the release edge is not paired. Because a
+   recovery can pass through edges between the limits, the events case also holds the detector
+   alone in reset for 250 ns while the loop stays locked, and lock must rise at exactly the 16th
+   edge after release. The planted faults lockdet_count15 and lockdet_count17 both fail there
+   (recorded in commit 1313695).
 
 Phase step read too early
    The model takes a new reference delay from the second reference edge after it is set, so the
    first edge with the step can come 200 ns later. The check 200 ns after each step passed only
-   because the steps fell just before a reference edge, with 35 ns to spare, and failed once the
-   case was lengthened. Lock is now read 400 ns after each step.
+   because the steps fell just before a reference edge, and it failed once the case was lengthened.
+   Lock is now read 400 ns after each step (recorded in commit 1313695).
 
 Bench on old parameters
-   The bench read model/parameters, written from a model run long before, and took its window from
-   it. It is now a command bench on the VCO and prescaler that characterises the blocks at its own
-   corner in the same run, as the model bench does, and runs the three cases on those parameters.
-   The project row lockdet_corners holds the failures at 0 at every corner. A run takes 102 s of
-   CPU at tt and 106 to 115 s at the other corners, nearly all of it in the characterisation, so
-   the five corners add about 9 minutes of CPU to CI.
+   The bench read model/parameters from an old model run. It now characterises the VCO and
+   prescaler at its own corner in the same run, as the model bench does, and row lockdet_corners
+   holds the failures at 0 at every corner. A run takes 102 s of CPU at tt and 106 to 115 s at the
+   other corners (recorded in commit 1313695).
 
 Setup slack
-   Binary lock and watchdog counters gave -1.14 ns at the slow corner. A 16-bit thermometer and
-   two Johnson counters gave -0.21 ns, and a register stage of its own for the verdict -0.097 ns.
-   The asynchronous reset was then taken off every register but the samples, the windows, the
-   reset synchroniser and lock, which clear synchronously while reset is held with d2 running, and
-   set-type flip-flops (1.16 ns from clock at the slow corner) were kept out. Setup slack is then
-   +0.053 ns, hold +0.115 ns, with no route violation (one flow run takes 1 min 40 s and 2 min of
-   CPU).
+   Binary lock and watchdog counters gave -1.14 ns at the slow corner. A 16-bit thermometer and two
+   Johnson counters gave -0.21 ns, and a register stage of its own for the verdict -0.097 ns. The
+   asynchronous reset was then taken off every register but the samples, the windows, the reset
+   synchroniser and lock, which clear synchronously while reset is held with d2 running, and
+   set-type flip-flops (1.16 ns from clock at the slow corner) were kept out. Setup slack was then
+   +0.053 ns and hold +0.115 ns.
 
 lock as an output path
    A 20% output delay on lock failed by 0.30 ns, because the clock tree's insertion delay counts
-   against it. lock is a slow status level that any reader must synchronise, so it is a false
-   path in the constraints.
+   against it. lock is a slow status level that any reader must synchronise, so it is a false path
+   in the constraints.
 
 Gates inside the loop
-   The gate-level netlist first ran in Icarus through ngspice's d_cosim. In the acquisition at tt
-   the co-simulator stopped with "time reversal in Icarus Shim VPI" at 3.216 us, where the analog
-   solver abandoned a time step that Icarus had already run past, and lock then read unknown (half
-   the supply); the run with a stopping reference met the same at 1.641 us. As XSPICE digital
-   models of its 20 cell types in ngspice's own event-driven simulator the netlist ran correctly (a
-   first model of a21o_1 named an inner node x, which ngspice, blind to case, took for the output X),
-   but 600 ns of the acquisition took 410 s of CPU against 325 s without it, and 422 s with the
-   bridges' delays at 100 ps, because every digital event sets an analog time point (runs on the
-   sources of commit 541cecc, not kept). The full acquisition then passed the bench's 40 minutes. lock drives
-   nothing in the loop, so the benches now replay the run's edges of d2, ref, fb and rst_div_b into
-   the same netlist in Icarus after the run. A test gives lock rising at 1.641 us and falling at
-   2.541 us for the same stimulus in the replay, in the XSPICE models and in d_cosim.
+   Through ngspice's d_cosim, Icarus stopped the acquisition at tt with "time reversal in Icarus
+   Shim VPI" at 3.216 us, where the analog solver abandoned a time step that Icarus had already
+   run past, and lock then read half the supply (recorded in commit 541cecc). As XSPICE models in
+   ngspice's event-driven simulator the gates ran correctly, but 600 ns of the acquisition took
+   410 s of CPU against 325 s without them, because every digital event sets an analog time point,
+   and the full acquisition passed the bench's 40 minutes (runs on the sources of commit 541cecc,
+   recorded in commit 6def1bc). A first XSPICE model of a21o_1 also named an inner node x, which
+   ngspice, blind to case, took for the output X. lock drives nothing in the loop, so the benches
+   now replay the run's edges of d2, ref, fb and rst_div_b into the same netlist in Icarus after the
+   run. A test gives lock rising at 1.641 us and falling at 2.541 us for the same stimulus in the
+   replay, in the XSPICE models and in d_cosim.
 
 Reference stopping on transistors
-   ``make reference-stop`` ran the whole loop at tt from its lock voltage, with the dividers and the
-   detector released by the sequencer on the first reference edge, 30 reference periods and then none
-   (run ``build/reference_stop`` on the sources of commit 541cecc, extracted VCO and prescaler, with
-   the detector's XSPICE gates inside the loop). Lock rose at 1.641 us and fell 299 ns after the last
-   reference edge, about 72 d2 cycles as the ring slowed. The remaining divider edges pumped vctrl
-   down to 0.21 V and the ring ran at its floor, 376 MHz, at the end. The run took 56 minutes of
-   wall time on one core, 53 of them for the 3.6 us of loop, so it stays outside CI. The target now
-   replays the run's edges into the gates after the run, as the acquisition does, and has not been
-   run again since that change.
-
+   ``make reference-stop`` ran the whole loop at tt from its lock voltage for 30 reference periods
+   and then none, with the detector's XSPICE gates inside the loop (on the sources of commit
+   541cecc, extracted VCO and prescaler, recorded in commit 4a70f13). Lock rose at 1.641 us and
+   fell 299 ns after the last reference edge, about 72 d2 cycles as the ring slowed, and at the end
+   the ring ran at its floor of 376 MHz with vctrl at 0.21 V. The run took 56 minutes of wall time
+   on one core, so it stays outside CI. The target now replays the run's edges into the gates after
+   the run and has not been run since that change.

@@ -27,8 +27,8 @@ built yet is listed in ``signoff/pending``, and the row says so.
      - The starving current is a floor current plus a source-degenerated control device, which
        sets about 1 GHz/V. The phase margin is taken on the sampled loop.
      - ``vco`` bench prints Kvco at lock; ``phase_margin`` on the sampled loop with the model's
-       parameters reads 53.1 to 62.1 deg over the corners (``model`` bench, run
-       ``build/model_runs`` of ``make model-parameters``).
+       parameters reads 53.1 to 62.1 deg over the corners (``model`` bench through ``make
+       model-parameters``, recorded in commit 8699851).
    * - 2
      - A ceiling mirrored from a beta multiplier spreads by 1.6 to 2.8 between the slow cold and
        fast hot corners, more than the 1.70 that the 704 MHz and 1.2 GHz rows leave together.
@@ -43,7 +43,7 @@ built yet is listed in ``signoff/pending``, and the row says so.
      - The filter is precharged from a replica of the VCO control device, and the pump takes its
        current from the flat bias.
      - ``acquire`` at tt on transistors; ``lock_time`` on the model reads 1.85 to 3.25 us over the
-       corners (run ``build/model_runs``).
+       corners (``make model-parameters``, recorded in commit 8699851).
    * - 4
      - The lock-voltage window assumed 800 MHz/V at its ends. At 600 MHz/V with a 1.02 V lock,
        f(1.1 V) is only 688 MHz.
@@ -124,7 +124,7 @@ built yet is listed in ``signoff/pending``, and the row says so.
        sum.
      - minor
      - The phase margin is taken from the alias sum. At typical the alias sum reads 59.4 deg and
-       the continuous loop 68.7 deg (run ``build/model_runs``).
+       the continuous loop 68.7 deg (``make model-parameters``, recorded in commit 8699851).
      - ``phase_margin``, with the continuous figure printed beside it
    * - 17
      - The ring's delay goes as C vdd / I while its currents do not follow vdd, so the frequency
@@ -205,9 +205,9 @@ the five corners of the specification, and the last column names the row that no
        period in lock, the filter at the VCO search's voltage checked with the loop held open, and
        the first reference edge placed where the pump's net charge is zero. The change of the mean
        offset between the last two four-period windows is printed and held to 5 ps.
-     - project row ``lock_settling``; a 6 us ``lock`` run at ss_hot outside CI (``make lock-long``,
-       run ``build/lock_long_ss_hot`` of 24 December 2026, extracted VCO and prescaler) reads 20.93 ps against 20.90 ps in the
-       ten-period run, with single edges between -18.8 and -21.0 ps over the run
+     - project row ``lock_settling``; a 6 us ``lock`` run at ss_hot outside CI (``make lock-long
+       CORNER=ss_hot``, extracted VCO and prescaler, recorded in commit 6f1afb0) reads 20.93 ps
+       against 20.90 ps in the ten-period run, with single edges between -18.8 and -21.0 ps over the run
    * - 23
      - The ``precharge`` bench ran the VCO without the prescaler and divider on osc, a ring about
        3% faster than the loop's. The ``startup`` bench loaded the bias with one small diode per
@@ -266,8 +266,9 @@ reviewer's estimates. The last column says what now covers each case, or that it
        that does not track the ring by construction. Between the fitted points, and at skewed
        silicon, its curve can bow.
      - serious
-     - None. The sweep of ``make precharge-spread`` (run ``build/precharge_sweep`` of 24 December
-       2026, extracted VCO and prescaler: tt, ss and ff silicon, -40 to 85 C in five steps, 1.62, 1.8 and 1.98 V) shows the bow.
+     - None. The sweep of ``make precharge-spread`` (extracted VCO and prescaler, recorded in
+       commit ecbb2fc) over tt, ss and ff silicon, -40 to 85 C in five steps and 1.62, 1.8 and
+       1.98 V shows the bow.
        With tt and ff silicon the landing is highest at 1.8 V at every temperature, up to 732 MHz with ff
        silicon at -40 C against 697 MHz at 1.98 V and 647 MHz at 1.62 V, and 9 of the 45 points
        fall outside 580 to 700 MHz (the others at the low supply with ss silicon, down to 552 MHz).
@@ -278,8 +279,8 @@ reviewer's estimates. The last column says what now covers each case, or that it
        share of the feed. With 2% on each in opposite directions the landing moves by about 23 MHz
        at s = 0.5, against 19 MHz of margin at ss_cold.
      - serious
-     - None. Twenty mismatch samples at each end of the window (``make precharge-spread``, run
-       ``build/precharge_mismatch`` of 24 December 2026, extracted VCO and prescaler) land at 533 to 577 MHz at ss_cold (sigma
+     - None. Twenty mismatch samples at each end of the window (``make precharge-spread``,
+       extracted VCO and prescaler, recorded in commit ecbb2fc) land at 533 to 577 MHz at ss_cold (sigma
        10.9 MHz, nominal 552 MHz) and 653 to 749 MHz at ff_cold (sigma 22.1 MHz, nominal 697 MHz),
        so mismatch alone spreads the landing over most of the 580 to 700 MHz window. A
        frequency-locked step during pre would take out both the corner spread and this one.
@@ -305,8 +306,9 @@ reviewer's estimates. The last column says what now covers each case, or that it
      - minor
      - None needed. The ``precharge`` bench prints the step of vctrl from 0.1 ns before the fall of
        pre to 0.8 ns after it (``pre_kick_mv``, which also holds the first part of the relaxation
-       towards vc1): -0.15 to -1.75 mV over the eight crossings (run ``build/crossings`` of 24
-       December 2026, extracted VCO and prescaler), about 2 MHz at the steepest Kvco, against a landing window of about 120 mV.
+       towards vc1): -0.15 to -1.75 mV over the eight crossings (``make crossings``, extracted
+       VCO and prescaler, recorded in commit ecbb2fc), about 2 MHz at the steepest Kvco, against a
+       landing window of about 120 mV.
      - ``precharge`` bench, ``pre_kick_mv``
    * - 32
      - pre's high level now sets the sink current, and a feed of 42.5 times iref left on after pre

@@ -199,7 +199,8 @@ Stability of the local loops
    ``bias_ptat_peak``, at most 0.5). Row ``bias_kicker_off`` holds both kickers at least 200 mV
    off. At the five corners and the four supply crossings the CTAT margin is 48.7 to 68.8 degrees
    (least at ff_cold), the PTAT peak 0.334 to 0.354 and the kickers are off by 546 to 642 mV
-   (``signoff sim signoff/cuypll.toml bias_loops --corner CORNER``, recorded in commit 63572f6).
+   (``signoff sim signoff/cuypll.toml bias_loops`` at the corners and the supply crossings,
+   recorded in commit 63572f6).
    The CTAT loop's DC gain falls to 7.4 at ss_cold and 11.7 at ff_cold at 1.62 V, because xmp1c
    keeps only 0.16 and 0.21 V there, so the CTAT current rejects the supply less well at those two
    points.
@@ -281,11 +282,11 @@ Up switch leakage
    ``cp`` bench, recorded in commit 21cd4de).
 
 Pump dead after en rose
-   The first whole-loop run from enable never pumped (16 nA instead of 32 uA). The up cascode bias
-   pcas came from a diode fed from nb, and nb came through the same cascodes, so after en low had
-   pulled nb to vss the two held each other off. The ``cp`` bench starts with en high and never saw
-   it. pcas now takes its 4 uA from a branch of its own, and the ``cp_start`` bench with the project
-   row ``pump_start`` raises en from power-down.
+   The first whole-loop run from enable never pumped, because the pump ran at 16 nA instead of
+   32 uA. The up cascode bias pcas came from a diode fed from nb, and nb came through the same
+   cascodes, so after en low had pulled nb to vss the two held each other off. The ``cp`` bench
+   starts with en high and never saw it. pcas now takes its 4 uA from a branch of its own, and the
+   ``cp_start`` bench with the project row ``pump_start`` raises en from power-down.
 
 Charge dumped at every up edge
    The first locked run settled with fb about 300 ps ahead of ref, and ``cp_offset`` showed 20.7 fC
@@ -669,10 +670,10 @@ While the input still runs, the clock inverter keeps switching in_b and draws ab
 (schematic, recorded in commit bb9a208).
 
 The redrawing cut the coupling between master and master_b from 1.32 to 0.57 fF. Each master node
-carries about 6 fF of wiring and each slave node about 7.6 fF, of which the largest part (2.2 to 2.7
-fF) is to vss, and the input port adds 3.7 fF to the ring node that drives it (``signoff extract
-signoff/prescaler.toml prescaler``, recorded in commit 78d5d48, against the first drawing of commit
-02a5476).
+carries about 6 fF of wiring and each slave node about 7.6 fF, of which the largest part
+(2.2 to 2.7 fF) is to vss, and the input port adds 3.7 fF to the ring node that drives it
+(``signoff extract signoff/prescaler.toml prescaler``, recorded in commit 78d5d48, against the
+first drawing of commit 02a5476).
 
 ``signoff run signoff/prescaler.toml`` ended SIGNOFF PASS on the sources of commit 144b57b, with
 DRC clean in KLayout and in Magic's full rules, LVS matched, the planted fault caught and
@@ -703,7 +704,7 @@ Ratioed nodes too slow with the drawn wiring
    nodes of a pair. On the schematic the divider counted at ss_cold and 1.2 GHz with 1.5 fF on the
    ratioed nodes, missed 2 edges with 2 fF and 19 with 2.5 fF, and the drawing cannot come near
    1.5 fF because each track must cross the block. The four PMOS loads are therefore twice as wide
-   (w = 1 um, l = 0.3 um), which with 3 fF a node divided there with 470 ps of delay against
+   (w = 1 um, l = 0.3 um). With 3 fF a node they divided there with 470 ps of delay, against
    519 ps for the first loads with 1 fF.
 
 Slave clock late with the drawn wiring
@@ -1141,7 +1142,7 @@ Precharge landing
    0 V, so it started the loop 2.2 mV low at tt, 5 mV at ss_hot and 9 mV at ss_cold. The replica
    stays near 0 V for about 20 ns, slews, and then settles on a tail that is slower than its start
    at the slow corners. The characterisation now fits an exponential to the last 2% of the change
-   on vctrl and on vc1, and the model follows it from pre's rise (34 ns at tt, 109 ns at ss_cold).
+   on vctrl and on vc1 (34 ns at tt, 109 ns at ss_cold), and the model follows that curve.
    The model's lock time moved from 2.145 to 2.245 us at tt, equal to the acquisition on
    transistors, and from 3.045 to 2.945 us at ss_hot, while the other corners and the margins did
    not change (recorded in commit 1690e6a).
@@ -1201,16 +1202,16 @@ Top cell and lock port
 Cost of the model and lock detector benches
 -------------------------------------------
 
-The wall times below come from the file times of the runs of ``.ci/run`` (``signoff run
-signoff/cuypll.toml``) on fresh clones of commits 6def1bc and 5d3ad37, one thread a run and eight
-runs side by side (recorded in commit 4a70f13). The ``lock`` runs took 7724 s against 5500 s, and
-``acquire``, at 4.3 us in place of 3.85 us, 1960 s against 1289 s. The new benches took 639 s
-(``model``), 498 s (``agreement``) and 131 s (``lockdet_flow``, ``lockdet`` and ``lockdet_reset``),
-and the planted faults 200 s, most of it the model bench under the swapped filter. The ``vco``
-bench's two-stage divider load cut it from 815 to 749 s. The unchanged open-loop deck of the
-``lock`` bench took 73 s in the earlier run and 114 s alone on the idle machine afterwards, so the
-machine ran about 1.5 times slower than in the earlier run. That run took 264 CPU minutes, of which
-the new benches, the new faults and the longer acquisition account for about 37.
+Wall times come from the file times of the runs of ``.ci/run`` (``signoff run signoff/cuypll.toml``)
+on fresh clones of commits 6def1bc and 5d3ad37, one thread a run and eight runs side by side
+(recorded in commit 4a70f13). The ``lock`` runs took 7724 s against 5500 s, and ``acquire``, at
+4.3 us in place of 3.85 us, 1960 s against 1289 s. The new benches took 639 s (``model``), 498 s
+(``agreement``) and 131 s (``lockdet_flow``, ``lockdet`` and ``lockdet_reset``), and the planted
+faults 200 s, most of it the model bench under the swapped filter. The ``vco`` bench's two-stage
+divider load cut it from 815 to 749 s. The unchanged open-loop deck of the ``lock`` bench took 73 s
+in the earlier run and 114 s alone on the idle machine afterwards, so the machine ran about 1.5
+times slower than in the earlier run. That run took 264 CPU minutes, of which the new benches, the
+new faults and the longer acquisition account for about 37.
 
 Jitter estimate
 ---------------
@@ -1287,13 +1288,13 @@ Window of two slots
    the window is back to one slot, -(1 + f) T < e < (2 - f) T. Samples two slots apart are one d2
    cycle apart whatever the duty cycle, so no edge of 2 T or more passes at any divider delay,
    mismatch or supply. The Icarus sweep of ``tests/test_lockdet_window.py`` holds both bounds for
-   d2 high 0.9, 1 and 1.1 T, and the flow closes with setup slack +0.067 ns and hold +0.162 ns
-   (recorded in commit 1313695). On the model lock rises 3.366 us after enable at tt against
-   3.066 us with two slots, and 4.365 us at ss_cold, inside the 5.6 us that the testbench allows.
-   In the acquisition on transistors at tt, with the gates replayed
-   on the run's edges, lock rises 3.566 us after enable against 3.166 us with two slots, and
-   1.321 us after the output is within 0.2% (``signoff sim signoff/cuypll.toml acquire --corner
-   tt``, 1405 s of CPU, recorded in commit 06df108).
+   d2 high 0.9, 1 and 1.1 T, and the flow closes with setup slack +0.067 ns and hold +0.162 ns. On
+   the model lock rises 3.366 us after enable at tt against 3.066 us with two slots, and 4.365 us
+   at ss_cold, inside the 5.6 us that the testbench allows (recorded in commit 1313695). In the
+   acquisition on transistors at tt, with the gates replayed on the run's edges, lock rises
+   3.566 us after enable against 3.166 us with two slots, and 1.321 us after the output is within
+   0.2% (``signoff sim signoff/cuypll.toml acquire --corner tt``, 1405 s of CPU, recorded in commit
+   06df108).
 
 Ruler stretched by the pump
    During the pump pulse of a large error the ring's speed changes, and the ruler with it. A guard

@@ -7,15 +7,16 @@ xbias vdd vdd iref_vco iref_pre bias_ok vdd 0 bias
 * precharge supply through its own sense source
 vsense vdd vdd_pre 0
 
-* pre for four reference periods, then the vco is started on the held voltage
+* pre for four reference periods with the vco running, as in the loop, because the vco's floor and
+* clamp bias filter starts discharged and settles through the bypass that pre closes
 vpre pre_src 0 pwl(0 0 1n 0 1.2n {vdd} 401n {vdd} 401.2n 0)
 rpre pre_src pre 50
-ven en_src 0 pwl(0 0 395n 0 395.2n {vdd})
+ven en_src 0 pwl(0 0 1n 0 1.2n {vdd})
 ren en_src en 50
 
 xprecharge iref_pre pre vctrl vc1 vdd_pre 0 precharge
 xlpf vctrl vc1 0 lpf
-xvco vctrl iref_vco en osc clk_out vdd 0 vco
+xvco vctrl iref_vco en pre osc clk_out vdd 0 vco
 xprescaler osc en d2 d2_b vdd 0 prescaler
 xdiv32 d2 rst_b fb vdd 0 div32
 
@@ -53,6 +54,12 @@ meas tran vctrl_before find v(vctrl) at=400.9n
 meas tran vctrl_after find v(vctrl) at=402n
 let pre_kick_mv = (vctrl_after - vctrl_before) * 1e3
 echo "pre_kick_mv = $&pre_kick_mv"
+
+* the vco's floor and clamp bias filter against its input as pre falls
+meas tran filter_out find v(xvco.nbias_f) at=401n
+meas tran filter_in find v(xvco.nbias) at=401n
+let vco_filter_error_mv = (filter_out - filter_in) * 1e3
+echo "vco_filter_error_mv = $&vco_filter_error_mv"
 
 * supply current of the precharge with pre low, after pre and before it
 meas tran idle_after avg i(vsense) from=410n to=440n

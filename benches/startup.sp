@@ -25,7 +25,7 @@ xcp 0 vdd 0 vdd icp_pin en pump_out pump_c1 vdd 0 cp
 rpump pump_out hold 1k
 cpump pump_c1 0 1p
 vhold hold 0 0.8
-xvco hold ivco_pin 0 osc clk vdd 0 vco
+xvco hold ivco_pin 0 0 osc clk vdd 0 vco
 cclk clk 0 100f
 xprecharge ipre 0 pre_out pre_c1 vdd 0 precharge
 cpre_out pre_out 0 1p

@@ -24,7 +24,6 @@ COARSE_STEP = 20e-12
 # With the step held, the default relative tolerance and KLU cut the CPU time by a third.
 OPTIONS = ".option reltol=1e-3 klu"
 
-SEARCH_ENABLE = 1e-9
 SEARCH_FROM = 12e-9
 SEARCH_STOP = 40e-9
 OPEN_FROM = 30e-9
@@ -151,7 +150,7 @@ def vco_copy(index, control, load="flop"):
         f"rcp{index} vdd idle_cp{index} 1",
         f"rpre{index} vdd idle_pre{index} 1",
         f"vcontrol{index} control{index} 0 {control:.6f}",
-        f"xvco{index} control{index} iref{index} enable osc{index} clk{index} vdd 0 vco",
+        f"xvco{index} control{index} iref{index} enable 0 osc{index} clk{index} vdd 0 vco",
         f"cload{index} clk{index} 0 100f",
     ]
     nets = ["control", "iref", "osc", "clk"]
@@ -175,12 +174,15 @@ def search_deck(header, cells, values, bare=None, step=MAX_STEP):
     split of its periods, so its cycle-to-cycle variation is what the simulator adds.
     """
     lines = ["* vco search", f".include {header}", OPTIONS, f".include {cells}", "vsupply vdd 0 {vdd}",
-             f"venable enable 0 pwl(0 0 {SEARCH_ENABLE:.4g} 0 {SEARCH_ENABLE + 0.2e-9:.4g} {{vdd}})"]
+             "venable enable 0 {vdd}"]
     copies = [(value, "flop") for value in values] + ([(bare, None)] if bare is not None else [])
     for index, (value, load) in enumerate(copies):
         copy, nets = vco_copy(index, value, load)
         lines += copy + wires(nets, index)
     vectors = " ".join(f"v(clk{index})" for index in range(len(copies)))
+    # The copies run from the operating point with osc held low at the start, in place of an enable edge,
+    # because the vco's floor and clamp bias filter would take about 150 ns to charge after one.
+    lines.append(".ic " + " ".join(f"v(osc{index})=0" for index in range(len(copies))))
     lines += [f".tran {step:.3g} {SEARCH_STOP:.4g}", ".control", "set wr_singlescale", "set wr_vecnames",
               f"save {vectors}", "run", f"wrdata search.txt {vectors}", ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -85,6 +85,12 @@ proc via1 {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
 proc via2 {x y} {
     rect metal2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
     rect metal3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
@@ -137,6 +143,7 @@ array set column $position
 proc column_x {c} {global pitch; return [expr {$c * $pitch}]}
 
 set left -30.4
+set left_filter -125.6
 set x_buffer [expr {[column_x 4] + 3.6}]
 
 # ring stages
@@ -236,7 +243,7 @@ foreach {node from to track first} $nodes {
     hm3 [expr {[column_x $first] + $x_input}] [column_x [expr {$first + 2}]] $level($track)
     via2 $x_out $level($track)
     via2 $x_in $level($track)
-    name $node metal2 $x_out $y_mid [expr {$node eq "osc" ? 4 : 0}]
+    name $node metal2 $x_out $y_mid [expr {$node eq "osc" ? 5 : 0}]
 }
 
 # summing mirrors: copies of the ring's starving devices in the two columns left of the row
@@ -304,6 +311,9 @@ hm2 [expr {$x_inv + 0.22}] [expr {$x_copy + 0.55}] $y_mid
 rect metal1 [expr {$x_copy + 0.4}] $y_block_bottom [expr {$x_hold + 0.145}] [expr {$y_ngate + 0.115}]
 via1 [expr {$x_copy + 0.55}] 9.65
 name en_b metal2 [expr {$x_inv + 0.22}] $y_mid
+vm2 [expr {$x_inv + 0.22}] $y_mid 12.6
+via2 [expr {$x_inv + 0.22}] 12.6
+hm3 [expr {$x_inv + 0.22}] -36.0 12.6
 
 via1 [expr {$x_hold + 0.22}] $y_small_n
 vm2 [expr {$x_hold + 0.22}] $y_small_n $level(1)
@@ -350,8 +360,10 @@ set x_nbias -25.0
 device mnclamp nfet_01v8 [expr {$w_clamp / $nf_clamp}] $l_clamp $nf_clamp $x_sum [expr {5.0 - $w_clamp / $nf_clamp / 2.0}] top
 device mnfloor nfet_01v8 [expr {$w_floor_n / $nf_floor_n}] 1 $nf_floor_n $x_floor [expr {5.0 - $w_floor_n / $nf_floor_n / 2.0}] top
 device mnbias nfet_01v8 $w_ref 1 1 $x_nbias [expr {5.0 - $w_ref / 2.0}] top
-hm1 [expr {$x_nbias - 0.25}] [expr {[gate_x $x_sum $l_clamp $nf_clamp [expr {$nf_clamp - 1}]] + 0.25}] $y_vbn
+hm1 [expr {$x_nbias - 0.25}] [expr {$x_bias + 0.9}] $y_vbn
+hm1 [expr {$x_floor - 1.1}] [expr {[gate_x $x_sum $l_clamp $nf_clamp [expr {$nf_clamp - 1}]] + 0.25}] $y_vbn
 name nbias metal1 [expr {$x_nbias - 0.2}] $y_vbn
+name nbias_f metal1 [expr {$x_floor - 1.0}] $y_vbn
 
 for {set i 0} {$i <= $nf_clamp} {incr i} {
     set xs [stripe $x_sum $l_clamp $nf_clamp $i]
@@ -393,6 +405,121 @@ name iref metal1 [expr {($x_ref + $x_bias) / 2.0}] $y_iref 2
 via1 [expr {$x_bias + 0.645}] [expr {23.45 - $w_ref + 0.16}]
 vm2 [expr {$x_bias + 0.645}] [expr {23.45 - $w_ref + 0.16}] $y_vbn
 via1 [expr {$x_bias + 0.645}] $y_vbn
+
+
+# floor and clamp bias filter left of the block: resistor bars under the capacitors, bypass and
+# discharge devices between them and the bias devices
+set n_filter 40
+set l_filter 20
+set filter_pitch 0.83
+set y_filter 13.8
+set x_filter_res -54.785
+set x_filter_cap -81.0
+set cap_pitch 29.06
+set x_drop -37.6
+set x_return -32.6
+set x_pre -33.8
+set x_off -36.0
+set y_pre 3.5
+set y_off 10.5
+set y_return 28.8
+set y_top 27.9
+set y_en_b 12.6
+
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrfilt w 0.35 l $l_filter nx $n_filter guard 0
+set cell [instance list celldef xrfilt]
+select cell xrfilt
+delete
+getcell $cell child 0 0 parent $x_filter_res $y_filter
+identify xrfilt
+
+# bars in series: pairs joined at the bottom from the first bar, at the top from the second, so
+# both ends are at the top
+proc bar_x {i} {global x_filter_res filter_pitch n_filter; return [expr {$x_filter_res + ($i - ($n_filter - 1) / 2.0) * $filter_pitch}]}
+set y_bar_top [expr {$y_filter + $l_filter / 2.0 + 1.08}]
+set y_bar_bottom [expr {$y_filter - $l_filter / 2.0 - 1.08}]
+for {set i 0} {$i < $n_filter - 1} {incr i} {
+    set y [expr {$i % 2 == 0 ? $y_bar_bottom : $y_bar_top}]
+    rect metal1 [expr {[bar_x $i] - 0.125}] [expr {$y - 0.4}] [expr {[bar_x [expr {$i + 1}]] + 0.125}] [expr {$y + 0.4}]
+}
+
+# capacitors, bottom plates joined on metal 3 and taken to the ground rail at the left end
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcfilt w 26 l 26 nx 3 ny 1
+set cell [instance list celldef xcfilt]
+select cell xcfilt
+delete
+getcell $cell child 0 0 parent $x_filter_cap $y_filter
+identify xcfilt
+foreach k {-1 0} {
+    set xg [expr {$x_filter_cap + ($k + 0.5) * $cap_pitch}]
+    rect metal3 [expr {$xg - 0.8}] [expr {$y_filter - 2.0}] [expr {$xg + 0.8}] [expr {$y_filter + 2.0}]
+}
+set x_plate [expr {$x_filter_cap - 42.99}]
+rect metal3 [expr {$x_plate - 1.2}] [expr {$y_filter - 13.2}] [expr {$x_plate + 0.1}] [expr {$y_filter - 11.8}]
+via2 [expr {$x_plate - 0.7}] [expr {$y_filter - 12.4}]
+vm2 [expr {$x_plate - 0.7}] [expr {$y_filter - 12.4}] $y_vss
+via1 [expr {$x_plate - 0.7}] $y_vss
+
+# top plates on metal 4 above the plates, down to nbias_f beside the bars
+foreach k {-1 0 1} {
+    set xc [expr {$x_filter_cap + $k * $cap_pitch - 0.73}]
+    rect metal4 [expr {$xc - 0.5}] [expr {$y_filter + 12.0}] [expr {$xc + 0.5}] [expr {$y_top + 0.3}]
+}
+rect metal4 [expr {$x_filter_cap - $cap_pitch - 1.23}] [expr {$y_top - 0.3}] [expr {$x_drop - 0.45}] [expr {$y_top + 0.3}]
+via3 [expr {$x_drop - 0.7}] $y_top
+rect metal3 [expr {$x_drop - 0.95}] [expr {$y_top - 0.25}] [expr {$x_drop + 0.19}] [expr {$y_top + 0.25}]
+via2 $x_drop $y_top
+vm2 $x_drop $y_top $y_pre
+set x_last [bar_x [expr {$n_filter - 1}]]
+hm1 $x_last $x_drop $y_bar_top
+via1 $x_drop $y_bar_top
+name nbias_f metal2 $x_drop 20.0
+
+# first bar back to nbias over the capacitors on metal 3
+set x_first [bar_x 0]
+via1 $x_first $y_bar_top
+vm2 $x_first $y_bar_top $y_return
+via2 $x_first $y_return
+hm3 $x_first $x_return $y_return
+via2 $x_return $y_return
+vm2 $x_return $y_return $y_vbn
+
+# bypass switch, gate at the bottom to the pre port
+device mnpre nfet_01v8 1.0 0.5 1 $x_pre $y_pre bottom
+set x_pre_f [expr {$x_pre - 0.395}]
+set x_pre_b [expr {$x_pre + 0.395}]
+via1 $x_pre_f $y_pre
+hm2 $x_drop $x_pre_f $y_pre
+via1 $x_pre_b $y_pre
+vm2 $x_pre_b $y_pre $y_vbn
+hm2 $x_pre_b [expr {$x_nbias - 0.1}] $y_vbn
+via1 [expr {$x_nbias - 0.1}] $y_vbn
+set y_pre_gate [expr {$y_pre - 0.5 - 0.275}]
+via1 $x_pre $y_pre_gate
+vm2 $x_pre $y_pre_gate -0.5
+name pre metal2 $x_pre -0.4 4
+
+# discharge device, gate on en_b from the enable inverter on metal 3
+device mnoff nfet_01v8 1.0 0.5 1 $x_off $y_off top
+set x_off_f [expr {$x_off - 0.395}]
+set x_off_s [expr {$x_off + 0.395}]
+hm1 $x_drop $x_off_f $y_off
+via1 $x_drop $y_off
+vm1 $x_off_s $y_off $y_vss
+set y_off_gate [expr {$y_off + 0.5 + 0.275}]
+via1 $x_off $y_off_gate
+vm2 $x_off $y_off_gate $y_en_b
+via2 $x_off $y_en_b
+
+# nbias_f from the floor and clamp gate line
+set x_gate_f [expr {$x_floor - 0.9}]
+via1 $x_gate_f $y_vbn
+vm2 $x_gate_f $y_vbn $y_pre
+via2 $x_gate_f $y_pre
+hm3 $x_gate_f [expr {$x_drop + 0.7}] $y_pre
+via2 [expr {$x_drop + 0.7}] $y_pre
 
 # degeneration: four parallel res_high_po bars, cs on top and cl at the bottom
 set x_res -28.0
@@ -444,19 +571,19 @@ foreach stage $buffer_stages {
     hm2 [expr {$first + 0.22}] $x_out 9.04
     vm2 $x_out 9.04 10.66
     rect metal1 [expr {$first - 0.75}] $y_block_bottom [expr {$last_p + 0.145}] $y_block_top
-    name $output metal2 $x_out $y_mid [expr {$output eq "clk_out" ? 5 : 0}]
+    name $output metal2 $x_out $y_mid [expr {$output eq "clk_out" ? 6 : 0}]
     set x_prev $x_out
     set x [expr {$last_p + 1.6}]
 }
 set right [expr {$x_prev + 0.9}]
 
 # rails: ground tap at the bottom, supply tap on the well at the top
-foreach {net y diff cont} [list vss $y_vss psd psc vdd $y_vdd nsd nsc] {
-    rect $diff [expr {$left + 0.3}] [expr {$y - 0.17}] [expr {$right - 0.3}] [expr {$y + 0.17}]
-    rect $cont [expr {$left + 0.4}] [expr {$y - 0.085}] [expr {$right - 0.4}] [expr {$y + 0.085}]
-    rect locali [expr {$left + 0.3}] [expr {$y - 0.17}] [expr {$right - 0.3}] [expr {$y + 0.17}]
-    rect mcon [expr {$left + 0.4}] [expr {$y - 0.085}] [expr {$right - 0.4}] [expr {$y + 0.085}]
-    rect metal1 $left [expr {$y - 0.2}] $right [expr {$y + 0.2}]
+foreach {net y diff cont start} [list vss $y_vss psd psc $left_filter vdd $y_vdd nsd nsc $left] {
+    rect $diff [expr {$start + 0.3}] [expr {$y - 0.17}] [expr {$right - 0.3}] [expr {$y + 0.17}]
+    rect $cont [expr {$start + 0.4}] [expr {$y - 0.085}] [expr {$right - 0.4}] [expr {$y + 0.085}]
+    rect locali [expr {$start + 0.3}] [expr {$y - 0.17}] [expr {$right - 0.3}] [expr {$y + 0.17}]
+    rect mcon [expr {$start + 0.4}] [expr {$y - 0.085}] [expr {$right - 0.4}] [expr {$y + 0.085}]
+    rect metal1 $start [expr {$y - 0.2}] $right [expr {$y + 0.2}]
 }
 rect nwell $left $y_nwell_bottom $right $y_nwell_top
 
@@ -473,8 +600,8 @@ foreach c {-2 -1 0 1 2 3 4} {
     vm2 $xw $yw $y_vdd
     via1 $xw $y_vdd
 }
-name vdd metal1 [expr {$left + 0.3}] $y_vdd 6
-name vss metal1 [expr {$left + 0.3}] $y_vss 7
+name vdd metal1 [expr {$left + 0.3}] $y_vdd 7
+name vss metal1 [expr {$left_filter + 0.3}] $y_vss 8
 
 select top cell
 gds write $out/vco.gds

@@ -1,10 +1,59 @@
-.subckt vco vctrl iref en osc clk_out vdd vss
+.subckt vco vctrl iref en pre osc clk_out vdd vss
 
 * reference diode and floor bias
 mpref iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long, sets the 20 uA mirror reference
 mpfloor nbias iref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1:1 copy of iref into the nmos diode
 mnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long, reference for floor and clamp
-mnfloor vbp nbias vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 ; 4.25x iref, floor near 375 MHz at tt and above the prescaler range at every corner
+mnfloor vbp nbias_f vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 ; 4.25x iref, floor near 375 MHz at tt and above the prescaler range at every corner
+
+* floor and clamp bias filter, 746 kOhm and 4.1 pF, corner near 50 kHz
+* The bias block and the nbias diode made about 85% of the control path's noise. pre shorts the
+* resistor while the loop is held, so that nbias_f has settled when the loop is released.
+xrfilt1 nbias nf1 vss sky130_fd_pr__res_high_po_0p35 l=20
+xrfilt2 nf1 nf2 vss sky130_fd_pr__res_high_po_0p35 l=20
+xrfilt3 nf2 nf3 vss sky130_fd_pr__res_high_po_0p35 l=20
+xrfilt4 nf3 nf4 vss sky130_fd_pr__res_high_po_0p35 l=20
+xrfilt5 nf4 nf5 vss sky130_fd_pr__res_high_po_0p35 l=20
+xrfilt6 nf5 nf6 vss sky130_fd_pr__res_high_po_0p35 l=20
+xrfilt7 nf6 nf7 vss sky130_fd_pr__res_high_po_0p35 l=20
+xrfilt8 nf7 nf8 vss sky130_fd_pr__res_high_po_0p35 l=20
+xrfilt9 nf8 nf9 vss sky130_fd_pr__res_high_po_0p35 l=20
+xrfilt10 nf9 nf10 vss sky130_fd_pr__res_high_po_0p35 l=20
+xrfilt11 nf10 nf11 vss sky130_fd_pr__res_high_po_0p35 l=20
+xrfilt12 nf11 nf12 vss sky130_fd_pr__res_high_po_0p35 l=20
+xrfilt13 nf12 nf13 vss sky130_fd_pr__res_high_po_0p35 l=20
+xrfilt14 nf13 nf14 vss sky130_fd_pr__res_high_po_0p35 l=20
+xrfilt15 nf14 nf15 vss sky130_fd_pr__res_high_po_0p35 l=20
+xrfilt16 nf15 nf16 vss sky130_fd_pr__res_high_po_0p35 l=20
+xrfilt17 nf16 nf17 vss sky130_fd_pr__res_high_po_0p35 l=20
+xrfilt18 nf17 nf18 vss sky130_fd_pr__res_high_po_0p35 l=20
+xrfilt19 nf18 nf19 vss sky130_fd_pr__res_high_po_0p35 l=20
+xrfilt20 nf19 nf20 vss sky130_fd_pr__res_high_po_0p35 l=20
+xrfilt21 nf20 nf21 vss sky130_fd_pr__res_high_po_0p35 l=20
+xrfilt22 nf21 nf22 vss sky130_fd_pr__res_high_po_0p35 l=20
+xrfilt23 nf22 nf23 vss sky130_fd_pr__res_high_po_0p35 l=20
+xrfilt24 nf23 nf24 vss sky130_fd_pr__res_high_po_0p35 l=20
+xrfilt25 nf24 nf25 vss sky130_fd_pr__res_high_po_0p35 l=20
+xrfilt26 nf25 nf26 vss sky130_fd_pr__res_high_po_0p35 l=20
+xrfilt27 nf26 nf27 vss sky130_fd_pr__res_high_po_0p35 l=20
+xrfilt28 nf27 nf28 vss sky130_fd_pr__res_high_po_0p35 l=20
+xrfilt29 nf28 nf29 vss sky130_fd_pr__res_high_po_0p35 l=20
+xrfilt30 nf29 nf30 vss sky130_fd_pr__res_high_po_0p35 l=20
+xrfilt31 nf30 nf31 vss sky130_fd_pr__res_high_po_0p35 l=20
+xrfilt32 nf31 nf32 vss sky130_fd_pr__res_high_po_0p35 l=20
+xrfilt33 nf32 nf33 vss sky130_fd_pr__res_high_po_0p35 l=20
+xrfilt34 nf33 nf34 vss sky130_fd_pr__res_high_po_0p35 l=20
+xrfilt35 nf34 nf35 vss sky130_fd_pr__res_high_po_0p35 l=20
+xrfilt36 nf35 nf36 vss sky130_fd_pr__res_high_po_0p35 l=20
+xrfilt37 nf36 nf37 vss sky130_fd_pr__res_high_po_0p35 l=20
+xrfilt38 nf37 nf38 vss sky130_fd_pr__res_high_po_0p35 l=20
+xrfilt39 nf38 nf39 vss sky130_fd_pr__res_high_po_0p35 l=20
+xrfilt40 nf39 nbias_f vss sky130_fd_pr__res_high_po_0p35 l=20
+xcfilt1 nbias_f vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+xcfilt2 nbias_f vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+xcfilt3 nbias_f vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+mnpre nbias pre nbias_f vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; bypass while the loop is held
+mnoff nbias_f en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; empties the filter within the power-down settling time
 
 * degenerated control device with ceiling clamp
 mnctrl vbp vctrl cs vss sky130_fd_pr__nfet_01v8_lvt w=18.0 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; low threshold, starts conducting near 0.5 V
@@ -12,7 +61,7 @@ xrdega cs cl vss sky130_fd_pr__res_high_po_0p35 l=1.68 ; four in parallel, about
 xrdegb cs cl vss sky130_fd_pr__res_high_po_0p35 l=1.68 ; second of four
 xrdegc cs cl vss sky130_fd_pr__res_high_po_0p35 l=1.68 ; third of four
 xrdegd cs cl vss sky130_fd_pr__res_high_po_0p35 l=1.68 ; fourth of four
-mnclamp cl nbias vss vss sky130_fd_pr__nfet_01v8 w=17.3 l=0.65 ad=5.017 as=5.017 pd=35.18 ps=35.18 ; short channel for about 13x iref in the four fingers that fit above the rail, keeps ff_cold under 1.2 GHz
+mnclamp cl nbias_f vss vss sky130_fd_pr__nfet_01v8 w=17.3 l=0.65 ad=5.017 as=5.017 pd=35.18 ps=35.18 ; short channel for about 13x iref in the four fingers that fit above the rail, keeps ff_cold under 1.2 GHz
 
 * starving current mirrors
 mpsum vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=98 l=0.5 ad=28.42 as=28.42 pd=196.6 ps=196.6 ; low overdrive leaves the stage stack headroom at 1.62 V

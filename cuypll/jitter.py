@@ -38,7 +38,6 @@ GAMMA = 1.0
 REFERENCE_EDGE = 200e-12
 REFERENCE_LOAD = 5e-15
 
-TRANSIENT_ENABLE = 1e-9
 TRANSIENT_STEP = 12e-12
 TRANSIENT_FROM = 20e-9
 TRANSIENT_STOP = 40e-9
@@ -49,6 +48,9 @@ BIAS_GATE = re.compile(r"^bias_gate (\S+)\s*$", re.MULTILINE)
 BIAS_RUNNING = 0.4
 FAILURE = re.compile(r"(?i)\berror\b|singular|timestep too small|klu")
 HIGH_VOLTAGE = re.compile(r"(?i)g5v0d10v5")
+# a device's own total: a MOSFET's vector without a part suffix, a resistor's body and head without theirs
+DEVICE_VECTOR = re.compile(r"^onoise[._][mr]\.(.+?)\.(?:msky130_fd_pr__\w+|x0\.r(?:body|head))$")
+SPECTRA = "jitter_spectra.csv"
 
 
 # spectra and integration
@@ -257,7 +259,8 @@ def vco_copies(text):
     ring's power, and one with the ring switches left out, every stage supply node joined to a port
     (starve_p, starve_n) and the ring nodes joined to ring_hold, for the control path's noise.
 
-    Returns (text, names of the degeneration resistors, stage supply nets on the pmos side, on the nmos side)."""
+    Returns (text, names of the degeneration resistors, names of the other resistors, stage supply nets on the
+    pmos side, on the nmos side). The other resistors are the floor and clamp bias filter's."""
     ports, body = probe.subckt_body(text, CELL)
     starving, supply_p, supply_n, switches, ring = ring_nets(body)
 
@@ -274,17 +277,20 @@ def vco_copies(text):
     nets |= {net: "ring_hold" for net in ring}
     held = [rename(line, nets) for index, line in enumerate(body) if index not in switches]
 
-    resistors = []
+    resistors, others = [], []
     for line in body:
         words = probe.split_comment(line)[0].split()
-        if len(words) > 4 and "res_high_po" in words[4].lower() and {words[1].lower(), words[2].lower()} == {"cs", "cl"}:
-            resistors.append(words[0].lower())
+        if len(words) > 4 and "res_high_po" in words[4].lower():
+            degeneration = {words[1].lower(), words[2].lower()} == {"cs", "cl"}
+            (resistors if degeneration else others).append(words[0].lower())
     if not resistors:
         raise measure.MeasureError("no res_high_po degeneration resistor between cs and cl in the vco")
+    if not others:
+        raise measure.MeasureError("no res_high_po resistor of the bias filter in the vco")
 
     copies = [f".subckt {RING_POWER} " + " ".join(ports + ["vdd_ring"]), *powered, ".ends",
               f".subckt {HELD} " + " ".join(ports + ["starve_p", "starve_n", "ring_hold"]), *held, ".ends"]
-    return "\n".join(copies) + "\n", resistors, supply_p, supply_n
+    return "\n".join(copies) + "\n", resistors, others, supply_p, supply_n
 
 
 def bias_nodeset(vdd, instance="xbias"):
@@ -303,12 +309,12 @@ def ring_deck(header, cells, copies, control, supply_p, supply_n):
 .include {copies}
 vsupply vdd 0 {{vdd}}
 vring vdd vdd_ring 0
-venable enable 0 pwl(0 0 {TRANSIENT_ENABLE:.4g} 0 {TRANSIENT_ENABLE + 0.2e-9:.4g} {{vdd}})
+venable enable 0 {{vdd}}
 xbias vdd idle_cp iref idle_pre ok vdd 0 bias
 rcp vdd idle_cp 1
 rpre vdd idle_pre 1
 vcontrol control 0 {control:.6f}
-xvco control iref enable osc clk vdd 0 vdd_ring {RING_POWER}
+xvco control iref enable 0 osc clk vdd 0 vdd_ring {RING_POWER}
 cload clk 0 100f
 xprescaler osc enable d2 d2b vdd 0 prescaler
 xdivider d2 q_b vdd 0 0 vdd vdd q q_b sky130_fd_sc_hd__dfrbp_1
@@ -318,6 +324,7 @@ cw_osc osc 0 5f
 cw_clk clk 0 5f
 cw_d2 d2 0 5f
 cw_d2b d2b 0 5f
+.ic v(osc)=0
 .tran {TRANSIENT_STEP:.3g} {TRANSIENT_STOP:.4g}
 .control
 set wr_singlescale
@@ -342,7 +349,7 @@ xbias en idle_cp iref idle_pre ok vdd 0 bias
 rcp vdd idle_cp 1
 rpre vdd idle_pre 1
 vcontrol control 0 dc {control:.6f} ac 1
-xvco control iref en osc clk vdd 0 starve_p starve_n ring_hold {HELD}
+xvco control iref en 0 osc clk vdd 0 starve_p starve_n ring_hold {HELD}
 cload clk 0 100f
 vsense_p starve_p hold_p 0
 vhold_p hold_p 0 {supply_p:.6f}
@@ -441,20 +448,26 @@ def ring_figures(folder, vdd, supply_p, supply_n):
     return frequency, power, float(level_p), float(level_n)
 
 
-def control_noise(folder, resistors, instance="xvco"):
-    """Frequency, the control path's noise referred to the control (V^2/Hz), the part of it from the
-    degeneration resistors, and the transconductance (A/V) at the lowest frequency.
-
-    The output is the mean of the two starving currents. Dividing by the transconductance from the ac run
-    refers it to the control input, which must agree with ngspice's own input-referred spectrum."""
-    path = folder / "control_noise.txt"
-    header = path.read_text(errors="replace").split("\n", 1)[0].lower().split() if path.is_file() else []
+def resistor_vectors(header, resistors, instance, path):
     parts = [name for name in header for resistor in resistors
              if name.startswith(f"onoise_r.{instance}.{resistor}.") and not name.endswith(("_thermal", "_1overf"))]
     missing = [resistor for resistor in resistors if not any(f".{instance}.{resistor}." in name for name in parts)]
     if missing:
         raise measure.MeasureError(f"{path}: no noise vector of the resistors {missing}")
-    data = read_noise(path, ["onoise_spectrum", "inoise_spectrum"] + parts)
+    return parts
+
+
+def control_noise(folder, groups, instance="xvco"):
+    """Frequency, the control path's noise referred to the control (V^2/Hz), the part of it from each named
+    group of resistors ({name: [instances]}), and the transconductance (A/V) at each frequency.
+
+    The output is the mean of the two starving currents. Dividing by the transconductance from the ac run
+    refers it to the control input, which must agree with ngspice's own input-referred spectrum. Every
+    group must make noise, so that a silent resistor model is caught."""
+    path = folder / "control_noise.txt"
+    header = path.read_text(errors="replace").split("\n", 1)[0].lower().split() if path.is_file() else []
+    vectors = {name: resistor_vectors(header, resistors, instance, path) for name, resistors in groups.items()}
+    data = read_noise(path, ["onoise_spectrum", "inoise_spectrum"] + [name for names in vectors.values() for name in names])
     frequency = data["frequency"]
     try:
         gain = waves.read(folder / "gain.txt", ["gain_re", "gain_im"])
@@ -471,10 +484,65 @@ def control_noise(folder, resistors, instance="xvco"):
     own = data["inoise_spectrum"] ** 2
     if np.max(np.abs(total / own - 1)) > 0.02:
         raise measure.MeasureError("the control path's noise referred by the ac gain disagrees with ngspice's")
-    resistor = sum(data[name] ** 2 for name in parts) / transconductance ** 2
-    if not np.any(resistor > 0):
-        raise measure.MeasureError("the res_high_po degeneration resistors read no noise")
-    return frequency, total, resistor, float(transconductance[0])
+    parts = {}
+    for group, names in vectors.items():
+        parts[group] = sum(data[name] ** 2 for name in names) / transconductance ** 2
+        if not np.any(parts[group] > 0):
+            raise measure.MeasureError(f"the res_high_po resistors of the {group} read no noise")
+    return frequency, total, parts, transconductance
+
+
+def write_spectra(path, frequency, spectra):
+    """The output phase densities (rad^2/Hz, single-sided) that the estimate integrates, one column a source."""
+    names = list(spectra)
+    rows = np.column_stack([frequency] + [spectra[name] for name in names] + [sum(spectra.values())])
+    header = ",".join(["frequency_hz"] + names + ["total"])
+    np.savetxt(path, rows, delimiter=",", header=header, comments="", fmt="%.6e")
+
+
+def read_spectra(path):
+    """{column: values} of a spectra file, every column finite, not negative and as long as the frequencies."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise measure.MeasureError(f"no spectra: {error}") from None
+    if len(lines) < 3:
+        raise measure.MeasureError(f"{path}: fewer than two rows")
+    names = lines[0].split(",")
+    if names[0] != "frequency_hz" or "total" not in names:
+        raise measure.MeasureError(f"{path}: the header is {lines[0]!r}")
+    try:
+        rows = np.array([[float(value) for value in line.split(",")] for line in lines[1:]], float)
+    except ValueError:
+        raise measure.MeasureError(f"{path}: an unreadable row") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise measure.MeasureError(f"{path}: rows of unequal length")
+    columns = {name: rows[:, index] for index, name in enumerate(names)}
+    if np.any(np.diff(columns["frequency_hz"]) <= 0):
+        raise measure.MeasureError(f"{path}: frequencies are not rising")
+    for name in names[1:]:
+        check_spectrum(columns[name], f"{path}: {name}")
+    return columns
+
+
+def device_shares(folder, frequency, transconductance, weight):
+    """Each device's share of the control path's noise, weighted over frequency by weight (the phase density
+    that a unit control density gives at the output), largest first, as (instance path, fraction)."""
+    path = folder / "control_noise.txt"
+    header = path.read_text(errors="replace").split("\n", 1)[0].lower().split()
+    devices = {}
+    for name in header:
+        found = DEVICE_VECTOR.match(name)
+        if found:
+            devices.setdefault(found.group(1), []).append(name)
+    if not devices:
+        raise measure.MeasureError(f"{path}: no noise vector of any device")
+    data = read_noise(path, ["onoise_spectrum"] + [name for names in devices.values() for name in names])
+    scale = weight / transconductance ** 2
+    total = integrate(frequency, data["onoise_spectrum"] ** 2 * scale)
+    shares = {device: integrate(frequency, sum(data[name] ** 2 for name in names) * scale) / total
+              for device, names in devices.items()}
+    return sorted(shares.items(), key=lambda item: -item[1])
 
 
 def pump_noise(folder):
@@ -507,7 +575,7 @@ def estimate(header, cells, folder, vdd, parameters, loop):
     if not 0 < duty < 1:
         raise measure.MeasureError(f"the common pulse of {parameters['pfd_reset']} s is no part of a reference period")
 
-    copies_text, resistors, supply_p, supply_n = vco_copies(text)
+    copies_text, resistors, filters, supply_p, supply_n = vco_copies(text)
     copies = folder / "vco_copies.spice"
     copies.write_text(copies_text)
 
@@ -520,7 +588,8 @@ def estimate(header, cells, folder, vdd, parameters, loop):
     # control path and pump
     log = run_ngspice(folder, "control_noise", held_deck(header, cells, copies, control, vdd, level_p, level_n))
     check_bias(log, "control_noise")
-    frequency, control_density, resistor_density, transconductance = control_noise(folder, resistors)
+    frequency, control_density, resistor_parts, transconductance = control_noise(
+        folder, {"degeneration": resistors, "bias filter": filters})
     log = run_ngspice(folder, "pump_noise", pump_deck(header, cells, control, vdd))
     check_bias(log, "pump_noise")
     pump_frequency, pump_density = pump_noise(folder)
@@ -542,8 +611,15 @@ def estimate(header, cells, folder, vdd, parameters, loop):
         "pump": pump_to_reference(at_grid(pump_frequency, pump_density), duty, loop.pump) * reference_shape,
         "reference": np.full_like(grid, reference_phase(vdd, temperature, loop.reference)) * reference_shape,
     }
-    resistor_phase = control_to_phase(grid, at_grid(frequency, resistor_density), loop.kvco) * vco_shape
+    resistor_jitter = {name: integrate(grid, control_to_phase(grid, at_grid(frequency, density), loop.kvco) * vco_shape)
+                       for name, density in resistor_parts.items()}
     parts = {name: integrate(grid, density) for name, density in spectra.items()}
+    write_spectra(folder / SPECTRA, grid, spectra)
+
+    weight = power_interpolate(grid, control_to_phase(grid, 1.0, loop.kvco) * vco_shape, frequency)
+    inside = (frequency >= grid[0]) & (frequency <= grid[-1])
+    shares = device_shares(folder, frequency[inside], transconductance[inside], weight[inside])
+    print("control path, largest devices: " + ", ".join(f"{device} {100 * share:.1f}%" for device, share in shares[:6]))
     total = sum(parts.values())
     scale = 1e12 / (2 * np.pi * OUTPUT_HZ)
     ended = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -559,10 +635,12 @@ def estimate(header, cells, folder, vdd, parameters, loop):
         "pump_jitter_ps": np.sqrt(parts["pump"]) * scale,
         "filter_jitter_ps": np.sqrt(parts["filter"]) * scale,
         "reference_jitter_ps": np.sqrt(parts["reference"]) * scale,
-        "resistor_noise_pct": 100 * integrate(grid, resistor_phase) / parts["vco_control"],
+        "resistor_noise_pct": 100 * resistor_jitter["degeneration"] / parts["vco_control"],
+        "bias_filter_noise_pct": 100 * resistor_jitter["bias filter"] / parts["vco_control"],
+        "largest_device_pct": 100 * shares[0][1],
         "vco_noise_1mhz_dbc": 10 * np.log10(float(free_running) / 2),
         "ring_freq_mhz": ring_hz / 1e6,
         "ring_power_uw": ring_power * 1e6,
-        "control_gm_ua_per_v": transconductance * 1e6,
+        "control_gm_ua_per_v": transconductance[0] * 1e6,
         "noise_cpu_s": cpu,
     }

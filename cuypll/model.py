@@ -147,11 +147,9 @@ def main():
     bench.report("lock_time_half_step_us", half * 1e6)
     bench.report("step_change_pct", abs(half - locked) / locked * 100)
 
-    # the jitter row is held at typical only
-    if bench.corner_value("corner") == "tt":
-        print("jitter: an estimate from .noise and the ring's closed form; ngspice has no periodic noise analysis")
-        for name, value in jitter.estimate(header, cells, folder, vdd, parameters, linear).items():
-            bench.report(name, value)
+    print("jitter: an estimate from .noise and the ring's closed form; ngspice has no periodic noise analysis")
+    for name, value in jitter.estimate(header, cells, folder, vdd, parameters, linear).items():
+        bench.report(name, value)
 
     found = loop.margins(linear)
     bench.report("phase_margin_deg", found["phase_margin_deg"])

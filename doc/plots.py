@@ -1,10 +1,12 @@
-"""Draws the datasheet's curves from bench runs: python3 doc/plots.py RUN_DIR MODEL_DIR.
+"""Draws the datasheet's curves from bench runs: python3 doc/plots.py RUN_DIR MODEL_DIR, or only the phase
+noise with python3 doc/plots.py noise MODEL_DIR.
 
 RUN_DIR is the output folder of a sign-off run of signoff/cuypll.toml (build/signoff/cuypll), whose
 spec/vco/CORNER folders hold the VCO sweeps and spec/acquire/tt/acquire.txt the acquisition on
 transistors. MODEL_DIR is the output folder of the model bench at every corner (make model-parameters),
 whose spec/model/CORNER/parameters.json hold the block parameters. The acquisition of the model is run
-here from model/parameters/tt.txt. The PNG files in doc/img are written by this script.
+here from model/parameters/tt.txt. The phase noise comes from spec/model/tt/jitter_spectra.csv, the spectra
+that the model bench's jitter estimate integrates. The PNG files in doc/img are written by this script.
 """
 
 import json
@@ -19,7 +21,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from cuypll import loop, measure, model, waves  # noqa: E402
+from cuypll import jitter, loop, measure, model, waves  # noqa: E402
 
 OUT = Path(__file__).resolve().parent / "img"
 ROOT = Path(__file__).resolve().parent.parent
@@ -131,7 +133,39 @@ def open_loop(blocks):
     finish(figure, (upper, lower), "open_loop.png")
 
 
+NOISE_LABELS = {"vco_control": "VCO control path", "vco_ring": "ring", "filter": "filter resistor",
+                "pump": "pump", "reference": "reference", "total": "total"}
+
+
+def phase_noise(folder):
+    try:
+        columns = jitter.read_spectra(folder / "spec/model/tt" / jitter.SPECTRA)
+    except measure.MeasureError as error:
+        sys.exit(str(error))
+    missing = set(NOISE_LABELS) - set(columns)
+    if missing:
+        sys.exit(f"the spectra hold no {sorted(missing)}")
+    frequency = columns["frequency_hz"]
+    figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=110)
+    for name, label in NOISE_LABELS.items():
+        # single-sideband L(f) is half the single-sided phase density
+        level = 10 * np.log10(np.maximum(columns[name], 1e-30) / 2)
+        style = {"color": "black", "linewidth": 1.6} if name == "total" else {"linewidth": 1.0}
+        axes.semilogx(frequency, level, label=label, **style)
+    picoseconds = jitter.jitter_ps(frequency, columns["total"], high=frequency[-1])
+    axes.set_ylim(-160, -60)
+    axes.set_xlabel("offset from 640 MHz (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_title(f"estimate at tt from .noise shaped by the model's loop, {picoseconds:.1f} ps rms", fontsize=8)
+    axes.legend(fontsize=7)
+    finish(figure, axes, "phase_noise.png")
+
+
 if __name__ == "__main__":
+    if len(sys.argv) == 3 and sys.argv[1] == "noise":
+        OUT.mkdir(exist_ok=True)
+        phase_noise(Path(sys.argv[2]))
+        sys.exit(0)
     if len(sys.argv) != 3:
         sys.exit(__doc__)
     OUT.mkdir(exist_ok=True)
@@ -141,3 +175,4 @@ if __name__ == "__main__":
     acquisition(run / "spec/acquire/tt/acquire.txt")
     pump(blocks)
     open_loop(blocks)
+    phase_noise(models)

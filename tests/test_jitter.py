@@ -6,6 +6,8 @@ from cuypll.measure import MeasureError
 
 FREQUENCY = np.geomspace(1e4, 5e6, 55)
 RESISTORS = ["xrdega", "xrdegb"]
+FILTERS = ["xrfilt1"]
+GROUPS = {"degeneration": RESISTORS, "bias filter": FILTERS}
 
 
 def write_noise(path, columns, cut=False):
@@ -16,13 +18,15 @@ def write_noise(path, columns, cut=False):
     return path
 
 
-def control_files(folder, resistor=1e-9, gain=2e-3):
+def control_files(folder, resistor=1e-9, gain=2e-3, filter_resistor=2e-9):
     """A noise file as ngspice writes it with per-device vectors, and the ac gain beside it."""
     device = 3e-9 * np.sqrt(1e5 / FREQUENCY) + 1e-9
-    parts = {f"onoise_r.xvco.{name}.x0.rbody": np.full_like(FREQUENCY, resistor) for name in RESISTORS}
-    parts |= {f"onoise_r.xvco.{name}.x0.rbody_thermal": np.full_like(FREQUENCY, resistor) for name in RESISTORS}
+    levels = {name: resistor for name in RESISTORS} | {name: filter_resistor for name in FILTERS}
+    parts = {f"onoise_r.xvco.{name}.x0.rbody": np.full_like(FREQUENCY, level) for name, level in levels.items()}
+    parts |= {f"onoise_r.xvco.{name}.x0.rbody_thermal": np.full_like(FREQUENCY, level) for name, level in levels.items()}
     total = np.sqrt(device**2 + sum(value**2 for name, value in parts.items() if name.endswith("rbody")))
-    columns = {"frequency": FREQUENCY, "inoise_spectrum": total / gain, "onoise.m.xvco.x58.msky130_fd_pr__nfet_01v8": device}
+    columns = {"frequency": FREQUENCY, "inoise_spectrum": total / gain, "onoise.m.xvco.x58.msky130_fd_pr__nfet_01v8": device,
+               "onoise.m.xvco.x58.msky130_fd_pr__nfet_01v8.1overf": device}
     columns |= parts | {"onoise_spectrum": total}
     write_noise(folder / "control_noise.txt", columns)
     write_noise(folder / "gain.txt", {"frequency": FREQUENCY, "gain_re": np.full_like(FREQUENCY, gain),
@@ -95,24 +99,65 @@ def test_a_noise_file_is_read_with_every_vector(tmp_path):
     assert np.allclose(data["frequency"], FREQUENCY, rtol=1e-9)
 
 
-def test_the_control_path_is_referred_by_the_ac_gain_with_the_resistor_share(tmp_path):
+def test_the_control_path_is_referred_by_the_ac_gain_with_the_resistor_shares(tmp_path):
     total, _ = control_files(tmp_path)
-    frequency, density, resistor, gain = jitter.control_noise(tmp_path, RESISTORS)
-    assert gain == pytest.approx(2e-3)
+    frequency, density, parts, gain = jitter.control_noise(tmp_path, GROUPS)
+    assert np.allclose(gain, 2e-3)
     assert np.allclose(density, total**2 / 4e-6, rtol=1e-6)
-    assert np.allclose(resistor, 2 * 1e-18 / 4e-6, rtol=1e-6)
+    assert np.allclose(parts["degeneration"], 2 * 1e-18 / 4e-6, rtol=1e-6)
+    assert np.allclose(parts["bias filter"], 4e-18 / 4e-6, rtol=1e-6)
 
 
-def test_silent_resistors_fail(tmp_path):
-    control_files(tmp_path, resistor=0.0)
+@pytest.mark.parametrize("levels", [{"resistor": 0.0}, {"filter_resistor": 0.0}])
+def test_silent_resistors_fail(tmp_path, levels):
+    control_files(tmp_path, **levels)
     with pytest.raises(MeasureError, match="no noise"):
-        jitter.control_noise(tmp_path, RESISTORS)
+        jitter.control_noise(tmp_path, GROUPS)
 
 
 def test_a_missing_resistor_vector_fails(tmp_path):
     control_files(tmp_path)
     with pytest.raises(MeasureError, match="xrdegc"):
-        jitter.control_noise(tmp_path, RESISTORS + ["xrdegc"])
+        jitter.control_noise(tmp_path, {"degeneration": RESISTORS + ["xrdegc"]})
+
+
+def test_device_shares_sum_the_parts_of_each_device_and_put_the_largest_first(tmp_path):
+    total, device = control_files(tmp_path)
+    weight = 1 / FREQUENCY**2
+    shares = dict(jitter.device_shares(tmp_path, FREQUENCY, np.full_like(FREQUENCY, 2e-3), weight))
+    assert list(shares)[0] == "xvco.x58"
+    expected = jitter.integrate(FREQUENCY, device**2 * weight) / jitter.integrate(FREQUENCY, total**2 * weight)
+    assert shares["xvco.x58"] == pytest.approx(expected, rel=1e-9)
+    assert sum(shares.values()) == pytest.approx(1.0, rel=1e-3)
+
+
+def test_device_shares_order_does_not_follow_the_file(tmp_path):
+    control_files(tmp_path, resistor=1e-7)
+    shares = jitter.device_shares(tmp_path, FREQUENCY, np.full_like(FREQUENCY, 2e-3), np.ones_like(FREQUENCY))
+    assert [device for device, _ in shares[:2]] == ["xvco.xrdega", "xvco.xrdegb"]
+    assert shares[0][1] == pytest.approx(shares[1][1])
+    assert shares[-1][0] in ("xvco.x58", "xvco.xrfilt1")
+
+
+# spectra file
+
+def test_the_spectra_file_reads_back_with_its_total(tmp_path):
+    spectra = {"vco_control": 1e-10 / FREQUENCY, "pump": np.full_like(FREQUENCY, 1e-15)}
+    jitter.write_spectra(tmp_path / "spectra.csv", FREQUENCY, spectra)
+    columns = jitter.read_spectra(tmp_path / "spectra.csv")
+    assert np.allclose(columns["frequency_hz"], FREQUENCY, rtol=1e-6)
+    assert np.allclose(columns["total"], spectra["vco_control"] + spectra["pump"], rtol=1e-6)
+
+
+def test_a_garbled_or_missing_spectra_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        jitter.read_spectra(tmp_path / "spectra.csv")
+    jitter.write_spectra(tmp_path / "spectra.csv", FREQUENCY, {"pump": np.full_like(FREQUENCY, 1e-15)})
+    lines = (tmp_path / "spectra.csv").read_text().splitlines()
+    lines[5] = lines[5].replace("e", "x", 1)
+    (tmp_path / "spectra.csv").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="unreadable"):
+        jitter.read_spectra(tmp_path / "spectra.csv")
 
 
 def test_a_gain_that_disagrees_with_the_input_referred_spectrum_fails(tmp_path):
@@ -120,7 +165,7 @@ def test_a_gain_that_disagrees_with_the_input_referred_spectrum_fails(tmp_path):
     write_noise(tmp_path / "gain.txt", {"frequency": FREQUENCY, "gain_re": np.full_like(FREQUENCY, 4e-3),
                                         "gain_im": np.zeros_like(FREQUENCY)})
     with pytest.raises(MeasureError, match="disagrees"):
-        jitter.control_noise(tmp_path, RESISTORS)
+        jitter.control_noise(tmp_path, GROUPS)
 
 
 def test_a_truncated_noise_file_fails(tmp_path):
@@ -166,8 +211,9 @@ def test_a_log_without_the_sparse_solver_or_with_an_error_fails(tmp_path, text):
 
 def test_the_copies_find_the_ring_and_the_degeneration_from_the_schematic():
     text = netlist.as_subcircuits((netlist.ROOT / "spice/vco.spice").read_text())
-    copies, resistors, supply_p, supply_n = jitter.vco_copies(text)
+    copies, resistors, filters, supply_p, supply_n = jitter.vco_copies(text)
     assert sorted(resistors) == ["xrdega", "xrdegb", "xrdegc", "xrdegd"]
+    assert len(filters) == 40 and "xrfilt1" in filters
     assert supply_p == {f"p{stage}" for stage in range(1, 6)}
     assert supply_n == {f"n{stage}" for stage in range(1, 6)}
 

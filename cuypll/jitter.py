@@ -525,16 +525,34 @@ def read_spectra(path):
     return columns
 
 
-def device_shares(folder, frequency, transconductance, weight):
+def device_labels(text, instance="xvco"):
+    """{instance path: label} for the vco's devices, one label for the fingers of one extracted device (same
+    model and nets) and one for each group of resistors."""
+    _, body = probe.subckt_body(text, CELL)
+    labels = {}
+    for _, words in mosfets(body):
+        drain, source = sorted((words[1], words[3]))
+        labels[f"{instance}.{words[0]}"] = f"{instance} {words[5].split('__')[-1]} gate {words[2]}, {drain} to {source}"
+    for line in body:
+        words = probe.split_comment(line)[0].split()
+        if len(words) > 4 and "res_high_po" in words[4].lower():
+            degeneration = {words[1].lower(), words[2].lower()} == {"cs", "cl"}
+            labels[f"{instance}.{words[0].lower()}"] = f"{instance} {'degeneration' if degeneration else 'bias filter'} resistors"
+    return labels
+
+
+def device_shares(folder, frequency, transconductance, weight, labels=None):
     """Each device's share of the control path's noise, weighted over frequency by weight (the phase density
-    that a unit control density gives at the output), largest first, as (instance path, fraction)."""
+    that a unit control density gives at the output), largest first, as (instance path or its label,
+    fraction). Devices that share a label are summed."""
     path = folder / "control_noise.txt"
     header = path.read_text(errors="replace").split("\n", 1)[0].lower().split()
+    labels = labels or {}
     devices = {}
     for name in header:
         found = DEVICE_VECTOR.match(name)
         if found:
-            devices.setdefault(found.group(1), []).append(name)
+            devices.setdefault(labels.get(found.group(1), found.group(1)), []).append(name)
     if not devices:
         raise measure.MeasureError(f"{path}: no noise vector of any device")
     data = read_noise(path, ["onoise_spectrum"] + [name for names in devices.values() for name in names])
@@ -618,7 +636,7 @@ def estimate(header, cells, folder, vdd, parameters, loop):
 
     weight = power_interpolate(grid, control_to_phase(grid, 1.0, loop.kvco) * vco_shape, frequency)
     inside = (frequency >= grid[0]) & (frequency <= grid[-1])
-    shares = device_shares(folder, frequency[inside], transconductance[inside], weight[inside])
+    shares = device_shares(folder, frequency[inside], transconductance[inside], weight[inside], device_labels(text))
     print("control path, largest devices: " + ", ".join(f"{device} {100 * share:.1f}%" for device, share in shares[:6]))
     total = sum(parts.values())
     scale = 1e12 / (2 * np.pi * OUTPUT_HZ)

@@ -150,7 +150,7 @@ def phase_noise(folder):
     for name, label in NOISE_LABELS.items():
         # single-sideband L(f) is half the single-sided phase density
         level = 10 * np.log10(np.maximum(columns[name], 1e-30) / 2)
-        style = {"color": "black", "linewidth": 1.6} if name == "total" else {"linewidth": 1.0}
+        style = {"color": "black", "linewidth": 1.2, "linestyle": "--"} if name == "total" else {"linewidth": 1.2}
         axes.semilogx(frequency, level, label=label, **style)
     picoseconds = jitter.jitter_ps(frequency, columns["total"], high=frequency[-1])
     axes.set_ylim(-160, -60)

@@ -139,6 +139,21 @@ def test_device_shares_order_does_not_follow_the_file(tmp_path):
     assert shares[-1][0] in ("xvco.x58", "xvco.xrfilt1")
 
 
+def test_fingers_of_one_device_are_summed_under_one_label(tmp_path):
+    control_files(tmp_path, resistor=1e-7)
+    labels = {"xvco.xrdega": "degeneration", "xvco.xrdegb": "degeneration"}
+    shares = dict(jitter.device_shares(tmp_path, FREQUENCY, np.full_like(FREQUENCY, 2e-3), np.ones_like(FREQUENCY), labels))
+    alone = dict(jitter.device_shares(tmp_path, FREQUENCY, np.full_like(FREQUENCY, 2e-3), np.ones_like(FREQUENCY)))
+    assert shares["degeneration"] == pytest.approx(alone["xvco.xrdega"] + alone["xvco.xrdegb"], rel=1e-9)
+
+
+def test_labels_of_the_schematic_join_the_filter_resistors():
+    text = netlist.as_subcircuits((netlist.ROOT / "spice/vco.spice").read_text())
+    labels = jitter.device_labels(text)
+    assert labels["xvco.xrfilt1"] == labels["xvco.xrfilt40"] == "xvco bias filter resistors"
+    assert labels["xvco.xmnfloor"] == "xvco nfet_01v8 gate nbias_f, vbp to vss"
+
+
 # spectra file
 
 def test_the_spectra_file_reads_back_with_its_total(tmp_path):

@@ -7,16 +7,16 @@ xbias vdd vdd iref_vco iref_pre bias_ok vdd 0 bias
 * precharge supply through its own sense source
 vsense vdd vdd_pre 0
 
-* pre for four reference periods with the vco running, as in the loop, because the vco's floor and
-* clamp bias filter starts discharged and settles through the bypass that pre closes
+* pre for four reference periods with the vco running and held in reset, as in the loop, where the
+* vco's floor and clamp bias filter has settled through its bypass by the end of pre
 vpre pre_src 0 pwl(0 0 1n 0 1.2n {vdd} 401n {vdd} 401.2n 0)
 rpre pre_src pre 50
-ven en_src 0 pwl(0 0 1n 0 1.2n {vdd})
+ven en_src 0 {vdd}
 ren en_src en 50
 
 xprecharge iref_pre pre vctrl vc1 vdd_pre 0 precharge
 xlpf vctrl vc1 0 lpf
-xvco vctrl iref_vco en pre osc clk_out vdd 0 vco
+xvco vctrl iref_vco en 0 osc clk_out vdd 0 vco
 xprescaler osc en d2 d2_b vdd 0 prescaler
 xdiv32 d2 rst_b fb vdd 0 div32
 

@@ -10,7 +10,7 @@ xbias vdd vdd iref vdd bias_ok vdd 0 bias
 vctl ctl_src 0 dc 0
 rctl ctl_src vctrl 50
 
-xvco vctrl iref en 0 osc clk_out vdd 0 vco
+xvco vctrl iref en vdd osc clk_out vdd 0 vco
 xpre osc en d2 d2_b vdd 0 prescaler
 
 * the divider's first two stages; the later ones do not reach the ring

@@ -414,7 +414,7 @@ def precharge_deck(header, cells):
         "renable enable_source en 50",
         "xprecharge iref_pre pre vctrl vc1 vdd 0 precharge",
         "xlpf vctrl vc1 0 lpf",
-        "xvco vctrl iref_vco en pre osc clk_out vdd 0 vco",
+        "xvco vctrl iref_vco en 0 osc clk_out vdd 0 vco",
         "xprescaler osc en d2 d2_b vdd 0 prescaler",
         "xdiv32 d2 rst_b fb vdd 0 div32",
         "vreset reset_source 0 pwl(0 0 1n 0 1.1n {vdd})", "rreset reset_source rst_b 50",

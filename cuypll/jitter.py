@@ -314,7 +314,7 @@ xbias vdd idle_cp iref idle_pre ok vdd 0 bias
 rcp vdd idle_cp 1
 rpre vdd idle_pre 1
 vcontrol control 0 {control:.6f}
-xvco control iref enable 0 osc clk vdd 0 vdd_ring {RING_POWER}
+xvco control iref enable vdd osc clk vdd 0 vdd_ring {RING_POWER}
 cload clk 0 100f
 xprescaler osc enable d2 d2b vdd 0 prescaler
 xdivider d2 q_b vdd 0 0 vdd vdd q q_b sky130_fd_sc_hd__dfrbp_1
@@ -349,7 +349,7 @@ xbias en idle_cp iref idle_pre ok vdd 0 bias
 rcp vdd idle_cp 1
 rpre vdd idle_pre 1
 vcontrol control 0 dc {control:.6f} ac 1
-xvco control iref en 0 osc clk vdd 0 starve_p starve_n ring_hold {HELD}
+xvco control iref en vdd osc clk vdd 0 starve_p starve_n ring_hold {HELD}
 cload clk 0 100f
 vsense_p starve_p hold_p 0
 vhold_p hold_p 0 {supply_p:.6f}

@@ -150,7 +150,7 @@ def vco_copy(index, control, load="flop"):
         f"rcp{index} vdd idle_cp{index} 1",
         f"rpre{index} vdd idle_pre{index} 1",
         f"vcontrol{index} control{index} 0 {control:.6f}",
-        f"xvco{index} control{index} iref{index} enable 0 osc{index} clk{index} vdd 0 vco",
+        f"xvco{index} control{index} iref{index} enable vdd osc{index} clk{index} vdd 0 vco",
         f"cload{index} clk{index} 0 100f",
     ]
     nets = ["control", "iref", "osc", "clk"]

@@ -486,20 +486,28 @@ hm3 $x_first $x_return $y_return
 via2 $x_return $y_return
 vm2 $x_return $y_return $y_vbn
 
-# bypass switch, gate at the bottom to the pre port
-device mnpre nfet_01v8 1.0 0.5 1 $x_pre $y_pre bottom
-set x_pre_f [expr {$x_pre - 0.395}]
-set x_pre_b [expr {$x_pre + 0.395}]
+# bypass switch, gate at the bottom to the rst_b port, in its own well on nbias with the tap above
+device mprst pfet_01v8_lvt 4.0 0.35 1 $x_pre $y_pre bottom
+set x_pre_f [expr {$x_pre - 0.32}]
+set x_pre_b [expr {$x_pre + 0.32}]
+rect nwell [expr {$x_pre - 1.0}] [expr {$y_pre - 2.35}] [expr {$x_pre + 1.0}] [expr {$y_pre + 3.4}]
+set y_well_tap [expr {$y_pre + 2.8}]
+rect nsd [expr {$x_pre - 0.35}] [expr {$y_well_tap - 0.17}] [expr {$x_pre + 0.5}] [expr {$y_well_tap + 0.17}]
+rect nsc [expr {$x_pre - 0.25}] [expr {$y_well_tap - 0.085}] [expr {$x_pre + 0.4}] [expr {$y_well_tap + 0.085}]
+rect locali [expr {$x_pre - 0.35}] [expr {$y_well_tap - 0.17}] [expr {$x_pre + 0.5}] [expr {$y_well_tap + 0.17}]
+rect mcon [expr {$x_pre - 0.25}] [expr {$y_well_tap - 0.085}] [expr {$x_pre + 0.4}] [expr {$y_well_tap + 0.085}]
+rect metal1 [expr {$x_pre - 0.35}] [expr {$y_well_tap - 0.16}] [expr {$x_pre_b + 0.13}] [expr {$y_well_tap + 0.16}]
+via1 $x_pre_b $y_well_tap
 via1 $x_pre_f $y_pre
 hm2 $x_drop $x_pre_f $y_pre
 via1 $x_pre_b $y_pre
-vm2 $x_pre_b $y_pre $y_vbn
+vm2 $x_pre_b $y_pre $y_well_tap
 hm2 $x_pre_b [expr {$x_nbias - 0.1}] $y_vbn
 via1 [expr {$x_nbias - 0.1}] $y_vbn
-set y_pre_gate [expr {$y_pre - 0.5 - 0.275}]
-via1 $x_pre $y_pre_gate
-vm2 $x_pre $y_pre_gate -0.5
-name pre metal2 $x_pre -0.4 4
+rect metal1 [expr {$x_pre - 0.155}] 0.74 [expr {$x_pre + 0.155}] [expr {$y_pre - 2.185}]
+via1 $x_pre 0.9
+vm2 $x_pre 0.9 -0.5
+name rst_b metal2 $x_pre -0.4 4
 
 # discharge device, gate on en_b from the enable inverter on metal 3
 device mnoff nfet_01v8 1.0 0.5 1 $x_off $y_off top

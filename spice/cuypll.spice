@@ -11,7 +11,7 @@ xprecharge iref_pre pre vctrl vc1 vdd vss precharge
 xlpf vctrl vc1 vss lpf
 
 * oscillator and divider
-xvco vctrl iref_vco en pre osc clk_out vdd vss vco
+xvco vctrl iref_vco en rst_b osc clk_out vdd vss vco
 xprescaler osc en d2 d2_b vdd vss prescaler
 xdiv32 d2 rst_div_b fb vdd vss div32
 

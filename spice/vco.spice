@@ -1,4 +1,4 @@
-.subckt vco vctrl iref en pre osc clk_out vdd vss
+.subckt vco vctrl iref en rst_b osc clk_out vdd vss
 
 * reference diode and floor bias
 mpref iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long, sets the 20 uA mirror reference
@@ -7,8 +7,8 @@ mnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.
 mnfloor vbp nbias_f vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 ; 4.25x iref, floor near 375 MHz at tt and above the prescaler range at every corner
 
 * floor and clamp bias filter, 746 kOhm and 4.1 pF, corner near 50 kHz
-* The bias block and the nbias diode made about 85% of the control path's noise. pre shorts the
-* resistor while the loop is held, so that nbias_f has settled when the loop is released.
+* The bias block and the nbias diode made about 85% of the control path's noise. The bypass shorts
+* the resistor from enable until the loop is released, so that nbias_f has settled by then.
 xrfilt1 nbias nf1 vss sky130_fd_pr__res_high_po_0p35 l=20
 xrfilt2 nf1 nf2 vss sky130_fd_pr__res_high_po_0p35 l=20
 xrfilt3 nf2 nf3 vss sky130_fd_pr__res_high_po_0p35 l=20
@@ -52,7 +52,7 @@ xrfilt40 nf39 nbias_f vss sky130_fd_pr__res_high_po_0p35 l=20
 xcfilt1 nbias_f vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 xcfilt2 nbias_f vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 xcfilt3 nbias_f vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-mnpre nbias pre nbias_f vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; bypass while the loop is held
+mprst nbias rst_b nbias_f nbias sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; bypass in reset, wide so that the nbias diode takes little of the charging current, well on nbias for the least threshold
 mnoff nbias_f en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; empties the filter within the power-down settling time
 
 * degenerated control device with ceiling clamp

@@ -123,8 +123,9 @@ row at every corner.
 
 The jitter figure is an estimate. ngspice has no periodic noise analysis, so the VCO's control path
 comes from .noise, the ring's own white noise from a closed form, and both are shaped by the
-sampled loop with the model's parameters (design notes, Jitter estimate). The model's parameters
-at each corner are in the loop model parameters page.
+sampled loop with the model's parameters (design notes, Jitter estimate). The same estimate is
+given at every corner in the project row jitter_rms_corners. The model's parameters at each corner
+are in the loop model parameters page.
 
 Curves
 ------
@@ -151,12 +152,20 @@ Curves
    Gain and phase of the sampled open loop at the five corners, from the model's parameters. The
    grey line marks -130 deg, where the margin is 50 deg.
 
+.. figure:: img/phase_noise.png
+
+   Estimated single-sideband phase noise of clk_out at tt from 10 kHz to 5 MHz, for each source and
+   in total (``model`` bench, extracted VCO). The VCO's control path and the pump come from .noise,
+   the ring, the filter resistor and the reference from closed forms, and each is shaped by the
+   sampled loop with the model's parameters. ``python3 doc/plots.py noise MODEL_DIR`` draws it from
+   the model bench's run folder, where the bench writes the spectra that it integrates.
+
 The curves are drawn by ``doc/plots.py`` from the sign-off run and the model bench run named in
 the characteristics table.
 
 .. figure:: img/vco_layout.png
 
-   The VCO as drawn, 74.1 by 28.6 um.
+   The VCO as drawn, 169.3 by 29.6 um, with the floor and clamp bias filter on the left.
 
 .. figure:: img/prescaler_layout.png
 
@@ -166,6 +175,7 @@ Limitations
 -----------
 
 The precharge lands under its window at ss_cold and at the crossings with high resistance, and the
-pump's offset misses its project limit at ff_hot with 1.62 V. The jitter estimate is six times the
-stretch goal, set by the noise of the VCO's floor and starving mirrors. Each open item is listed in
+pump's offset misses its project limit at ff_hot with 1.62 V. The jitter estimate, 28 to 31 ps over
+the corners, is about three times the stretch goal, set by the 1/f noise of the VCO's floor device
+and NMOS starving mirror. Each open item is listed in
 ``signoff/pending`` with its best figure.

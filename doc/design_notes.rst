@@ -740,6 +740,62 @@ Ring too slow with drawn wiring
 Kvco still spreads by a factor of 2.1 over the corners, lowest at ss_hot, where the top of the
 curve bends over as the stack runs out of headroom.
 
+Control path noise from the floor and clamp bias
+   The jitter estimate read 65.0 ps at tt, 64.6 ps of it from the VCO's control path, referred to
+   vctrl 760 nV/rtHz at 10 kHz and 145 nV/rtHz at 1 MHz. Each device's share of the control path
+   (its vector in the bench's .noise run, weighted by the loop's shaping) put 84% of it in the chain
+   that sets nbias: the bias block
+   (46%, of which xmn3 21% and the two iref_vco output devices 10%), the nbias diode mnbias (31%,
+   nearly all 1/f) and the reference mirror (3%). That chain is multiplied 4.25 times into the floor
+   and about 13 times into the clamp. The floor and clamp gates (nbias_f) now take nbias through
+   40 res_high_po_0p35 bars of l = 20 um in series (746 kOhm) and three MIM capacitors of 26 by
+   26 um (4.1 pF), a corner near 50 kHz against the loop's crossover of 0.57 to 1.49 MHz. No DC
+   current flows in the filter, so the tuning curve and Kvco did not move: the ``vco`` bench's
+   figures at the five corners and at the supply crossings are those of the drawing without the
+   filter to within 0.1 MHz (``signoff sim signoff/cuypll.toml vco``). The estimate fell to
+   28.5 ps at tt with 27.6 ps from the control path (``signoff sim signoff/cuypll.toml model
+   --corner tt``).
+
+Filter start-up
+   From a discharged filter, the floor and clamp would take the resistor's 3 us time constant to
+   reach their current, longer than the lock time. A bypass across the resistor is closed while the
+   sequencer holds rst_b low, from enable until the detector is released (about 510 ns at ff_hot
+   to 820 ns at ss_cold), so that the reference current charges the capacitors. A second NMOS
+   (mnoff, 1/0.5 um on en_b) empties them when en falls, because the charged floor device would
+   otherwise draw its current through the vbp pull-up for microseconds and break the power-down
+   limit 40 ns after en. The power-down current at tt reads 1.5 uA with it (``lock`` bench).
+
+Bypass on pre too slow
+   The first bypass was an NMOS of 1/0.5 um closed by pre. The ``precharge`` bench then left nbias_f
+   8.7 mV short of nbias at tt and 113 mV short at ss_cold when pre fell (``vco_filter_error_mv``),
+   and at ss_cold the ring ran too slowly for the bench to read a landing frequency. The NMOS passes
+   about 0.85 V with little overdrive at 1.62 V and -40 C, and the nbias diode takes most of the
+   reference current while the capacitors charge. The bypass is now a PMOS of 4/0.35 um (lvt) closed
+   by rst_b, wide enough that nbias sits below the diode's threshold while it charges, in its own
+   well on nbias, so that it has no body effect. On a deck of the bias and the extracted VCO, with
+   both started by en and the bypass closed, nbias_f was 0.8 mV short at 500 ns and 0.1 mV at
+   600 ns at tt, and 5.2 mV at 700 ns and 1.1 mV at 800 ns at ss_cold. The whole loop with the
+   pre-driven bypass had locked at tt in 1.45 us from enable (``signoff sim signoff/cuypll.toml
+   acquire --corner tt`` at commit 4954dd0).
+
+Copies started from an enable edge
+   The VCO copies of the ``lock`` search and of the jitter estimate's ring run started from an
+   enable edge, after which the filter would have been empty. They now start enabled from the
+   operating point with osc held low, as the model's tables already did, with the bypass open as in
+   lock. The ``precharge`` bench enabled the VCO 6 ns before pre fell, and now runs it enabled and
+   held in reset through pre, as the loop does.
+
+Next noise limit
+   What remains of the control path at tt is mostly the 1/f noise of the NMOS starving mirror's
+   diode mnsum (40%, 39 to 44% over the corners), of the floor device mnfloor (29%, 21 to 30%) and
+   of the five NMOS starving devices (8%), the PMOS diode mpsum (6%) and the bias filter's own
+   resistors (6%, 5 to 10%). On a copy of the extracted VCO in the model bench's noise deck,
+   four times the area of mnsum, the starving NMOS and mnfloor at the same W/L took the control
+   path to about 20 ps, and sixteen times to about 18 ps, where the thermal noise of the
+   low-overdrive starving mirrors dominates. Larger starving devices need a new column pitch and a
+   new fit of the tuning curve. Neither reaches the 10 ps of the stretch row, which needs more
+   overdrive in the starving mirrors than the stack's headroom at 1.62 V leaves now.
+
 Precharge
 ---------
 
@@ -1227,8 +1283,8 @@ Planted wide pull-up
 VCO layout
 ----------
 
-The VCO is drawn by ``layout/vco.tcl`` from the kit's device generators and is 74.1 by 28.6 um
-(2120 um2). The five ring stages are identical columns at a pitch of 7.2 um in one row, all in
+The VCO is drawn by ``layout/vco.tcl`` from the kit's device generators and is 169.3 by 29.6 um
+(5010 um2), of which the floor and clamp bias filter takes the left 95 um. The five ring stages are identical columns at a pitch of 7.2 um in one row, all in
 the same orientation. Each column holds, from the supply rail down, the PMOS starving device
 (8 fingers of 12.25 um), the PMOS switch (2 fingers of 3.3 um), the NMOS switch (one finger of
 3.3 um) and the NMOS starving device (6 fingers of 4.1 um). The switch gates meet in one metal 1
@@ -1250,9 +1306,22 @@ The summing mirrors are copies of the starving devices in two more columns left 
 (mpsum, mpcopy, mnsum). The enable devices and mnhold sit in the gap of the mpcopy column, and
 mnctrl sits in the gap of the mpsum column above mnclamp. Further left are the floor, reference
 and bias devices and the four res_high_po bars of the degeneration, with cs and cl on metal 3.
-The output buffer is placed right of the row, each finger of its l = 0.15 um devices drawn as a
-device of its own, because the generator alternates the gate contacts of narrow multi-finger
-devices between the two sides. ``make layout`` writes ``build/layout/vco.gds`` and the extracted
+The nbias line is cut between mpfloor's drain and mnfloor, so that the floor and clamp gates form
+nbias_f. The output buffer is placed right of the row, each finger of its l = 0.15 um devices drawn
+as a device of its own, because the generator alternates the gate contacts of narrow multi-finger
+devices between the two sides.
+
+The bias filter stands left of the degeneration. Its 40 resistor bars, one generator array at a
+pitch of 0.83 um, are joined in series by metal 1 straps alternately at the bottom and the top, so
+that both ends are at the top. The three MIM capacitors lie over the bars and to their left. Their
+bottom plates are joined on metal 3 and taken to the ground rail at the left end, so that the
+plate on nbias_f is shielded from the substrate and the bars. The top plates are joined on metal 4
+above the plates and come down on metal 2 beside the last bar to nbias_f, the bypass mprst and the
+discharge device mnoff. mprst stands in its own n-well with a tap on nbias above it. nbias returns from the first bar on metal 3 above the capacitors.
+nbias_f reaches the floor and clamp gate line on metal 3, and en_b reaches mnoff on metal 3 from the
+enable inverter. The ground rail and its tap run under the whole filter, and the n-well and supply
+rail stop at the bias devices. The filter adds 197 fF of wiring to nbias_f, and the ring nodes keep
+7.69 to 7.82 fF (osc 6.74 fF), as before. ``make layout`` writes ``build/layout/vco.gds`` and the extracted
 netlist, and ``doc/layout_png.py`` draws ``doc/img/vco_layout.png`` from that GDS.
 
 .. image:: img/vco_layout.png
@@ -1464,7 +1533,14 @@ Planted contact fault failed to build
    The fault ``vco_missing_contact`` leaves out the via from the source of stage 2's NMOS switch
    to its starving device. Built with ``make layout``, the extraction step refused the layout that
    no longer matches, and signoff counts a failed build as no catch. The fault builds only the
-   GDS (``make build/layout/vco.gds``), and LVS catches it with n2 split in two.
+   GDS (``make build/layout/vco.gds``), and LVS catches it with n2 split in two. Its patch was
+   made again for the script with the filter, whose new procedure moved the context by eight
+   lines.
+
+Metal 3 notch at the top plate's via
+   The first drawing of the filter joined the metal 3 pads of the top plate's via3 and via2 with a
+   narrower wire, which left a 0.26 um notch between the pads (m3.2). One rectangle now covers both
+   pads.
 
 Benches
 -------
@@ -1720,24 +1796,81 @@ Jitter estimate
 ---------------
 
 ngspice has no periodic noise analysis, so the jitter row is an estimate: the control path of the
-VCO (control device, degeneration, floor and starving mirrors and the bias feeding them) from
-.noise with the ring's switches left out and its stage supplies held at their conducting level,
-the ring's own white noise from the closed form of Hajimiri, Limotyrakis and Lee ("Jitter and phase
-noise in ring oscillators", IEEE Journal of Solid-State Circuits, 1999), the pump from .noise with
-up and dn held on and scaled by the reset pulse's share of the period, the filter's R as 4kTR, and
-the 50 ohm reference source over its 200 ps edge. The res_high_po degeneration resistors make noise
-in that run (0.075% of the control path's output noise at tt, so the resistor model is not
-silent).
+VCO (control device, degeneration, floor and starving mirrors, the bias filter and the bias feeding
+them) from .noise with the ring's switches left out and its stage supplies held at their conducting
+level, the ring's own white noise from the closed form of Hajimiri, Limotyrakis and Lee ("Jitter and
+phase noise in ring oscillators", IEEE Journal of Solid-State Circuits, 1999), the pump from .noise
+with up and dn held on and scaled by the reset pulse's share of the period, the filter's R as 4kTR,
+and the 50 ohm reference source over its 200 ps edge. Each is shaped by the sampled loop with the
+model's parameters at the corner. The model bench runs the estimate at every corner, and the
+project row jitter_rms_corners holds it to the 10 ps of jitter_rms, as a stretch row like the
+specification's. The bench prints each source, the share of the degeneration and of the bias
+filter's resistors in the control path (both must be above zero, so that a silent resistor model
+fails the run), and the largest devices of the control path, with the fingers of an extracted
+device summed. It writes the output phase spectra that it integrates to ``jitter_spectra.csv`` in
+its run folder, from which ``doc/plots.py`` draws the datasheet's phase noise curve.
+
+.. list-table:: Estimate with the bias filter (``signoff sim signoff/cuypll.toml model --corner CORNER``, extracted VCO)
+   :header-rows: 1
+
+   * - Corner
+     - Total (ps)
+     - Control path (ps)
+     - Ring (ps)
+     - Filter R (ps)
+     - Pump (ps)
+     - Bias filter R (% of control path)
+     - Crossover (MHz)
+   * - tt
+     - 28.5
+     - 27.6
+     - 4.5
+     - 5.4
+     - 1.8
+     - 6.3
+     - 1.03
+   * - ss_cold
+     - 31.0
+     - 30.1
+     - 6.0
+     - 4.0
+     - 1.8
+     - 8.7
+     - 0.61
+   * - ss_hot
+     - 27.9
+     - 26.6
+     - 7.1
+     - 4.5
+     - 1.7
+     - 9.6
+     - 0.57
+   * - ff_cold
+     - 29.6
+     - 28.8
+     - 3.2
+     - 5.6
+     - 1.7
+     - 5.4
+     - 1.49
+   * - ff_hot
+     - 28.1
+     - 27.2
+     - 3.8
+     - 6.0
+     - 1.6
+     - 6.9
+     - 1.26
+
+The reference source adds under 0.1 ps at every corner.
 
 Control path noise
-   The estimate reads 58.8 ps at tt with 13.0 kOhm and 65.0 ps with 10.4 kOhm (``build/model_runs``),
-   against the 10 ps of the stretch row. Of that, 58 to 65 ps is the VCO's control path: the 20 uA
-   from the bias and the small nbias diode (w = 2, l = 1) are mirrored 4.25 times into the floor
-   current and then into every stage, and referred to vctrl this is 760 nV/rtHz at 10 kHz and 145
-   nV/rtHz at 1 MHz, ten times the filter resistor's noise. The largest contributors are the
-   nbias diode's 1/f noise (30 to 44%) and the bias block's xmn3 (18 to 21%). It is not mended:
-   larger floor and reference mirror devices, a smaller floor share or a filter of a few hundred pF
-   on nbias would each cut it, and each changes the VCO's tuning curve, whose rows are met.
+   The estimate read 58.8 ps at tt with 13.0 kOhm and 65.0 ps with 10.4 kOhm in the loop filter,
+   against the 10 ps of the stretch row, 64.6 ps of it from the VCO's control path. The floor and
+   clamp bias filter (VCO, Control path noise from the floor and clamp bias) took the control path
+   to 26.6 to 30.1 ps over the corners. It is still the largest source, now set by the 1/f noise of the
+   NMOS starving mirror and the floor device (VCO, Next noise limit), so jitter_rms and
+   jitter_rms_corners stay missed.
 
 Pump run with no noise plot
    A .noise run whose input source had no AC value wrote no noise plot, so the pump's first run

@@ -763,7 +763,11 @@ Filter start-up
    to 820 ns at ss_cold), so that the reference current charges the capacitors. A second NMOS
    (mnoff, 1/0.5 um on en_b) empties them when en falls, because the charged floor device would
    otherwise draw its current through the vbp pull-up for microseconds and break the power-down
-   limit 40 ns after en. The power-down current at tt reads 1.5 uA with it (``lock`` bench).
+   limit 40 ns after en. The power-down current at tt reads 1.5 uA with it (``signoff sim
+   signoff/cuypll.toml lock --corner tt``). The acquisition on transistors from enable at tt locks in
+   2.245 us and raises lock at 3.17 us, as before the filter (``signoff sim signoff/cuypll.toml
+   acquire --corner tt``). The loop model holds the VCO's frequency as a function of vctrl alone, so
+   it does not see the filter's start.
 
 Bypass on pre too slow
    The first bypass was an NMOS of 1/0.5 um closed by pre. The ``precharge`` bench then left nbias_f
@@ -783,7 +787,9 @@ Copies started from an enable edge
    enable edge, after which the filter would have been empty. They now start enabled from the
    operating point with osc held low, as the model's tables already did, with the bypass open as in
    lock. The ``precharge`` bench enabled the VCO 6 ns before pre fell, and now runs it enabled and
-   held in reset through pre, as the loop does.
+   held in reset through pre, as the loop does. Its landing reads 552.0 MHz at ss_cold and 581.3 to
+   692.2 MHz at the other corners (``signoff sim signoff/cuypll.toml precharge``), against 552.4
+   and 581 to 697 MHz before.
 
 Next noise limit
    What remains of the control path at tt is mostly the 1/f noise of the NMOS starving mirror's

@@ -767,7 +767,13 @@ Filter start-up
    signoff/cuypll.toml lock --corner tt``). The acquisition on transistors from enable at tt locks in
    2.245 us and raises lock at 3.17 us, as before the filter (``signoff sim signoff/cuypll.toml
    acquire --corner tt``). The loop model holds the VCO's frequency as a function of vctrl alone, so
-   it does not see the filter's start.
+   it does not see the filter's start. In the same bench at ss_cold, where the filter has the least
+   time, the ring ran at 509 MHz in the last reference period of pre, against a landing of 552 MHz
+   in the ``precharge`` bench, whose filter starts settled. The run reached the 0.2% band at 3.25 us from enable, as the model
+   does at ss_cold, and stayed in it to the end of the run at 4.3 us. That is 1.05 us of holding,
+   under the 1.5 us that the bench's post asks for, so the bench gives no figure there
+   (``signoff sim signoff/cuypll.toml acquire --corner ss_cold``, the lock time read from its
+   waveform without the holding margin).
 
 Bypass on pre too slow
    The first bypass was an NMOS of 1/0.5 um closed by pre. The ``precharge`` bench then left nbias_f

@@ -564,16 +564,19 @@ Copies started from an enable edge
    692.2 MHz at the other corners (``signoff sim signoff/cuypll.toml precharge``), against 552.4
    and 581 to 697 MHz before.
 
-Next noise limit
-   What remains of the control path at tt is mostly the 1/f noise of the NMOS starving mirror's
-   diode mnsum (40%, 39 to 44% over the corners), of the floor device mnfloor (29%, 21 to 30%) and
-   of the five NMOS starving devices (8%), the PMOS diode mpsum (6%) and the bias filter's own
-   resistors (6%, 5 to 10%). On a copy of the extracted VCO in the model bench's noise deck,
-   four times the area of mnsum, the starving NMOS and mnfloor at the same W/L took the control
-   path to about 20 ps, and sixteen times to about 18 ps, where the thermal noise of the
-   low-overdrive starving mirrors dominates. Larger starving devices need a new column pitch and a
-   new fit of the tuning curve. Neither reaches the 10 ps of the stretch row, which needs more
-   overdrive in the starving mirrors than the stack's headroom at 1.62 V leaves now.
+Attempts on the jitter rows
+   Three attempts were made on jitter_rms and jitter_rms_corners. The bias filter above took the
+   estimate at tt from 65.0 to 28.5 ps, and to 27.9 to 31.0 ps over the corners (``signoff sim
+   signoff/cuypll.toml model`` at each corner). What remains of the control path at tt is mostly
+   the 1/f noise of the NMOS starving mirror's diode mnsum (40%, 39 to 44% over the corners), of
+   the floor device mnfloor (29%, 21 to 30%), of the five NMOS starving devices (8%), of the PMOS
+   diode mpsum (6%) and of the bias filter's own resistors (6%, 5 to 10%). The second and third
+   attempts gave mnsum, the starving NMOS devices and mnfloor four and sixteen times their area at
+   the same W/L, on a copy of the extracted VCO in the model bench's noise deck (plain ngspice
+   decks, recorded in commit cfedf9e). The control path fell to about 20 ps and 18 ps, where the
+   thermal noise of the low-overdrive starving mirrors dominates. The 10 ps of the rows needs more
+   overdrive in the starving mirrors than the stage stack's headroom at 1.62 V leaves, which is a
+   new ring and not a resizing, so both rows stay missed with their best figures.
 
 Precharge
 ---------
@@ -1378,7 +1381,7 @@ Control path noise
    against the 10 ps of the stretch row, 64.6 ps of it from the VCO's control path. The floor and
    clamp bias filter (VCO, Control path noise from the floor and clamp bias) took the control path
    to 26.6 to 30.1 ps over the corners. It is still the largest source, now set by the 1/f noise of the
-   NMOS starving mirror and the floor device (VCO, Next noise limit), so jitter_rms and
+   NMOS starving mirror and the floor device (VCO, Attempts on the jitter rows), so jitter_rms and
    jitter_rms_corners stay missed.
 
 Pump run with no noise plot

@@ -73,76 +73,45 @@ exactly the loop's settings, and its last round prints the numerical floor at th
 Step floor of the widened ring
    At 15 ps the floor read 1.1 ps at ss_cold, so the ``lock`` decks went to 12 ps. After the ring's
    starving mirrors and switches were widened, 12 ps read 1.00 ps at ff_cold in the locked run
-   (``signoff sim`` run ``lock_e1_ff_cold``), and 1.0 to 1.6 ps on the four copies of its last
-   search round over 20 to 40 ns. The same deck at 10 ps read 0.59 to 0.71 ps (plain ngspice runs in
-   ``floor``). The ``lock`` decks now limit the step to 10 ps, with reltol 1e-3 and KLU. The
+   (``signoff sim signoff/cuypll.toml lock --corner ff_cold``, recorded in commit 47786a8), and 1.0 to 1.6 ps on the four copies of its last
+   search round over 20 to 40 ns. The same deck at 10 ps read 0.59 to 0.71 ps (plain ngspice decks, same
+   commit). The ``lock`` decks now limit the step to 10 ps, with reltol 1e-3 and KLU. The
    ``acquire`` deck keeps 20 ps, because it prints no period figure.
 
-The whole loop then costs about 5.8 CPU minutes a simulated microsecond at tt (1.3 us of loop in
-7.5 min). One ``lock`` run at tt takes 10.6 min of CPU in all: 58 s for the three search rounds,
-62 s for the open-loop check of the preset, 56 s for the pump's zero-charge skew, 16 s to time the
-first fb edge and 7.5 min for 1.4 us of loop and its power-down tail.
-
-CI cost with the drawn blocks
-   In ``.ci/run`` on a fresh clone of commit 421c7d9 (eight cores, every core busy), the loop's
-   sign-off took 17811 s of CPU in 2250 s. Estimated from the file times of each run folder, the
-   five ``lock`` runs took 163 minutes, 22 of them in the main locked run at ss_cold (1.4 us of loop
-   and the power-down tail) and about 10 in the search, open-loop and offset decks. The prescaler's
-   160 mismatch samples and corner runs took 58 minutes, ``acquire`` 32 minutes, the ``vco`` runs
-   17 minutes and every other bench 27 minutes together. The drawn VCO (widened starving mirrors,
-   186 capacitors in its extracted netlist) and the 10 ps step limit roughly doubled the cost of a loop run against
-   the schematic figures above. The whole of CI, at 309 CPU minutes, is over the aim of 180, and the
-   ``lock`` and ``acquire`` runs are over 25 minutes each. This is open. A step limit of 12 ps
-   (the step floor read 0.12 to 0.24 ps at 10 ps with the drawn ring), ten locked periods in place
-   of fourteen (the settling figure reads 0.1 to 1.5 ps against its 5 ps limit) and a 10 ps step on
-   the prescaler bench are the next cuts, each to be checked against its own figure.
+Cost of a locked run
+   With the drawn VCO the whole loop costs about 9 ms of CPU a time point, and the step limit sets
+   the points (84 a ns at 12 ps). A ``lock`` run at one corner takes about 17 to 21 minutes of CPU
+   on a loaded machine: the two search rounds about 4 minutes, the open loop and the offset deck
+   about 2, and 1.15 us of loop with its power-down tail the rest (``signoff sim
+   signoff/cuypll.toml lock``, recorded in commit 47ed70b).
 
 Step floor of the drawn ring
    A bare copy of the extracted VCO at each corner's lock voltage (the deck of the last search
-   round, 40 ns, variation over the last 20 ns, plain ngspice runs in ``/work/runs/s7/floor``) read 0.02 to
-   0.40 ps at 10 ps, 0.02 to 0.51 ps at 12 ps and 0.18 to 0.64 ps at 15 ps, with 4014, 3348 and
-   2681 points. The ``lock`` decks now limit the step to 12 ps, 17% fewer points than 10 ps with
-   half the 1 ps limit to spare; 15 ps would leave a third.
+   round, plain ngspice runs recorded in commit c9e03f0) read 0.02 to 0.40 ps at 10 ps, 0.02 to
+   0.51 ps at 12 ps and 0.18 to 0.64 ps at 15 ps. The ``lock`` decks limit the step to 12 ps. A
+   ``lock`` run at 15 ps then read a step floor of 0.947 ps at ff_cold against the 1 ps row
+   (``signoff sim signoff/cuypll.toml lock --corner ff_cold,ss_cold`` with the step at 15 ps,
+   before commit 47ed70b), so the step stayed at 12 ps.
 
 Cuts to the CI cost
    Each cut was run against its own figures with ``signoff sim`` at one bench and one corner, on
-   the extracted VCO and prescaler and the other blocks' schematics:
+   the extracted VCO and prescaler:
 
-   - ``lock``: 12 ps steps, ten locked periods (after the preset of the detector and pump below),
-     a first search round at 20 ps (it only brackets 640 MHz for the next), no third round (the
-     open-loop run corrects what a 10 mV round leaves), the first fb edge taken from the open-loop
-     run in place of a run of its own, 110 ns of open loop in place of 150, and one pump period in
-     the offset deck in place of two. Runs ``/work/runs/s7/lock2_*``: 902 to 1040 s of CPU each,
-     with eleven runs on the eight cores, against 1640 to 1890 s of wall time in the CI run above.
-   - ``acquire``: 30 ps steps and 3.85 us in place of 20 ps and 4 us (the lock-time measurement
-     needs 1.5 us past lock). Run ``/work/runs/s7/acquire_tt``: lock at 2.245 us, as at 20 ps,
-     in 1099 s of CPU against 1828 s of wall time in CI.
-   - ``prescaler``: a 40 ps step limit, 54 input periods in place of 62, and the divider's first
-     two stages as the load in place of the whole div32, whose later stages do not reach the
-     prescaler. At ss_cold with two samples (runs ``psc_new`` and ``psc_old``) the two-stage load
-     took 43.5 s of CPU against 86.6 s, with the low levels within 0.5 mV and the delays within
-     0.1 ps.
-   - ``vco``: the even and odd periods at lock at a 10 ps step limit in place of 5 ps.
-   - Signoff's deck runs took ngspice's default of two threads, so eight runs side by side ran
-     sixteen threads on eight cores: one prescaler sample took 30.0 s of CPU in 16.0 s with two
-     threads and 23.0 s with one, on a loaded machine. ``[spice] init`` now sets one thread a run
-     in each configuration.
-   - Tried and dropped: the default reltol of 1e-3 on the ``sequence`` deck saved 7% of its points
-     and on ``startup`` none.
-
-CI cost after the cuts
-   ``.ci/run`` in a fresh clone of commit 5d3ad37 (eight cores, every core busy) took 1441 s of
-   wall time and 10621 s of CPU, 177 minutes against the aim of 180. The loop's sign-off took
-   10225 s of CPU in 1336 s. From the run folders' file times: five ``lock`` runs 5500 s (the
-   longest 1193 s, at ff_cold), ``acquire`` 1289 s, the prescaler's 175 runs 1148 s, ``vco`` 815 s,
-   ``cp`` 520 s, ``sequence`` 509 s, ``cp_offset`` 250 s, ``startup`` 182 s, ``pfd`` 101 s,
-   ``precharge`` 75 s and the rest 19 s. A lock run at a corner costs about 330 s for its search,
-   open-loop and offset decks and about 770 s for 1.15 us of loop with its power-down tail (96,300
-   points, 84 a ns), near 11 minutes of CPU a simulated microsecond with the drawn VCO at 12 ps
-   steps. The CPU time is
-   within the aim by only 2%; the next cuts would be the two-stage divider load in the ``vco``
-   bench (it carries the whole div32, about 130 of its 380 devices) and fewer cycles in the
-   prescaler bench.
+   - ``lock``: 12 ps steps, ten locked periods after the preset of the detector and pump, a first
+     search round at 20 ps that only brackets 640 MHz, no third round, the first fb edge taken from
+     the open-loop run, and one pump period in the offset deck (recorded in commit ecbb2fc). The
+     open loop runs 80 ns in place of 110 ns, whose 50 ns of edges still read the frequency to a
+     few parts in a million (commit 47ed70b).
+   - ``prescaler``: a 40 ps step limit, 54 input periods and the divider's first two stages as the
+     load, which halved a run with the low levels within 0.5 mV and the delays within 0.1 ps
+     (recorded in commit ecbb2fc).
+   - One ngspice thread a run through ``[spice] init``: eight runs side by side had run sixteen
+     threads on eight cores.
+   - Tried and dropped: nine locked periods (the settling figure rose to 3.1 ps at tt at a 15 ps
+     step), KLU on the ``sequence`` deck (5% less CPU side by side with the default solver on a
+     loaded machine), a step limit of a twentieth of the input period on the ``prescaler`` deck
+     (no fewer points, because the edges set the step), and the default reltol of 1e-3 on
+     ``sequence`` and ``startup`` (7% and none).
 
 Architecture change: precharge split from the pump
 --------------------------------------------------
@@ -876,7 +845,7 @@ the layout before it compares sizes, so the schematic needed no change for the f
 schematic's wire estimates on the drawn nodes were removed, because the extracted netlist now
 carries the wiring.
 
-.. list-table:: Wiring capacitance of the first drawing (``signoff extract``, Magic, "c", copy in ``/work/runs/vco_layout/extracted``)
+.. list-table:: Wiring capacitance of the first drawing (``signoff extract signoff/vco.toml vco``, Magic, "c", recorded in commit 3f9d2c9)
    :header-rows: 1
 
    * - Node
@@ -921,7 +890,7 @@ copy, and in the loop the prescaler's input wiring (3.5 fF, see the prescaler's 
 place. About 3.3 fF of every ring node couples to the other ring nodes. Much of that is between
 a stage's own input and output, where it counts twice.
 
-.. list-table:: Tuning curve of the first drawing (bench ``vco`` in ``signoff/vco.toml``, run ``/work/runs/vco_layout/run2``)
+.. list-table:: Tuning curve of the first drawing (bench ``vco`` in ``signoff/vco.toml``, ``signoff run signoff/vco.toml``, recorded in commit 3f9d2c9)
    :header-rows: 1
 
    * - Corner
@@ -967,8 +936,8 @@ a stage's own input and output, where it counts twice.
      - 0.926
      - 0.67
 
-With the loop configuration (``signoff sim signoff/cuypll.toml vco``, runs
-``/work/runs/vco_layout/cuypll_ss_hot`` and ``/work/runs/vco_layout/cuypll_ff_cold``), ff_cold
+With the loop configuration (``signoff sim signoff/cuypll.toml vco --corner ss_hot,ff_cold``,
+recorded in commit 3f9d2c9), ff_cold
 read 801 MHz at 1.1 V, a ceiling of 851 MHz and 329 MHz at 0.5 V in that first drawing.
 ss_hot read 613 MHz at 1.1 V and had no 640 MHz crossing, so vco_high was missed.
 

@@ -4,8 +4,10 @@ Design review
 The plan of cuypll was reviewed before design work began, by reading and by hand calculation on
 the kit's model parameters, with a behavioural loop in numpy. No circuit was simulated in that
 review. A second reading of the plan later found three more cases (rows 17 to 19). Every finding
-below has a failing case that was worked through by hand. No limit of the specification was eased
-to answer any of them.
+below up to row 32 has a failing case that was worked through by hand. Rows 33 to 45 come from
+a later reading of the landed model, its characterisation, the jitter estimate, the lock detector,
+its testbench and its flow, with short runs of the testbenches, and each gives the run that showed
+it. No limit of the specification was eased to answer any of them.
 
 The runs named in the last column are the benches of ``signoff/cuypll.toml``. A run that is not
 built yet is listed in ``signoff/pending``, and the row says so.
@@ -317,3 +319,102 @@ reviewer's estimates. The last column says what now covers each case, or that it
      - pre comes from the sequencer on the same supply. The block draws 0.02 to 0.06 nA before
        pre and a tail of 4.3 nA at ss_hot 400 ns after pre.
      - ``precharge`` bench, current with pre low
+   * - 33
+     - The lock detector accepted a divider edge up to two slots from the reference edge,
+       -(2 + f) T < e <= (3 - f) T. At ss_cold (D = 1.763 ns) that is -2.13 T to +2.87 T, so a
+       reference edge 4.4 ns after the divider edge counted as good and sixteen of them raised lock.
+     - serious
+     - One slot, -(1 + f) T < e < (2 - f) T. Two samples two slots apart are a whole d2 cycle apart,
+       so no edge two VCO periods or more away is accepted at any divider delay, mismatch, supply
+       or duty cycle of d2. The lock detector page gives the bands: always good within 0.7 T,
+       always bad beyond 2.3 T (two periods and a guard of 0.3 T for the sampling aperture, the
+       duty cycle of d2 and the ring's change of speed during a large error).
+     - Icarus sweep of the window over divider delay and duty cycle (``tests/test_lockdet_window.py``),
+       ``lockdet`` bench at every corner (``lockdet_corners``), fault ``lockdet_window``,
+       ``lockdet_flow``
+   * - 34
+     - The testbench took its good and bad limits from the same formula as the RTL, so it could
+       not see a wrong window.
+     - serious
+     - The limits are 0.7 T and 2.3 T, set from the two VCO periods of the specification and the
+       guard, with phase steps of 0.6, 0.8, 2.2 and 2.4 T on both sides.
+     - ``lockdet`` bench, fault ``lockdet_window`` (two-slot window restored, 18 failed checks)
+   * - 35
+     - A lock count of 17 passed the testbench (lock rose at 3.2158 us against 3.1158 us at tt),
+       because ``clean > LOCK_COUNT`` failed only after 17 clean edges, and the release edge, which
+       the detector never judges, was counted.
+     - serious
+     - Lock must be high once 16 judged edges in a row are good, the release edge is not counted,
+       and a reset of the detector alone while the loop stays locked checks the count exactly.
+     - faults ``lockdet_count15`` and ``lockdet_count17`` on ``lockdet_bench``
+   * - 36
+     - The testbench ran on model parameters committed long before, which a change of any block
+       leaves stale.
+     - serious
+     - The ``lockdet`` bench characterises the VCO, prescaler, pump, detector, precharge, bias and
+       filter at its own corner in the same run, and nothing in CI reads the committed parameter
+       files, which serve the documents only.
+     - ``lockdet`` bench at every corner, row ``lockdet_corners``
+   * - 37
+     - ``model_step`` compared the lock times of the model at 5 and 2.5 ps. Lock time moves in
+       whole reference periods (3.1 to 5.4% of it), so the figure read 0 or at least 3% and could
+       not resolve its 1% limit.
+     - serious
+     - The figure is the largest difference of vctrl at the reference edges between the two runs,
+       at most 7.5 uV, which is 1% of the 0.2% lock band at the highest Kvco at lock (1.69 GHz/V).
+     - ``model`` bench at every corner, row ``model_step``
+   * - 38
+     - The model used vctrl 400 ns after pre as the final value of an exponential from 0 V, which
+       started its loop 2.2 mV short at tt, 5 mV at ss_hot and 9 mV at ss_cold.
+     - moderate
+     - The characterisation fits final value, time constant and start to the tail of the
+       precharge for vctrl and vc1. The model's lock time at tt moved from 2.145 to 2.245 us, the
+       transistors' figure, and at ss_hot from 3.045 to 2.945 us.
+     - ``model`` bench at every corner, ``tests/test_characterise.py``
+   * - 39
+     - The top cell had no lock pin, though the README and the datasheet list one, so a platform
+       could not simulate what it integrates.
+     - serious
+     - The analog loop is ``cuypll_loop``, and the top ``cuypll`` adds the detector's gates as a
+       SPICE subcircuit of the kit's cells written by Yosys (``make lockdet-spice``). The loop
+       benches keep ``cuypll_loop`` and the replay of the gates in Icarus.
+     - ``tests/test_top.py``, ``top`` bench at every corner (rows ``top_lock_reset``, ``top_idle``)
+   * - 40
+     - Inside the top cell the detector's 57 clock pins would load d2 with 102 fF, which no loop
+       bench sees.
+     - minor
+     - One clkbuf_4 drives them, so d2 carries 2.1 fF more than in the loop benches. Its delay is
+       not in the replay and was not simulated with d2 running.
+     - open, ``spice/cuypll_top.spice``
+   * - 41
+     - 46 lines of the documents named runs by folders of one machine, which no reader can open
+       or rerun.
+     - minor
+     - Each run is named by the command that makes it and the commit that recorded it, and the
+       design notes keep one short note for each failure.
+     - the documents
+   * - 42
+     - The jitter estimate read 65.0 ps at tt, 64.6 ps of it from the VCO's control path, because
+       the bias block's and the nbias diode's noise was multiplied 4.25 times into the floor and
+       about 13 times into the clamp.
+     - serious (the stretch row, and the converter's resolution)
+     - A filter of 746 kOhm of res_high_po and 4.1 pF of MIM on the floor and clamp gates (corner
+       near 52 kHz), bypassed while the loop is held in reset and emptied when en falls. The
+       estimate is 28.5 ps at tt and 27.9 to 31.0 ps over the corners, still over 10 ps, set by the
+       1/f and thermal noise of the starving mirrors.
+     - ``model`` bench at every corner, rows ``jitter_rms`` and ``jitter_rms_corners``, open in
+       ``signoff/pending``
+   * - 43
+     - The estimate was judged at typical only.
+     - minor
+     - It runs at every corner with each device's share of the control path and the spectra it
+       integrates, and the datasheet plots the contributors at tt.
+     - ``model`` bench, row ``jitter_rms_corners``
+   * - 44
+     - The first bypass of the bias filter, an NMOS on pre, left its capacitors 113 mV short of
+       nbias when pre fell at ss_cold, and the ring ran too slowly for the ``precharge`` bench to
+       read a landing.
+     - serious
+     - A PMOS of 4/0.35 um (low threshold) on rst_b in its own well on nbias, closed from enable
+       until the detector is released.
+     - ``precharge`` bench (``vco_filter_error_mv``), ``acquire`` at tt

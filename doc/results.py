@@ -23,7 +23,9 @@ BEGIN, END = "<!-- results begin -->", "<!-- results end -->"
 EXTRACTED = {"vco", "prescaler", "prescaler_off", "precharge", "acquire", "lock"}
 VIEWS = {"model": "model, blocks characterised with the extracted VCO and prescaler",
          "agreement": "model against the extracted VCO and prescaler",
-         "lockdet": "RTL around the model", "lockdet_reset": "RTL in Icarus",
+         "lockdet": "RTL around the model, blocks characterised with the extracted VCO and prescaler",
+         "lockdet_reset": "RTL in Icarus",
+         "top": "extracted VCO and prescaler with the lock detector's gates, disabled",
          "lockdet_flow": "gates, stock flow"}
 
 

@@ -160,7 +160,7 @@ Cost of the model and lock detector benches).
 | ref_in | input | 10 MHz CMOS reference |
 | en | input | active high; low stops the bias, ring and prescaler, discharges the filter and resets the logic |
 | clk_out | output | 640 MHz into 100 fF |
-| lock | output | high after 16 good reference periods; falls at a bad one or when the reference stops |
+| lock | output | high after 16 consecutive reference periods whose divider edge lies within the detector's window (always within 0.7 VCO periods, never beyond 2.3); falls at a bad one or when the reference stops |
 
 ## Tools
 
@@ -169,7 +169,10 @@ read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A 
 `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and pytest, and `signoff`, the sign-off command
 installed on this machine. `make layout` draws the VCO and prescaler with Magic and extracts them
 through `signoff extract`; `make model lockdet lockdet-bench` builds the loop model, the lock
-detector's gate-level image for ngspice and its testbench. The last line of a `signoff run` is its
+detector's gate-level image for ngspice and its testbench. `make lockdet-spice` writes
+`spice/lockdet.spice`, the detector's gates as a SPICE subcircuit of the kit's cells, which the top
+cell `cuypll` in `spice/cuypll_top.spice` joins to the analog loop `cuypll_loop`; a test checks that
+the committed file equals a fresh one. The last line of a `signoff run` is its
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed
 in `signoff/pending`.
 

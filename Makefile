@@ -115,8 +115,8 @@ lockdet-spice: build/lockdet/lockdet_gates.v
 lockdet-flow:
 	$(PYTHON) -m flow.lockdet
 
-# the lock detector's testbench around the model, and the model parameters of every corner that it
-# runs on, generated from the model bench
+# the lock detector's testbench around the model; the parameter files of every corner, for the
+# documents, from the model bench
 LOCKDET_BENCH_SOURCES := model/pll_model.sv rtl/lockdet.sv model/lockdet_tb.sv
 
 lockdet-bench: build/lockdet_bench/obj/Vlockdet_tb

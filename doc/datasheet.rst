@@ -92,7 +92,7 @@ Operation
 
 After en rises the bias starts and raises bias_ok once its current passes about half of its
 running value (62 to 267 ns over the corners, schematic bias, from the model bench's
-characterisation in the sign-off run of commit 6def1bc). The sequencer then asserts pre on the next rising
+characterisation in the sign-off run of commit b9fef54). The sequencer then asserts pre on the next rising
 reference edge and holds it for exactly four reference periods, while the replica of the VCO
 control device drives both filter nodes to the control voltage for about 600 MHz. The phase
 detector is released on the next falling reference edge and the dividers on the rising edge after
@@ -101,11 +101,14 @@ by one d2 period and the ripple delay, and the loop starts nearly in phase. The 
 1.85 to 3.25 us from enable on the model, with the parameters of the same run.
 
 The lock detector is clocked by d2 and judges each reference edge against the divider edge on a
-ruler of one VCO period (both edges of d2). Lock rises 16 good periods after the loop settles and
-falls at the first bad period, or when no reference edge arrives for 64 d2 cycles. If the
+ruler of one VCO period (both edges of d2). An edge within 0.7 VCO periods is always good and
+one beyond 2.3 periods always bad. Lock rises 16 good periods after the loop settles (3.47 us from
+enable at tt on transistors) and falls at the first bad period, or when no reference edge arrives for 64 d2 cycles. If the
 reference stops, the divider edges that remain pump vctrl down, the ring falls to its floor
 frequency (at least 100 MHz) and the watchdog drops lock. The acceptance window and the detector's
-registers are given in the lock detector page.
+registers are given in the lock detector page. The top cell ``cuypll`` (spice/cuypll_top.spice)
+joins the analog loop ``cuypll_loop`` and the detector's gates, a SPICE subcircuit of
+sky130_fd_sc_hd cells written by Yosys, whose clock pins one clkbuf_4 drives from d2.
 
 Taking en low returns every block to reset and the supply current to leakage within one reference
 period.
@@ -177,5 +180,6 @@ Limitations
 The precharge lands under its window at ss_cold and at the crossings with high resistance, and the
 pump's offset misses its project limit at ff_hot with 1.62 V. The jitter estimate, 28 to 31 ps over
 the corners, is about three times the stretch goal, set by the 1/f noise of the VCO's floor device
-and NMOS starving mirror. Each open item is listed in
+and NMOS starving mirror. The delay of the clock buffer that drives the lock detector inside the
+top cell is not in the replay of the detector's gates. Each open item is listed in
 ``signoff/pending`` with its best figure.

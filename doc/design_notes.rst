@@ -113,6 +113,16 @@ Cuts to the CI cost
      (no fewer points, because the edges set the step), and the default reltol of 1e-3 on
      ``sequence`` and ``startup`` (7% and none).
 
+CI cost of commit b9fef54
+   ``.ci/run`` in a fresh clone of commit b9fef54 took 1993 s of wall time and 13378 s of CPU (223
+   minutes), 12991 s of it in ``signoff run signoff/cuypll.toml``. From the run folders' file
+   times the five ``lock`` runs took 5217 s (search rounds about 190 s, open loop and offset deck
+   about 115 s and the locked loop about 740 s a corner), ``acquire`` 1394 s, the prescaler's 175
+   runs 1235 s, ``precharge`` 707 s, ``vco`` 662 s, ``cp`` 556 s, ``sequence`` 477 s, ``lockdet``
+   455 s and ``model`` 446 s. The ``precharge`` bench costs ten times its earlier 75 s because its
+   ring now runs through pre, as in the loop, so that the VCO's bias filter charges through its
+   bypass. The aim of 180 CPU minutes is missed by 43 minutes, and this is open.
+
 Architecture change: precharge split from the pump
 --------------------------------------------------
 

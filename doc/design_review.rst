@@ -418,3 +418,15 @@ reviewer's estimates. The last column says what now covers each case, or that it
      - A PMOS of 4/0.35 um (low threshold) on rst_b in its own well on nbias, closed from enable
        until the detector is released.
      - ``precharge`` bench (``vco_filter_error_mv``), ``acquire`` at tt
+   * - 45
+     - A fresh-clone ``.ci/run`` of the landed loop took 278 CPU minutes on a loaded machine
+       against its own record of 213, with ``acquire`` at 38 of its 40 minutes and the ``lock``
+       runs at 25 to 32 minutes each, so a machine with two cores would pass the 120 minutes that
+       CI allows.
+     - serious
+     - The long benches' limits are 60 and 75 minutes, at least 1.5 times their loaded wall time,
+       and the open loop of the ``lock`` bench is shorter. A step of 15 ps in the ``lock`` bench
+       was dropped for its step floor (0.947 ps at ff_cold against 1 ps). The run of commit
+       b9fef54 took 223 CPU minutes in 33 minutes of wall time, over the aim of 180, because the
+       new benches and faults added about 23 minutes.
+     - open, ``.ci/run`` prints the CPU time of each part; README, CI time

@@ -38,13 +38,14 @@ them simulates their extracted layouts (capacitance only). The other blocks are 
 their schematics. On the loop model, with parameters from block runs at each corner, the loop
 locks from a discharged filter in 1.85 to 3.25 us and keeps 53.1 to 62.1 deg of phase margin on the
 sampled loop. On transistors, with the filter preset to each corner's lock voltage, the locked loop
-reads at most 21.1 ps of static phase offset and 4.2 ps of cycle-to-cycle variation, and the
-acquisition from enable locks at typical in 2.25 us, where the model gives 2.15 us, and raises lock
-at 3.17 us. The model's change of vctrl from 20 mV below lock agrees with the transistors' within
-2.3%. The lock detector closes timing in the stock flow with 0.053 ns of setup slack at the slow
-corner. The precharge lands at 552.4 MHz at ss_cold, under its 580 MHz limit, and the jitter
-estimate of 65 ps misses the 10 ps stretch goal. Every unmet binding row is listed in
-`signoff/pending` with its reason.
+reads at most 17.5 ps of static phase offset and 4.1 ps of cycle-to-cycle variation, and the
+acquisition from enable locks at typical in 2.25 us, as the model does, and raises lock at 3.47 us.
+The model's change of vctrl from 20 mV below lock agrees with the transistors' within 2.6%. The
+lock detector never accepts a divider edge beyond 2.3 VCO periods and closes timing in the stock
+flow with 0.067 ns of setup slack at the slow corner. The VCO's floor and clamp bias is filtered,
+which took the jitter estimate at typical from 65.0 to 28.5 ps (27.9 to 31.0 ps over the corners),
+still above the 10 ps of the stretch row. The precharge lands at 552.0 MHz at ss_cold, under its
+580 MHz limit. Every unmet binding row is listed in `signoff/pending` with its reason.
 
 The second table sets the drawn blocks' rows after extraction against the schematic. The
 schematic VCO carries no wire estimates once drawn, and without its wiring the ring runs above
@@ -57,62 +58,66 @@ crossing and prints no figures. The prescaler's schematic was run without mismat
 | lock_time | <= 4 us | 3.245 us | ss_cold | model, blocks characterised with the extracted VCO and prescaler | met |
 | lock_time_fast | <= 2.5 us | 3.245 us | ss_cold | model, blocks characterised with the extracted VCO and prescaler | stretch, missed |
 | phase_margin | >= 50 deg | 53.08 deg | ff_cold | model, blocks characterised with the extracted VCO and prescaler | met |
-| jitter_rms | <= 10 ps | 65.04 ps | tt | model, blocks characterised with the extracted VCO and prescaler | stretch, missed |
-| model_agreement | <= 20 % | 2.321 % | tt | model against the extracted VCO and prescaler | met |
-| phase_offset | <= 100 ps | 21.12 ps | ss_hot | extracted VCO and prescaler | met |
-| period_jitter | <= 10 ps | 4.204 ps | ss_cold | extracted VCO and prescaler | met |
-| locked_frequency | <= 0.2 % | 0.001185 % | ff_cold | extracted VCO and prescaler | met |
+| jitter_rms | <= 10 ps | 28.53 ps | tt | model, blocks characterised with the extracted VCO and prescaler | stretch, missed |
+| model_agreement | <= 20 % | 2.593 % | tt | model against the extracted VCO and prescaler | met |
+| phase_offset | <= 100 ps | 17.48 ps | ff_hot | extracted VCO and prescaler | met |
+| period_jitter | <= 10 ps | 4.133 ps | ss_cold | extracted VCO and prescaler | met |
+| locked_frequency | <= 0.2 % | 0.0007308 % | ss_cold | extracted VCO and prescaler | met |
 | power | <= 3 mW | 2.39 mW | tt | extracted VCO and prescaler | met |
 | acquisition | <= 4 us | 2.245 us | tt | extracted VCO and prescaler | met |
-| vco_low | <= 576 MHz | 404.4 MHz | tt | extracted VCO and prescaler | met |
+| vco_low | <= 576 MHz | 404.3 MHz | tt | extracted VCO and prescaler | met |
 | vco_high | >= 704 MHz | 746.1 MHz | ss_cold | extracted VCO and prescaler | met |
 | vco_ceiling | <= 1200 MHz | 1169 MHz | ff_cold | extracted VCO and prescaler | met |
 | prescaler_range | <= 0 edges | 0 edges | tt fin=300000000.0 | extracted VCO and prescaler | met |
 | prescaler_mismatch | <= 0 edges | 0 edges | ss_cold fin=300000000.0 sample 1 | extracted VCO and prescaler | met |
 | pump_mismatch | <= 5 % | 2.939 % | ss_cold sample 6 | schematic | met |
 | bias_startup | <= 500 ns | 391.5 ns | ss_cold | schematic | met |
-| lockdet_bench | <= 0  | 0  | tt | RTL around the model | met |
+| lockdet_bench | <= 0  | 0  | tt | RTL around the model, blocks characterised with the extracted VCO and prescaler | met |
 | lockdet_reset | <= 0  | 0  | tt | RTL in Icarus | met |
 | lockdet_route | <= 0  | 0  | tt | gates, stock flow | met |
-| lockdet_setup | >= 0 ns | 0.05272 ns | tt | gates, stock flow | met |
-| lockdet_hold | >= 0 ns | 0.1154 ns | tt | gates, stock flow | met |
-| vco_floor (project) | >= 100 MHz | 311.6 MHz | ff_hot | extracted VCO and prescaler | met |
+| lockdet_setup | >= 0 ns | 0.06663 ns | tt | gates, stock flow | met |
+| lockdet_hold | >= 0 ns | 0.1622 ns | tt | gates, stock flow | met |
+| vco_floor (project) | >= 100 MHz | 311.5 MHz | ff_hot | extracted VCO and prescaler | met |
 | vco_high_crossing (project) | >= 704 MHz | 860 MHz | ss_hot vdd=1.98 | extracted VCO and prescaler | met |
-| vco_low_crossing (project) | <= 576 MHz | 413.6 MHz | ff_hot vdd=1.62 | extracted VCO and prescaler | met |
+| vco_low_crossing (project) | <= 576 MHz | 413.5 MHz | ff_hot vdd=1.62 | extracted VCO and prescaler | met |
 | vco_ceiling_crossing (project) | <= 1200 MHz | 991.1 MHz | ff_hot vdd=1.62 | extracted VCO and prescaler | met |
 | sequence_order (project) | <= 0  | 0  | tt | schematic | met |
-| lock_port (project) | <= 5.6 us | 3.166 us | tt | extracted VCO and prescaler, lock detector's gates on the run's edges | met |
-| lock_port_after_frequency (project) | >= 0 us | 0.9208 us | tt | extracted VCO and prescaler, lock detector's gates on the run's edges | met |
-| model_step (project) | <= 1 % | 0 % | tt | model, blocks characterised with the extracted VCO and prescaler | met |
-| lock_settling (project) | <= 5 ps | 1.649 ps | ss_hot | extracted VCO and prescaler | met |
-| power_down (project) | <= 10 uA | 6.323 uA | ff_hot | extracted VCO and prescaler | met |
-| lock_step_floor (project) | <= 1 ps | 0.4997 ps | ff_cold | extracted VCO and prescaler | met |
+| lockdet_corners (project) | <= 0  | 0  | tt | RTL around the model, blocks characterised with the extracted VCO and prescaler | met |
+| lock_port (project) | <= 5.6 us | 3.466 us | tt | extracted VCO and prescaler, lock detector's gates on the run's edges | met |
+| lock_port_after_frequency (project) | >= 0 us | 1.221 us | tt | extracted VCO and prescaler, lock detector's gates on the run's edges | met |
+| model_step (project) | <= 7.5 uV | 4.26 uV | tt | model, blocks characterised with the extracted VCO and prescaler | met |
+| top_lock_reset (project) | <= 100 mV | 0.0009499 mV | ff_hot | extracted VCO and prescaler with the lock detector's gates, disabled | met |
+| top_idle (project) | <= 10 uA | 4.999 uA | ff_hot | extracted VCO and prescaler with the lock detector's gates, disabled | met |
+| jitter_rms_corners (project) | <= 10 ps | 30.95 ps | ss_cold | model, blocks characterised with the extracted VCO and prescaler | missed, pending |
+| lock_settling (project) | <= 5 ps | 1.681 ps | ss_cold | extracted VCO and prescaler | met |
+| power_down (project) | <= 10 uA | 5.67 uA | ff_hot | extracted VCO and prescaler | met |
+| lock_step_floor (project) | <= 1 ps | 0.4138 ps | ff_cold | extracted VCO and prescaler | met |
 | prescaler_off (project) | <= 100 nA | 56.15 nA | ff_hot | extracted VCO and prescaler | met |
 | prescaler_off_output (project) | <= 100 mV | 2.648 mV | ff_hot | extracted VCO and prescaler | met |
 | pfd_reset (project) | >= 150 and <= 600 ps | 209.5 ps | ff_cold | schematic | met |
 | pfd_hold (project) | <= 0  | 0  | tt | schematic | met |
-| precharge_start (project) | >= 580 and <= 700 MHz | 552.4 MHz | ss_cold | extracted VCO and prescaler | missed, pending |
+| precharge_start (project) | >= 580 and <= 700 MHz | 552 MHz | ss_cold | extracted VCO and prescaler | missed, pending |
 | pump_start (project) | >= 25 and <= 40 uA | 27.1 uA | ss_cold | schematic | met |
 | pump_offset (project) | >= -50 and <= 50 ps | -26.82 ps | ss_hot | schematic | met |
 | bias_ctat_margin (project) | >= 45 deg | 48.69 deg | ff_cold | schematic | met |
 | bias_ptat_peak (project) | <= 0.5  | 0.3539  | ss_cold | schematic | met |
 | bias_kicker_off (project) | >= 200 mV | 546.1 mV | ff_hot | schematic | met |
 
-Figures from .ci/run (signoff run signoff/cuypll.toml) in a fresh clone of commit 6def1bc on 24 December 2026. Generated by doc/results.py from the run's spec/values.csv.
+Figures from .ci/run (signoff run signoff/cuypll.toml) in a fresh clone of commit b9fef54 on 24 December 2026. Generated by doc/results.py from the run's spec/values.csv.
 
 | Row | Limit | Extracted, worst | Margin | Schematic, worst | Margin |
 |---|---|---|---|---|---|
-| vco_low | <= 576 MHz | 404.4 MHz (tt) | 29.8 % | no value |  |
+| vco_low | <= 576 MHz | 404.3 MHz (tt) | 29.8 % | no value |  |
 | vco_high | >= 704 MHz | 746.1 MHz (ss_cold) | 6.0 % | no value |  |
 | vco_ceiling | <= 1200 MHz | 1169 MHz (ff_cold) | 2.6 % | no value |  |
 | prescaler_range | <= 0 edges | 0 edges (tt fin=300000000.0) |  | 0 edges (tt fin=300000000.0) |  |
 | prescaler_mismatch | <= 0 edges | 0 edges (ss_cold fin=300000000.0 sample 1) |  | no value |  |
-| vco_floor | >= 100 MHz | 311.6 MHz (ff_hot) | 211.6 % | no value |  |
+| vco_floor | >= 100 MHz | 311.5 MHz (ff_hot) | 211.5 % | no value |  |
 | vco_high_crossing | >= 704 MHz | 860 MHz (ss_hot vdd=1.98) | 22.2 % | no value |  |
-| vco_low_crossing | <= 576 MHz | 413.6 MHz (ff_hot vdd=1.62) | 28.2 % | no value |  |
+| vco_low_crossing | <= 576 MHz | 413.5 MHz (ff_hot vdd=1.62) | 28.2 % | no value |  |
 | vco_ceiling_crossing | <= 1200 MHz | 991.1 MHz (ff_hot vdd=1.62) | 17.4 % | no value |  |
 
-Extracted figures from .ci/run (signoff run signoff/cuypll.toml) in a fresh clone of commit 6def1bc on 24 December 2026; schematic figures from `signoff sim --schematic` on the same sources, where the drawn blocks carry no wire estimates. Generated by doc/results.py.
+Extracted figures from .ci/run (signoff run signoff/cuypll.toml) in a fresh clone of commit b9fef54 on 24 December 2026; schematic figures from `signoff sim --schematic` on the same sources, where the drawn blocks carry no wire estimates. Generated by doc/results.py.
 <!-- results end -->
 
 ## Use
@@ -137,20 +142,32 @@ sign-off run and the model runs.
 
 ## CI time
 
-`.ci/run` in a fresh clone of commit c7980b1 (`git clone . /tmp/x && bash .ci/run`, empty HOME), on
-a machine with eight cores, took 1912 s (31.9 minutes) of wall time and 12762 s (213 minutes) of
-CPU time: 56 s for the tests, 14 s to build the model and the lock detector, 236 s for
-`signoff run signoff/vco.toml`, 135 s for `signoff/prescaler.toml` and 12311 s for
-`signoff/cuypll.toml`. The drawn blocks end SIGNOFF PASS and the loop SIGNOFF OPEN, with only
-`precharge_start` failing. Its figures equal those of the run of commit 6def1bc that the tables
-above name; the commits between change shared deck helpers, which write the same decks, and
-documents.
+`.ci/run` in a fresh clone of commit b9fef54 (`git clone . DIR && bash .ci/run`, empty HOME), on a
+machine with eight cores, took 1993 s (33 minutes) of wall time and 13378 s (223 minutes) of CPU
+time. The drawn blocks end SIGNOFF PASS and the loop SIGNOFF OPEN, with only `precharge_start` and
+`jitter_rms_corners` failing. The commits after it change documents and the results script only.
 
-The CPU time is 6% over the aim of 200 minutes. The run of commit 6def1bc took 15847 s (264
-minutes) on the same machine an hour earlier, while it ran slower: that run's unchanged open-loop
-deck of the `lock` bench took 114 s alone against 73 s in the run of commit 5d3ad37 (177 CPU
-minutes). The new benches and faults add about 37 CPU minutes at the slower speed (see Design notes,
-Cost of the model and lock detector benches).
+| Part | Wall (s) | CPU (s) |
+|---|---|---|
+| python packages | 2 | 1 |
+| tests | 41 | 63 |
+| layout | 5 | 7 |
+| model and lock detector | 9 | 17 |
+| `signoff run signoff/vco.toml` | 51 | 195 |
+| `signoff run signoff/prescaler.toml` | 24 | 104 |
+| `signoff run signoff/cuypll.toml` | 1861 | 12991 |
+| all parts | 1993 | 13378 |
+
+Inside the loop's sign-off the five `lock` runs took about 5200 s, `acquire` 1390 s, the
+prescaler's 175 runs 1240 s, `precharge` 710 s, `vco` 660 s, `cp` 560 s, `sequence` 480 s,
+`lockdet` 460 s, `model` 450 s and `agreement` 280 s (the run folders' file times; one thread a
+run), and the four planted faults 270 s of wall time. The CPU time is over the aim of 180 minutes
+by 43 minutes. The precharge bench's ring, which now runs through pre as in the loop (about
+630 s), the lockdet bench's own characterisation at every corner (about 425 s), the `top` bench
+(165 s) and the two new faults (about 165 s) added about 23 minutes of runs, and the whole rose
+from the 213 minutes of commit c7980b1 to 223. The cuts tried are
+in the design notes (Simulation cost of the loop). On a machine with two cores the run would take
+about 115 minutes, close to the 120 that CI allows.
 
 ## Ports
 

@@ -121,7 +121,8 @@ CI cost of commit b9fef54
    runs 1235 s, ``precharge`` 707 s, ``vco`` 662 s, ``cp`` 556 s, ``sequence`` 477 s, ``lockdet``
    455 s and ``model`` 446 s. The ``precharge`` bench costs ten times its earlier 75 s because its
    ring now runs through pre, as in the loop, so that the VCO's bias filter charges through its
-   bypass. The aim of 180 CPU minutes is missed by 43 minutes, and this is open.
+   bypass. A second run, of commit e9a637a with the same figures, took 14388 s (240 minutes). The
+   aim of 180 CPU minutes is missed by 43 to 60 minutes, and this is open.
 
 Architecture change: precharge split from the pump
 --------------------------------------------------

@@ -142,32 +142,34 @@ sign-off run and the model runs.
 
 ## CI time
 
-`.ci/run` in a fresh clone of commit b9fef54 (`git clone . DIR && bash .ci/run`, empty HOME), on a
-machine with eight cores, took 1993 s (33 minutes) of wall time and 13378 s (223 minutes) of CPU
+`.ci/run` in a fresh clone of commit e9a637a (`git clone . DIR && bash .ci/run`, empty HOME), on a
+machine with eight cores, took 2138 s (36 minutes) of wall time and 14388 s (240 minutes) of CPU
 time. The drawn blocks end SIGNOFF PASS and the loop SIGNOFF OPEN, with only `precharge_start` and
-`jitter_rms_corners` failing. The commits after it change documents and the results script only.
+`jitter_rms_corners` failing. Its 542 figures equal those of the run of commit b9fef54 that the
+tables above name, which took 1993 s and 13378 s (223 minutes) an hour earlier; the commits between
+change documents and the results script only.
 
 | Part | Wall (s) | CPU (s) |
 |---|---|---|
-| python packages | 2 | 1 |
-| tests | 41 | 63 |
-| layout | 5 | 7 |
+| python packages | 1 | 1 |
+| tests | 34 | 56 |
+| layout | 5 | 6 |
 | model and lock detector | 9 | 17 |
-| `signoff run signoff/vco.toml` | 51 | 195 |
-| `signoff run signoff/prescaler.toml` | 24 | 104 |
-| `signoff run signoff/cuypll.toml` | 1861 | 12991 |
-| all parts | 1993 | 13378 |
+| `signoff run signoff/vco.toml` | 52 | 199 |
+| `signoff run signoff/prescaler.toml` | 29 | 128 |
+| `signoff run signoff/cuypll.toml` | 2008 | 13981 |
+| all parts | 2138 | 14388 |
 
-Inside the loop's sign-off the five `lock` runs took about 5200 s, `acquire` 1390 s, the
+Inside the loop's sign-off of commit b9fef54 the five `lock` runs took about 5200 s, `acquire` 1390 s, the
 prescaler's 175 runs 1240 s, `precharge` 710 s, `vco` 660 s, `cp` 560 s, `sequence` 480 s,
 `lockdet` 460 s, `model` 450 s and `agreement` 280 s (the run folders' file times; one thread a
 run), and the four planted faults 270 s of wall time. The CPU time is over the aim of 180 minutes
-by 43 minutes. The precharge bench's ring, which now runs through pre as in the loop (about
+by 43 to 60 minutes. The precharge bench's ring, which now runs through pre as in the loop (about
 630 s), the lockdet bench's own characterisation at every corner (about 425 s), the `top` bench
 (165 s) and the two new faults (about 165 s) added about 23 minutes of runs, and the whole rose
 from the 213 minutes of commit c7980b1 to 223. The cuts tried are
 in the design notes (Simulation cost of the loop). On a machine with two cores the run would take
-about 115 minutes, close to the 120 that CI allows.
+about 115 to 125 minutes, at or past the 120 that CI allows.
 
 ## Ports
 

@@ -254,6 +254,17 @@ def rename(line, nets):
     return " ".join(words) + (" " + comment if comment else "")
 
 
+def resistor_groups(body):
+    """{name: True for a degeneration resistor (between cs and cl), False for one of the bias filter} over
+    the vco's res_high_po lines."""
+    groups = {}
+    for line in body:
+        words = probe.split_comment(line)[0].split()
+        if len(words) > 4 and "res_high_po" in words[4].lower():
+            groups[words[0].lower()] = {words[1].lower(), words[2].lower()} == {"cs", "cl"}
+    return groups
+
+
 def vco_copies(text):
     """Two copies of the vco: one whose starving pmos devices take their supply from a port vdd_ring, for the
     ring's power, and one with the ring switches left out, every stage supply node joined to a port
@@ -277,12 +288,9 @@ def vco_copies(text):
     nets |= {net: "ring_hold" for net in ring}
     held = [rename(line, nets) for index, line in enumerate(body) if index not in switches]
 
-    resistors, others = [], []
-    for line in body:
-        words = probe.split_comment(line)[0].split()
-        if len(words) > 4 and "res_high_po" in words[4].lower():
-            degeneration = {words[1].lower(), words[2].lower()} == {"cs", "cl"}
-            (resistors if degeneration else others).append(words[0].lower())
+    groups = resistor_groups(body)
+    resistors = [name for name, degeneration in groups.items() if degeneration]
+    others = [name for name, degeneration in groups.items() if not degeneration]
     if not resistors:
         raise measure.MeasureError("no res_high_po degeneration resistor between cs and cl in the vco")
     if not others:
@@ -533,11 +541,8 @@ def device_labels(text, instance="xvco"):
     for _, words in mosfets(body):
         drain, source = sorted((words[1], words[3]))
         labels[f"{instance}.{words[0]}"] = f"{instance} {words[5].split('__')[-1]} gate {words[2]}, {drain} to {source}"
-    for line in body:
-        words = probe.split_comment(line)[0].split()
-        if len(words) > 4 and "res_high_po" in words[4].lower():
-            degeneration = {words[1].lower(), words[2].lower()} == {"cs", "cl"}
-            labels[f"{instance}.{words[0].lower()}"] = f"{instance} {'degeneration' if degeneration else 'bias filter'} resistors"
+    for name, degeneration in resistor_groups(body).items():
+        labels[f"{instance}.{name}"] = f"{instance} {'degeneration' if degeneration else 'bias filter'} resistors"
     return labels
 
 

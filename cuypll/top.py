@@ -7,7 +7,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from cuypll import netlist
+from cuypll import netlist, probe
 
 GATES = netlist.ROOT / "build/lockdet/lockdet_gates.v"
 OUTPUT = netlist.ROOT / "spice/lockdet.spice"
@@ -35,19 +35,18 @@ def subcircuit_pins(text):
 
 
 def join_continuations(text):
-    """The text with inline comments dropped and continuation lines joined to the line above."""
-    text = re.sub(r"(;|\s\$\s).*$", "", text, flags=re.MULTILINE)
-    return re.sub(r"\n\+", " ", text)
+    """The text with continuation lines joined to the line above and inline comments dropped."""
+    return "\n".join(probe.split_comment(line)[0] for line in probe.logical_lines(text))
 
 
 def instances(text, name):
     """The X lines inside subcircuit name, each as its pins and the subcircuit it names."""
-    body = re.search(rf"^\s*\.subckt\s+{re.escape(name)}\b.*?^\s*\.ends", join_continuations(text),
-                     re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if body is None:
-        raise TopError(f"no subcircuit {name}")
+    try:
+        _, body = probe.subckt_body(text, name)
+    except probe.ProbeError as error:
+        raise TopError(str(error)) from None
     found = []
-    for label, rest in INSTANCE.findall(body.group(0)):
+    for label, rest in INSTANCE.findall(join_continuations("\n".join(body))):
         words = [word for word in rest.split() if "=" not in word]
         found.append((label, words[:-1], words[-1].lower()))
     return found

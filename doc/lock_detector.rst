@@ -79,7 +79,7 @@ period T of 640 MHz:
   while fb leads and speeds it up while ref leads
 
 On the model, two ring periods around the edges of phase steps of up to 2.4 T spanned up to 2.27 T
-at ff_cold, where the gain of the ring is highest (``ruler_span_periods`` of the ``lockdet`` bench,
+at ff_cold, where the gain of the ring is highest (``ruler_span_periods`` of the ``lockdet`` bench in the sign-off run of commit b9fef54,
 2.07 to 2.22 T at the other corners). A guard of 0.3 T covers the three. At 640 MHz
 (T = 1.5625 ns) the bands are:
 
@@ -96,7 +96,8 @@ at ff_cold, where the gain of the ring is highest (``ruler_span_periods`` of the
      - always bad
 
 The windows below follow from the divider delays that the ``lockdet`` bench reads at each corner
-(``signoff sim signoff/cuypll.toml lockdet --corner CORNER``), with equal halves of d2.
+(``signoff sim signoff/cuypll.toml lockdet --corner CORNER``, the same in the sign-off run of
+commit b9fef54), with equal halves of d2.
 
 .. list-table::
    :header-rows: 1
@@ -129,7 +130,8 @@ The windows below follow from the divider delays that the ``lockdet`` bench read
 Timing
 ------
 
-The delays below are from the events case of the ``lockdet`` bench at tt.
+The delays below are from the events case of the ``lockdet`` bench at tt (``signoff sim
+signoff/cuypll.toml lockdet --corner tt`` on the sources of commit 0101fbc).
 
 .. list-table::
    :header-rows: 1

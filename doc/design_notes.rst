@@ -121,8 +121,9 @@ CI cost of commit b9fef54
    runs 1235 s, ``precharge`` 707 s, ``vco`` 662 s, ``cp`` 556 s, ``sequence`` 477 s, ``lockdet``
    455 s and ``model`` 446 s. The ``precharge`` bench costs ten times its earlier 75 s because its
    ring now runs through pre, as in the loop, so that the VCO's bias filter charges through its
-   bypass. A second run, of commit e9a637a with the same figures, took 14388 s (240 minutes). The
-   aim of 180 CPU minutes is missed by 43 to 60 minutes, and this is open.
+   bypass. Later runs of commits e9a637a and 15e767a, with the same figures, took 14388 s and
+   14508 s (240 and 242 minutes). The aim of 180 CPU minutes is missed by 43 to 62 minutes, and
+   this is open.
 
 Architecture change: precharge split from the pump
 --------------------------------------------------

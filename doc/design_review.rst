@@ -427,7 +427,7 @@ reviewer's estimates. The last column says what now covers each case, or that it
      - The long benches' limits are 60 and 75 minutes, at least 1.5 times their loaded wall time,
        and the open loop of the ``lock`` bench is shorter. A step of 15 ps in the ``lock`` bench
        was dropped for its step floor (0.947 ps at ff_cold against 1 ps). The run of commit
-       b9fef54 took 223 CPU minutes in 33 minutes of wall time, and that of commit e9a637a, with
-       the same figures, 240 in 36 minutes, over the aim of 180, because the new benches and
+       b9fef54 took 223 CPU minutes in 33 minutes of wall time, and those of commits e9a637a and
+       15e767a, with the same figures, 240 and 242 in 36 minutes, over the aim of 180, because the new benches and
        faults added about 23 minutes.
      - open, ``.ci/run`` prints the CPU time of each part; README, CI time

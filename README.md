@@ -142,29 +142,30 @@ sign-off run and the model runs.
 
 ## CI time
 
-`.ci/run` in a fresh clone of commit e9a637a (`git clone . DIR && bash .ci/run`, empty HOME), on a
-machine with eight cores, took 2138 s (36 minutes) of wall time and 14388 s (240 minutes) of CPU
+`.ci/run` in a fresh clone of commit 15e767a (`git clone . DIR && bash .ci/run`, empty HOME), on a
+machine with eight cores, took 2161 s (36 minutes) of wall time and 14508 s (242 minutes) of CPU
 time. The drawn blocks end SIGNOFF PASS and the loop SIGNOFF OPEN, with only `precharge_start` and
 `jitter_rms_corners` failing. Its 542 figures equal those of the run of commit b9fef54 that the
-tables above name, which took 1993 s and 13378 s (223 minutes) an hour earlier; the commits between
-change documents and the results script only.
+tables above name, which took 1993 s and 13378 s (223 minutes) on the same machine about an hour
+earlier; the commits between change documents, the results script and two helpers whose output
+is unchanged.
 
 | Part | Wall (s) | CPU (s) |
 |---|---|---|
-| python packages | 1 | 1 |
-| tests | 34 | 56 |
-| layout | 5 | 6 |
-| model and lock detector | 9 | 17 |
-| `signoff run signoff/vco.toml` | 52 | 199 |
-| `signoff run signoff/prescaler.toml` | 29 | 128 |
-| `signoff run signoff/cuypll.toml` | 2008 | 13981 |
-| all parts | 2138 | 14388 |
+| python packages | 2 | 1 |
+| tests | 37 | 59 |
+| layout | 6 | 7 |
+| model and lock detector | 11 | 20 |
+| `signoff run signoff/vco.toml` | 56 | 223 |
+| `signoff run signoff/prescaler.toml` | 23 | 103 |
+| `signoff run signoff/cuypll.toml` | 2026 | 14095 |
+| all parts | 2161 | 14508 |
 
 Inside the loop's sign-off of commit b9fef54 the five `lock` runs took about 5200 s, `acquire` 1390 s, the
 prescaler's 175 runs 1240 s, `precharge` 710 s, `vco` 660 s, `cp` 560 s, `sequence` 480 s,
 `lockdet` 460 s, `model` 450 s and `agreement` 280 s (the run folders' file times; one thread a
 run), and the four planted faults 270 s of wall time. The CPU time is over the aim of 180 minutes
-by 43 to 60 minutes. The precharge bench's ring, which now runs through pre as in the loop (about
+by 43 to 62 minutes. The precharge bench's ring, which now runs through pre as in the loop (about
 630 s), the lockdet bench's own characterisation at every corner (about 425 s), the `top` bench
 (165 s) and the two new faults (about 165 s) added about 23 minutes of runs, and the whole rose
 from the 213 minutes of commit c7980b1 to 223. The cuts tried are

@@ -19,14 +19,15 @@ def corner_value(name, default=None):
     return value
 
 
-def command_start(cells_name):
-    """Run folder, supply and model header of a command bench, and its netlist of every block."""
+def command_start(cells_name, extra=()):
+    """Run folder, supply and model header of a command bench, and its netlist of every block and of the extra
+    files."""
     from cuypll import netlist
 
     folder = run_dir()
     folder.mkdir(parents=True, exist_ok=True)
     cells = folder / cells_name
-    cells.write_text(netlist.assemble(os.environ.get("SIGNOFF_NETLIST")))
+    cells.write_text(netlist.assemble(os.environ.get("SIGNOFF_NETLIST"), extra))
     return folder, float(corner_value("vdd")), corner_value("header"), cells
 
 
@@ -36,9 +37,9 @@ def report(name, value):
 
 def guarded(main, name):
     """Run a post script's main, turning an unreadable or unmeasurable waveform into a failed exit."""
-    from cuypll import measure, waves
+    from cuypll import measure, netlist, waves
 
     try:
         main()
-    except (KeyError, waves.WaveError, measure.MeasureError) as error:
+    except (KeyError, waves.WaveError, measure.MeasureError, netlist.NetlistError) as error:
         sys.exit(f"{name}: {error}")

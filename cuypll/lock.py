@@ -39,16 +39,28 @@ STATE_COPY = 1
 STATE_AT = OFFSET_FIRST + REF_PERIOD - 1e-9
 PERIODS = int(os.environ.get("CUYPLL_LOCK_PERIODS", "10"))
 IDLE_SETTLE = 40e-9
+TOP_FILES = ("spice/cuypll_top.spice", "spice/lockdet.spice")
+POWER_PERIODS = 4
+
+
+def top_corners(arguments):
+    """The corners of --top-at CORNER[,CORNER...], none without it."""
+    if not arguments:
+        return set()
+    if len(arguments) != 2 or arguments[0] != "--top-at" or not arguments[1]:
+        raise measure.MeasureError(f"lock takes --top-at CORNER[,CORNER], not {' '.join(arguments)}")
+    return set(arguments[1].split(","))
 
 
 def flop_state(path, q, d, vdd):
-    """Initial conditions on the storage nodes of a kit dfrtp, dfrtn or dfrbp: master holding d, slave holding q."""
+    """Initial conditions on the storage nodes of a kit dfrtp, dfrtn or dfrbp as extracted from its layout:
+    master holding d, slave holding q."""
     level = {True: f"{vdd:.4g}", False: "0"}
     return {
-        f"{path}.a_543_47#": level[not d],
-        f"{path}.a_761_289#": level[d],
-        f"{path}.a_1108_47#": level[q],
-        f"{path}.a_1283_21#": level[not q],
+        f"{path}.a_543_47": level[not d],
+        f"{path}.a_761_289": level[d],
+        f"{path}.a_1108_47": level[q],
+        f"{path}.a_1283_21": level[not q],
     }
 
 
@@ -67,7 +79,15 @@ def divider_state(path, value, clock_high, vdd):
     return state
 
 
-def start_state(vdd, released=True, dividers_released=True):
+def loop_paths(top=False):
+    """Paths in a loop deck to the analog loop and to its nets d2, fb and rst_div_b, in the analog loop alone
+    or in the top cell with the lock detector's gates."""
+    if top:
+        return {"loop": "xtop.xloop", "d2": "xtop.d2", "fb": "xtop.fb", "rst_div_b": "xtop.rst_div_b"}
+    return {"loop": "xpll", "d2": "d2", "fb": "fb", "rst_div_b": "rst_div_b"}
+
+
+def start_state(vdd, released=True, dividers_released=True, top=False):
     """The loop past its start-up sequence, with ref low and every latch in a known state.
 
     The detector is idle (up and dn low), the prescaler output low and the divider three d2 edges
@@ -77,7 +97,9 @@ def start_state(vdd, released=True, dividers_released=True):
     sequencer releases them on the first rising reference edge.
     """
     high, low = f"{vdd:.4g}", "0"
-    sequencer = "xpll.xsequencer"
+    paths = loop_paths(top)
+    loop = paths["loop"]
+    sequencer = f"{loop}.xsequencer"
     state = {}
     for stage in range(1, 6):
         state.update(flop_state(f"{sequencer}.xcount{stage}", q=True, d=True, vdd=vdd))
@@ -87,15 +109,15 @@ def start_state(vdd, released=True, dividers_released=True):
     state.update(flop_state(f"{sequencer}.xdiv_release", q=dividers_released, d=True, vdd=vdd))
 
     for side, (first, second, third, out) in {"r": ("ra", "rb", "rc", "ru"), "f": ("fa", "fbl", "fc", "fu")}.items():
-        state.update({f"xpll.xpfd.{first}": high, f"xpll.xpfd.{second}": low, f"xpll.xpfd.{third}": high,
-                      f"xpll.xpfd.{out}": low})
+        state.update({f"{loop}.xpfd.{first}": high, f"{loop}.xpfd.{second}": low, f"{loop}.xpfd.{third}": high,
+                      f"{loop}.xpfd.{out}": low})
 
-    state.update({"xpll.xprescaler.master": high, "xpll.xprescaler.master_b": low,
-                  "xpll.xprescaler.slave": low, "xpll.xprescaler.slave_b": high, "d2": low})
-    state.update(divider_state("xpll.xdiv32", DIVIDER_PRESET if dividers_released else 0, clock_high=False, vdd=vdd))
+    state.update({f"{loop}.xprescaler.master": high, f"{loop}.xprescaler.master_b": low,
+                  f"{loop}.xprescaler.slave": low, f"{loop}.xprescaler.slave_b": high, paths["d2"]: low})
+    state.update(divider_state(f"{loop}.xdiv32", DIVIDER_PRESET if dividers_released else 0, clock_high=False, vdd=vdd))
 
     # one ring node held low at the operating point, so the ring starts at once
-    state["xpll.osc"] = low
+    state[f"{loop}.osc"] = low
     return state
 
 
@@ -231,12 +253,15 @@ def search(header, cells, folder, vdd):
 
 
 def loop_deck(header, cells, vlock, vdd, stop, ref_first=None, enable_off=None, released=True, inner=None,
-              reference=None, dividers_released=True, extra="", step=MAX_STEP):
+              reference=None, dividers_released=True, extra="", step=MAX_STEP, top=False):
     """The whole loop from the preset; with no ref_first the reference stays low, which times the first fb edge.
 
-    reference, if given, is the reference source's line in place of a pulse from ref_first."""
-    state = {"xpll.vctrl": f"{vlock:.6f}", "xpll.vc1": f"{vlock:.6f}", **start_state(vdd, released, dividers_released),
-             **(inner or {})}
+    reference, if given, is the reference source's line in place of a pulse from ref_first. With top, the deck
+    holds the top cell, whose subcircuits cells must define, and inner's paths are those of loop_paths(True)."""
+    paths = loop_paths(top)
+    loop = paths["loop"]
+    state = {f"{loop}.vctrl": f"{vlock:.6f}", f"{loop}.vc1": f"{vlock:.6f}",
+             **start_state(vdd, released, dividers_released, top), **(inner or {})}
     conditions = " ".join(f"v({node})={value}" for node, value in state.items())
     if reference is None and ref_first is None:
         reference = "vref ref_source 0 0"
@@ -246,7 +271,11 @@ def loop_deck(header, cells, vlock, vdd, stop, ref_first=None, enable_off=None, 
         enable = "venable enable_source 0 {vdd}"
     else:
         enable = f"venable enable_source 0 pwl(0 {{vdd}} {enable_off:.12g} {{vdd}} {enable_off + 200e-12:.12g} 0)"
-    vectors = "v(clk_out) v(ref_in) v(fb) v(xpll.vctrl) v(xpll.vc1) i(vsupply)" + extra
+    vectors = f"v(clk_out) v(ref_in) v({paths['fb']}) v({loop}.vctrl) v({loop}.vc1) i(vsupply)" + extra
+    if top:
+        instance = "xtop vdd 0 ref_in en clk_out lock cuypll"
+    else:
+        instance = "xpll vdd 0 ref_in en clk_out d2 fb rst_div_b cuypll_loop"
     return f"""* locked loop from the preset
 .include {header}
 {OPTIONS}
@@ -257,7 +286,7 @@ vsupply vdd 0 {{vdd}}
 rref ref_source ref_in 50
 {enable}
 renable enable_source en 50
-xpll vdd 0 ref_in en clk_out d2 fb rst_div_b cuypll_loop
+{instance}
 cload clk_out 0 100f
 .ic {conditions}
 .tran {step:.3g} {stop:.12g}
@@ -310,7 +339,7 @@ def offset_deck(header, cells, vlock, vdd, inner):
     return "\n".join(lines) + "\n"
 
 
-def inner_state(folder, inner):
+def inner_state(folder, inner, top=False):
     """The inner nodes of the detector and pump of one offset copy after a whole period, as the loop's preset.
 
     The operating point leaves the series nodes of the detector's gates and the pump's switch nodes where
@@ -322,7 +351,7 @@ def inner_state(folder, inner):
     state = {}
     for cell, nodes in inner.items():
         for node in nodes:
-            state[f"xpll.x{cell}.{node}"] = f"{float(np.interp(STATE_AT, data['time'], data[f'v(x{cell}{STATE_COPY}.{node})'])):.6f}"
+            state[f"{loop_paths(top)['loop']}.x{cell}.{node}"] = f"{float(np.interp(STATE_AT, data['time'], data[f'v(x{cell}{STATE_COPY}.{node})'])):.6f}"
     return state
 
 
@@ -365,8 +394,27 @@ def first_fb_edge(folder, vdd):
     return float(edges[0])
 
 
+def power_run(header, cells, vlock, vdd, ref_first, inner, folder):
+    """Supply power of the top cell in lock, with the lock detector's gates running, over POWER_PERIODS reference
+    periods after one that lets the detector come out of reset."""
+    window_start = ref_first + REF_PERIOD
+    window_end = window_start + POWER_PERIODS * REF_PERIOD
+    stop = window_end + 1e-9
+    run_ngspice(loop_deck(header, cells, vlock, vdd, stop, ref_first, inner=inner, step=COARSE_STEP, top=True),
+                folder, "loop", 60)
+
+    data = waves.read(folder / "loop.txt")
+    waves.expect_end(data, stop, "loop.txt")
+    time = data["time"]
+    ref_edges = measure.within(measure.crossings(time, data["v(ref_in)"], vdd / 2), window_start - 1e-9, stop)
+    if ref_edges.size != POWER_PERIODS + 1:
+        raise measure.MeasureError(f"{ref_edges.size} reference edges in the power window, {POWER_PERIODS + 1} expected")
+    return measure.mean_power(time, np.full_like(time, vdd), -data["i(vsupply)"], ref_edges[0], ref_edges[-1])
+
+
 def main():
-    folder, vdd, header, cells = bench.command_start("loop_cells.spice")
+    top = bench.corner_value("corner") in top_corners(sys.argv[1:])
+    folder, vdd, header, cells = bench.command_start("loop_cells.spice", TOP_FILES if top else ())
 
     vlock, kvco, spacing, floor = search(header, cells, folder, vdd)
     bench.report("vlock_v", vlock)
@@ -425,7 +473,7 @@ def main():
     bench.report("offset_change_ps", abs(measure.offset_change(ref_edges, fb_edges, 4)) * 1e12)
     bench.report("c2c_pp_ps", measure.cycle_to_cycle(edges, start, end) * 1e12)
     bench.report("freq_error_pct", measure.frequency_error(edges, ref_edges, TARGET_HZ, start, end))
-    bench.report("power_mw", measure.mean_power(time, np.full_like(time, vdd), supply, start, end) * 1e3)
+    bench.report("loop_power_mw", measure.mean_power(time, np.full_like(time, vdd), supply, start, end) * 1e3)
     bench.report("final_vc1_v", float(np.interp(end, time, data["v(xpll.vc1)"])))
     bench.report("vc1_drift_mv", float(np.interp(end, time, data["v(xpll.vc1)"]) - vlock) * 1e3)
 
@@ -433,6 +481,16 @@ def main():
     idle_start = enable_off + IDLE_SETTLE
     bench.report("idle_ua", measure.mean_power(time, np.ones_like(time), supply, idle_start,
                                                min(idle_start + REF_PERIOD, time[-1])) * 1e6)
+
+    # The power row takes the whole circuit, so at the corners of --top-at a run of the top cell from the
+    # same preset adds the lock detector's gates and their clock buffer. It costs about four times the
+    # analog loop for each time point, so it runs apart from the locked run, for the power window only
+    # and at the coarser step, which moves the ring by under 0.1%.
+    if top:
+        powered = folder / "top"
+        powered.mkdir(exist_ok=True)
+        power = power_run(header, cells, vlock, vdd, ref_first, inner_state(charge, inner, top=True), powered)
+        bench.report("power_mw", power * 1e3)
 
 
 if __name__ == "__main__":

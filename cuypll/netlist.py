@@ -1,4 +1,4 @@
-"""Netlists for the command benches: the cells that signoff hands over, the rest of the leaf blocks and the kit's standard cells."""
+"""Netlists for the command benches: the cells that signoff hands over, with the kit's standard cells, and the rest of the leaf blocks."""
 
 import os
 import re
@@ -24,23 +24,14 @@ def leaf_cells():
     return config["library"]["cells"]
 
 
-def kit_subckts(text, defined):
-    """The kit's standard cells that text names and nothing defines yet, with the cells that they name in turn."""
-    library = KIT_CELLS.read_text()
-    blocks = {}
-    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends", library, re.IGNORECASE | re.MULTILINE | re.DOTALL):
-        blocks[match.group(1).lower()] = match.group(0)
-    wanted = [name.lower() for name in KIT_NAME.findall(text)]
-    found = []
-    while wanted:
-        name = wanted.pop()
-        if name in defined or name in found:
-            continue
-        if name not in blocks:
-            raise FileNotFoundError(f"{name} is not in {KIT_CELLS}")
-        found.append(name)
-        wanted += [inner.lower() for inner in KIT_NAME.findall(blocks[name])]
-    return "\n".join(blocks[name] for name in found)
+class NetlistError(Exception):
+    pass
+
+
+def missing_kit_cells(text):
+    """The kit's standard cells that text names but does not define."""
+    defined = {name.lower() for name in SUBCKT.findall(text)}
+    return sorted({name.lower() for name in KIT_NAME.findall(text)} - defined)
 
 
 def as_subcircuits(text):
@@ -49,7 +40,7 @@ def as_subcircuits(text):
 
 
 def assemble(given, extra=()):
-    """One netlist text: the given cells (from signoff), every other leaf block from spice/, extra files, and kit cells."""
+    """One netlist text: the given cells (from signoff), every other leaf block from spice/ and extra files."""
     text = Path(given).read_text() if given else ""
     defined = {name.lower() for name in SUBCKT.findall(text)}
     parts = [text]
@@ -60,6 +51,11 @@ def assemble(given, extra=()):
     for path in extra:
         parts.append((ROOT / path).read_text())
     body = as_subcircuits("\n".join(parts))
-    defined = {name.lower() for name in SUBCKT.findall(body)}
-    return body + "\n" + kit_subckts(body, defined) + "\n"
+
+    # The kit's cells come from signoff like the drawn blocks, extracted from their layouts, and never
+    # from the kit's plain netlists, which have no junctions or wiring.
+    missing = missing_kit_cells(body)
+    if missing:
+        raise NetlistError(f"the bench's cells lack {', '.join(missing)}; name them in its cell list")
+    return body + "\n"
 

@@ -1,3 +1,5 @@
+import tomllib
+
 import pytest
 
 from cuypll import lock, netlist
@@ -15,34 +17,79 @@ def test_other_elements_are_left_alone():
     assert netlist.as_subcircuits(text) == text
 
 
-def test_kit_cells_are_pulled_in_once():
-    text = "x1 a b rst vss vss vdd vdd q qb sky130_fd_sc_hd__dfrbp_1\nx2 q vss vss vdd vdd y sky130_fd_sc_hd__inv_1\n"
-    cells = netlist.kit_subckts(text, set())
-    assert cells.lower().count(".subckt sky130_fd_sc_hd__dfrbp_1 ") == 1
-    assert cells.lower().count(".subckt sky130_fd_sc_hd__inv_1 ") == 1
-    assert netlist.kit_subckts(text, {"sky130_fd_sc_hd__dfrbp_1", "sky130_fd_sc_hd__inv_1"}) == ""
+KIT_USE = "x1 a b rst vss vss vdd vdd q qb sky130_fd_sc_hd__dfrbp_1\nx2 q vss vss vdd vdd y sky130_fd_sc_hd__inv_1\n"
+KIT_INVERTER = ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n.ends\n"
+
+
+def test_kit_cells_named_but_not_given_are_listed():
+    assert netlist.missing_kit_cells(KIT_USE) == ["sky130_fd_sc_hd__dfrbp_1", "sky130_fd_sc_hd__inv_1"]
+    assert netlist.missing_kit_cells(KIT_USE + KIT_INVERTER) == ["sky130_fd_sc_hd__dfrbp_1"]
+
+
+def test_assemble_refuses_a_kit_cell_that_the_bench_was_not_given(tmp_path):
+    given = tmp_path / "cells.spice"
+    given.write_text(KIT_INVERTER)
+    with pytest.raises(netlist.NetlistError, match="dfrbp_1"):
+        netlist.assemble(given)
+
+
+def test_assemble_takes_the_given_kit_cells_as_they_are(tmp_path):
+    given = tmp_path / "cells.spice"
+    names = sorted({name for path in netlist.ROOT.glob("spice/*.spice") for name in netlist.KIT_NAME.findall(path.read_text())})
+    given.write_text("".join(f".subckt {name} a\nr1 a 0 1k\n.ends\n" for name in names))
+    text = netlist.assemble(given)
+    assert all(text.count(f".subckt {name} ") == 1 for name in names)
+    assert "sky130_fd_pr__" in text
 
 
 def test_flop_state_sets_master_and_slave():
     state = lock.flop_state("x.f", q=True, d=False, vdd=1.8)
-    assert state == {"x.f.a_543_47#": "1.8", "x.f.a_761_289#": "0", "x.f.a_1108_47#": "1.8", "x.f.a_1283_21#": "0"}
+    assert state == {"x.f.a_543_47": "1.8", "x.f.a_761_289": "0", "x.f.a_1108_47": "1.8", "x.f.a_1283_21": "0"}
+
+
+def test_top_cell_paths_reach_the_loop_inside_it():
+    state = lock.start_state(1.8, top=True)
+    assert state["xtop.xloop.xsequencer.xpfd_release.a_1108_47"] == "1.8"
+    assert state["xtop.d2"] == "0"
+    assert not [key for key in state if key.startswith("xpll.")]
+
+
+def test_top_deck_holds_the_top_cell_and_presets_the_loop_inside_it():
+    inner = {"xtop.xloop.xpfd.rs3": "0.5"}
+    deck = lock.loop_deck("header.spice", "cells.spice", 0.72, 1.8, 500e-9, 12e-9, inner=inner, top=True)
+    assert "\nxtop vdd 0 ref_in en clk_out lock cuypll\n" in deck
+    assert "v(xtop.xloop.vctrl)=0.720000" in deck and "v(xtop.xloop.xpfd.rs3)=0.5" in deck
+    assert "xpll" not in deck
+    assert "v(xtop.fb) v(xtop.xloop.vctrl)" in deck
+
+
+@pytest.mark.parametrize("arguments, corners", [([], set()), (["--top-at", "tt"], {"tt"}),
+                                                (["--top-at", "tt,ss_cold"], {"tt", "ss_cold"})])
+def test_top_corners(arguments, corners):
+    assert lock.top_corners(arguments) == corners
+
+
+@pytest.mark.parametrize("arguments", [["--top-at"], ["tt"], ["--top", "tt"], ["--top-at", ""]])
+def test_top_corners_refuse_other_arguments(arguments):
+    with pytest.raises(lock.measure.MeasureError):
+        lock.top_corners(arguments)
 
 
 def test_start_state_has_the_sequence_done_and_the_detector_idle():
     state = lock.start_state(1.8)
-    assert state["xpll.xsequencer.xpfd_release.a_1108_47#"] == "1.8"
-    assert state["xpll.xsequencer.xdiv_release.a_1108_47#"] == "1.8"
-    assert state["xpll.xsequencer.xpre.a_1108_47#"] == "0"
+    assert state["xpll.xsequencer.xpfd_release.a_1108_47"] == "1.8"
+    assert state["xpll.xsequencer.xdiv_release.a_1108_47"] == "1.8"
+    assert state["xpll.xsequencer.xpre.a_1108_47"] == "0"
     assert [state[f"xpll.xpfd.{node}"] for node in ("ra", "rb", "rc", "ru")] == ["1.8", "0", "1.8", "0"]
     assert [state[f"xpll.xpfd.{node}"] for node in ("fa", "fbl", "fc", "fu")] == ["1.8", "0", "1.8", "0"]
 
 
 def slave(state, stage):
-    return state[f"d.xstage{stage}.a_1108_47#"] == "1.8"
+    return state[f"d.xstage{stage}.a_1108_47"] == "1.8"
 
 
 def master(state, stage):
-    return state[f"d.xstage{stage}.a_761_289#"] == "1.8"
+    return state[f"d.xstage{stage}.a_761_289"] == "1.8"
 
 
 @pytest.mark.parametrize("value", [3, 12, 17])
@@ -104,3 +151,11 @@ def test_inner_state_refuses_a_run_cut_short(tmp_path):
     offset_file(tmp_path, lock.OFFSET_STOP - 20e-9)
     with pytest.raises(lock.waves.WaveError):
         lock.inner_state(tmp_path, {"pfd": ["rs3"], "cp": ["nds"]})
+
+
+def test_every_kit_cell_of_the_project_is_simulated_from_its_layout():
+    config = tomllib.loads((netlist.ROOT / "signoff/cuypll.toml").read_text())
+    extracted = {cell["name"].lower() for cell in config["cell"] if cell.get("parasitics") == "c"}
+    sources = [*netlist.ROOT.glob("spice/*.spice"), *netlist.ROOT.glob("benches/*.sp"), *netlist.ROOT.glob("cuypll/*.py")]
+    named = {name.lower() for path in sources for name in netlist.KIT_NAME.findall(path.read_text())}
+    assert named and named <= extracted, sorted(named - extracted)

@@ -96,7 +96,8 @@ build/model/obj/Vmodel_tb: $(MODEL_SOURCES)
 	$(VERILATOR) --binary --timing -O2 -Wno-ZERODLY --top-module model_tb -Mdir build/model/obj -j 2 $(MODEL_SOURCES) > build/model/verilator.log 2>&1 || (cat build/model/verilator.log; false)
 	test -x $@
 
-# the lock detector as gates, which the transistor benches run on the loop's edges in Icarus
+# the lock detector as gates, which the transistor benches run on the loop's edges in Icarus; the
+# enable flip-flops (edfx) need d2 high for longer than half of the flow's 1.67 ns at the slow corner
 LOCKDET_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 YOSYS ?= yosys
 
@@ -104,7 +105,7 @@ lockdet: build/lockdet/lockdet_gates.v
 
 build/lockdet/lockdet_gates.v: rtl/lockdet.sv
 	mkdir -p build/lockdet
-	$(YOSYS) -q -l build/lockdet/yosys.log -p 'read_liberty -lib $(LOCKDET_LIB); read_slang rtl/lockdet.sv --top lockdet; synth -top lockdet -flatten; techmap -map $(FLOW_HOME)/platforms/sky130hd/cells_latch_hd.v; dfflibmap -liberty $(LOCKDET_LIB); abc -liberty $(LOCKDET_LIB) -dont_use sky130_fd_sc_hd__lpflow_*; opt_clean -purge; hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; opt_clean -purge; check -assert; write_verilog -noattr -noexpr $@'
+	$(YOSYS) -q -l build/lockdet/yosys.log -p 'read_liberty -lib $(LOCKDET_LIB); read_slang -D SYNTHESIS rtl/lockdet.sv --top lockdet; synth -top lockdet -flatten; techmap -map $(FLOW_HOME)/platforms/sky130hd/cells_latch_hd.v; dfflibmap -liberty $(LOCKDET_LIB) -dont_use sky130_fd_sc_hd__edfx*; abc -liberty $(LOCKDET_LIB) -dont_use sky130_fd_sc_hd__lpflow_*; opt_clean -purge; hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; opt_clean -purge; check -assert; write_verilog -noattr -noexpr $@'
 
 # the lock detector's gates as the SPICE subcircuit of the top cell, written by yosys write_spice and
 # committed; rerun after the RTL changes, and tests/test_top.py fails until it is

@@ -396,12 +396,12 @@ def first_fb_edge(folder, vdd):
 
 def power_run(header, cells, vlock, vdd, ref_first, inner, folder):
     """Supply power of the top cell in lock, with the lock detector's gates running, over POWER_PERIODS reference
-    periods after one that lets the detector come out of reset."""
+    periods after one that lets the detector come out of reset, and the width of the detector's skew pulse."""
     window_start = ref_first + REF_PERIOD
     window_end = window_start + POWER_PERIODS * REF_PERIOD
     stop = window_end + 1e-9
-    run_ngspice(loop_deck(header, cells, vlock, vdd, stop, ref_first, inner=inner, step=COARSE_STEP, top=True),
-                folder, "loop", 60)
+    run_ngspice(loop_deck(header, cells, vlock, vdd, stop, ref_first, inner=inner, extra=" v(xtop.xlockdet.skew)",
+                          step=COARSE_STEP, top=True), folder, "loop", 60)
 
     data = waves.read(folder / "loop.txt")
     waves.expect_end(data, stop, "loop.txt")
@@ -409,7 +409,16 @@ def power_run(header, cells, vlock, vdd, ref_first, inner, folder):
     ref_edges = measure.within(measure.crossings(time, data["v(ref_in)"], vdd / 2), window_start - 1e-9, stop)
     if ref_edges.size != POWER_PERIODS + 1:
         raise measure.MeasureError(f"{ref_edges.size} reference edges in the power window, {POWER_PERIODS + 1} expected")
-    return measure.mean_power(time, np.full_like(time, vdd), -data["i(vsupply)"], ref_edges[0], ref_edges[-1])
+    start, end = ref_edges[0], ref_edges[-1]
+    power = measure.mean_power(time, np.full_like(time, vdd), -data["i(vsupply)"], start, end)
+
+    # In lock the skew pulse is as wide as the clear path of the two pulse registers, which narrows the band
+    # of errors that the detector always accepts.
+    widths = measure.pulse_widths(time, data["v(xtop.xlockdet.skew)"], vdd / 2, start - REF_PERIOD / 2,
+                                  end - REF_PERIOD / 2)
+    if widths.size != POWER_PERIODS:
+        raise measure.MeasureError(f"{widths.size} skew pulses of the lock detector in {POWER_PERIODS} periods")
+    return power, float(np.mean(widths))
 
 
 def main():
@@ -489,8 +498,9 @@ def main():
     if top:
         powered = folder / "top"
         powered.mkdir(exist_ok=True)
-        power = power_run(header, cells, vlock, vdd, ref_first, inner_state(charge, inner, top=True), powered)
+        power, pulse = power_run(header, cells, vlock, vdd, ref_first, inner_state(charge, inner, top=True), powered)
         bench.report("power_mw", power * 1e3)
+        bench.report("lockdet_pulse_ps", pulse * 1e12)
 
 
 if __name__ == "__main__":

@@ -19,10 +19,10 @@ EVENTS_STOP = 50e-6
 LOCK_BY = 4e-6 + 16 * 100e-9
 
 # Limits on a reference edge's error, in VCO periods of 640 MHz. Beyond two periods an edge is bad, as
-# the specification has it, and up to one period every edge is good, as the lock detector page
-# promises. The guard covers the sampling aperture and the ring's slowing or speeding up during the
-# pump pulse that the error itself drives, which stretches or shrinks the detector's ruler. In
-# between the detector may take either side.
+# the specification has it, and within the shorter half of d2, about one period, every edge is good,
+# as the lock detector page has it for the RTL. The guard covers the unequal halves of d2 and the
+# ring's slowing or speeding up during the pump pulse that the error itself drives, which stretches
+# or shrinks the detector's ruler. In between the detector may take either side.
 SPECIFIED = 2.0
 GUARD = 0.3
 GOOD_LIMIT = 1.0 - GUARD

@@ -11,9 +11,10 @@ precharges the filter and releases the loop, and a lock detector in sky130_fd_sc
 lock.
 
 Every analog figure on this page comes from ngspice. The VCO and prescaler are drawn, and every
-bench that contains them simulates their extracted layouts (capacitance only). The other blocks
-are simulated from their schematics, with junction areas on every device and estimated wire loads
-of 5 fF between blocks. The lock time and phase margin at every corner come from a real-number
+bench that contains them simulates their extracted layouts (capacitance only). The kit's standard
+cells of the sequencer, the divider and the lock detector are simulated as extracted from their
+own layouts. The other blocks are simulated from their schematics, with junction areas on every
+device and estimated wire loads of 5 fF between blocks. The lock time and phase margin at every corner come from a real-number
 model of the loop, whose parameters are taken from block simulations at the same corner.
 
 Block diagram
@@ -100,15 +101,16 @@ it. The divider counts down from its reset state, so its first fb edge follows t
 by one d2 period and the ripple delay, and the loop starts nearly in phase. The loop then locks in
 1.85 to 3.25 us from enable on the model, with the parameters of the same run.
 
-The lock detector is clocked by d2 and judges each reference edge against the divider edge on a
-ruler of one VCO period (both edges of d2). An edge within 0.7 VCO periods is always good and
-one beyond 2.3 periods always bad. Lock rises 16 good periods after the loop settles (3.47 us from
-enable at tt on transistors) and falls at the first bad period, or when no reference edge arrives for 64 d2 cycles. If the
-reference stops, the divider edges that remain pump vctrl down, the ring falls to its floor
-frequency (at least 100 MHz) and the watchdog drops lock. The acceptance window and the detector's
-registers are given in the lock detector page. The top cell ``cuypll`` (spice/cuypll_top.spice)
-joins the analog loop ``cuypll_loop`` and the detector's gates, a SPICE subcircuit of
-sky130_fd_sc_hd cells written by Yosys, whose clock pins one clkbuf_4 drives from d2.
+The lock detector forms a pulse from the first of the reference and divider edges to the second
+and samples it on both edges of d2, a ruler of one VCO period. A period is bad when two consecutive
+samples find the pulse high, so no edge two VCO periods or more from the divider edge is ever
+accepted. Lock rises 16 good periods after the loop settles (row ``lock_port`` at tt on
+transistors) and falls at the first bad period. If the reference stops, the next divider edge
+holds the pulse high, so that period is bad and lock falls, while the divider edges that remain
+pump vctrl down and the ring falls to its floor frequency (at least 100 MHz). The acceptance window
+and the detector's registers are given in the lock detector page. The top cell ``cuypll``
+(spice/cuypll_top.spice) joins the analog loop ``cuypll_loop`` and the detector's gates, a SPICE
+subcircuit of sky130_fd_sc_hd cells written by Yosys, whose clock pins one clkbuf_2 drives from d2.
 
 Taking en low returns every block to reset and the supply current to leakage within one reference
 period.

@@ -113,6 +113,21 @@ Cuts to the CI cost
      (no fewer points, because the edges set the step), and the default reltol of 1e-3 on
      ``sequence`` and ``startup`` (7% and none).
 
+Kit cells from their layouts
+   With the kit cells of the sequencer and the divider extracted from their layouts, 60 ns of the
+   ``lock`` bench's loop deck at tt took 33.5 s of CPU against 29.8 s with the kit's plain cell
+   netlists, 12% more (plain ngspice runs of that deck, recorded in commit c741d10).
+
+Top cell in the lock bench
+   The top cell with the detector's gates costs about 19 ms of CPU a time point at tt against
+   about 5 ms for the analog loop: ten locked periods of it took 31 minutes for 96,389 points, and
+   the whole ``lock`` bench at tt 41 minutes, against 12.4 before (``signoff sim
+   signoff/cuypll.toml lock --corner tt`` with an earlier cut of the present detector in the locked
+   run). The locked rows therefore stay on the analog loop, and a separate run of the top cell, one
+   reference period to settle and four to measure, at 20 ps steps, gives the power. That run took
+   8.5 minutes for 26,025 points and the whole bench at tt 22 minutes (the same command, recorded in
+   the commit that added the present detector).
+
 CI cost of commit b9fef54
    ``.ci/run`` in a fresh clone of commit b9fef54 took 1993 s of wall time and 13378 s of CPU (223
    minutes), 12991 s of it in ``signoff run signoff/cuypll.toml``. From the run folders' file
@@ -1376,12 +1391,14 @@ Grids of .ac and .noise
 Lock detector
 -------------
 
-The detector (rtl/lockdet.sv) samples ref and fb on both edges of d2, so its ruler is one VCO
-period, and accepts a reference edge whose divider edge is at most one slot away. Its window is
-given in the lock detector page. The figures below come from ``make lockdet-flow``, the
-``lockdet_reset`` bench and ``signoff sim signoff/cuypll.toml lockdet --corner CORNER`` unless a
-note names another run. The notes were recorded in commit 8699851 unless they name another
-commit.
+The first detector sampled ref and fb on both edges of d2 into windows of one-VCO-period slots
+and accepted a reference edge whose divider edge was at most one slot away. The notes up to
+Reference stopping on transistors concern that design. The present detector (rtl/lockdet.sv,
+described in the lock detector page) samples a skew pulse on both edges of d2 and judges one
+period at each falling edge of fb, and the notes from Power over the limit on concern it. The
+figures below come from ``make lockdet-flow``, the ``lockdet_reset`` bench and ``signoff sim
+signoff/cuypll.toml lockdet --corner CORNER`` unless a note names another run. The notes were
+recorded in commit 8699851 unless they name another commit.
 
 Port named ref
    ref is a SystemVerilog keyword, so the port is ref_in in the RTL and ref only in the SPICE
@@ -1495,3 +1512,61 @@ Reference stopping on transistors
    the ring ran at its floor of 376 MHz with vctrl at 0.21 V. The run took 56 minutes of wall time
    on one core, so it stays outside CI. The target now replays the run's edges into the gates after
    the run and has not been run since that change.
+
+Power over the limit with the detector running
+   The ``power`` row was read on the analog loop alone, 2.39 mW at tt, and the benches ran the
+   detector's gates only with en low, from the kit's cell netlists, which carry no junctions and no
+   wiring. The ``lock`` bench now adds a run of the top cell at tt, from the locked run's preset,
+   with the detector's gates clocked and every kit cell as extracted from its layout. With the
+   first detector it read 3.35 mW against the 3 mW limit (``signoff sim signoff/cuypll.toml lock
+   --corner tt`` on commit c741d10, which still has that detector). Its 57 registers and latches
+   were clocked by d2 at 320 MHz whatever the loop did. On a plain deck of the detector and its
+   clkbuf_4 alone at tt, driven by a 320 MHz clock and 10 MHz edges, they drew 0.78 mW and the
+   buffer 0.14 mW. The present detector clocks 19 pins at every edge of d2 and its lock run only
+   after a judgement, and on the same deck it draws 0.26 mW and its clkbuf_2 0.06 mW. The top cell
+   then meets the row at tt (row ``power`` in the sign-off run named in the README).
+
+Clock gate enable late at the slow corner
+   The flow's clock tree delayed the ungated registers by about 0.7 ns to match the gated run
+   registers behind the clock gate, so an enable launched by those registers and passed through
+   three gates reached the gate 0.47 ns after its setup time at the slow corner. The enable now
+   comes straight from a register, and the tree is built with no inserted latency, which left
+   -0.17 ns on the path from period_good, an enable flip-flop, to the run. The last stage of fb's
+   synchroniser now holds low until armed, so the end of a period is one gate from registers. After
+   the changes of the next notes, which added logic on the same paths, the pair of samples, the end
+   of a period and the verdict each take a register stage, and the slack is +0.019 ns for setup and
+   +0.045 ns for hold (``make lockdet-flow``). The worst path is now inside the gated run, whose
+   clock never comes on two cycles running, although the timing takes it as a whole cycle.
+
+Enable flip-flop too slow for a half period
+   The flow's metrics give setup and hold slack but no pulse width checks. OpenSTA on the routed
+   gates with their parasitics found that period_good, mapped to an enable flip-flop (edfxtp_1),
+   needs d2 high for 0.97 ns at the slow corner and gets 0.87 ns. The kit's enable flip-flops are
+   now not used, in Yosys and in the flow, and the ``lockdet_flow`` bench runs that check at both
+   corners for the project row ``lockdet_pulse_width``, +0.23 ns at the slow corner.
+
+First judgement from a stale synchroniser
+   fb's synchroniser still read the low of reset for two d2 cycles after fb had risen. At every
+   start-up on the model fb's first edge came just before reset_n, so the detector armed at once and
+   judged that period good with no pulse seen, and lock rose after 15 observed edges. The
+   synchroniser now reads high in reset and the pulse registers stay clear until the detector is
+   armed, so an edge before arming is never counted. The testbench counts edges from 16 ns after
+   the release, the longest time that arming takes at 640 MHz.
+
+Next period judged bad after a cleared pulse
+   After a bad period with the pulse still high, such as a missing reference edge, the samples
+   still held the pulse for two cycles after resync had cleared it, so the next period was judged
+   bad too, and with one reference edge missing in every 17 lock never rose. resync now clears the
+   samples with the pulse registers, and bad restarts in the cycle after the end of a period.
+
+Net named error
+   The skew pulse was first the net error, and the ngspice runs of the command benches, which fail
+   on any line of the log with that word, failed on the operating-point listing of the top cell.
+   The net is skew.
+
+Skew pulse wider than the error
+   On transistors the skew pulse lasts the clear path of its two registers beyond the second edge.
+   On a plain deck of the detector alone with edges 0.8 ns apart, it was 0.43 to 0.48 ns wider than
+   the error at tt, 0.75 to 0.80 ns at ss_cold and 0.30 to 0.33 ns at ff_hot. The detector then
+   refuses more and never accepts more, and the always-good band on transistors is the shorter half
+   of d2 less this time.

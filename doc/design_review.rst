@@ -7,7 +7,8 @@ review. A second reading of the plan later found three more cases (rows 17 to 19
 below up to row 32 has a failing case that was worked through by hand. Rows 33 to 45 come from
 a later reading of the landed model, its characterisation, the jitter estimate, the lock detector,
 its testbench and its flow, with short runs of the testbenches, and each gives the run that showed
-it. No limit of the specification was eased to answer any of them.
+it. Row 46 comes from a run of the top cell with the lock detector's gates clocked. No limit of
+the specification was eased to answer any of them.
 
 The runs named in the last column are the benches of ``signoff/cuypll.toml``. A run that is not
 built yet is listed in ``signoff/pending``, and the row says so.
@@ -380,12 +381,11 @@ reviewer's estimates. The last column says what now covers each case, or that it
        benches keep ``cuypll_loop`` and the replay of the gates in Icarus.
      - ``tests/test_top.py``, ``top`` bench at every corner (rows ``top_lock_reset``, ``top_idle``)
    * - 40
-     - Inside the top cell the detector's 57 clock pins would load d2 with 102 fF, which no loop
-       bench sees.
+     - Inside the top cell the detector's clock pins would load d2, which no loop bench sees.
      - minor
-     - One clkbuf_4 drives them, so d2 carries 2.1 fF more than in the loop benches. Its delay is
-       not in the replay and was not simulated with d2 running.
-     - open, ``spice/cuypll_top.spice``
+     - One clkbuf_2 drives the 19 pins, so d2 carries about 2 fF more than in the loop benches. Its
+       delay is not in the replay of the acquisition.
+     - open, ``spice/cuypll_top.spice``; the ``lock`` bench runs the top cell at tt
    * - 41
      - 46 lines of the documents named runs by folders of one machine, which no reader can open
        or rerun.
@@ -431,3 +431,9 @@ reviewer's estimates. The last column says what now covers each case, or that it
        15e767a, with the same figures, 240 and 242 in 36 minutes, over the aim of 180, because the new benches and
        faults added about 23 minutes.
      - open, ``.ci/run`` prints the CPU time of each part; README, CI time
+   * - 46
+     - 57 detector registers clocked at 320 MHz took the top cell to 3.33 mW at tt; the power row
+       read the loop alone.
+     - serious
+     - Skew-pulse detector with 19 clock pins; power taken on the top cell.
+     - ``lock`` at tt, ``power``

@@ -1,13 +1,25 @@
 Lock detector
 =============
 
-The lock detector is SystemVerilog mapped onto sky130_fd_sc_hd and clocked by d2, the prescaler
-output, whose period is two VCO periods (3.125 ns at 640 MHz). It compares the rising edge of the
-reference with the rising edge of the divider output on a ruler of half d2 cycles, that is one VCO
-period. Output lock rises after 16 consecutive good reference periods. It falls at the first bad one,
-and when no reference edge has been seen for 64 d2 cycles, so that a stopped reference drops lock
-while the ring keeps running at its floor. The detector is held in reset with the dividers, by
-rst_div_b of the sequencer.
+The lock detector is SystemVerilog mapped onto sky130_fd_sc_hd. Two registers, clocked by the rising
+edges of the reference and of the divider output, form a skew pulse as a phase detector does. It
+is high from the first of the two edges to the second. The rest of the detector is clocked by d2,
+the prescaler output, whose period is two VCO periods (3.125 ns at 640 MHz). It samples the skew
+pulse on both edges of d2, a ruler of one VCO period, and a reference period is bad when two
+consecutive samples find the pulse high. Each period is judged at the falling edge of fb, half a
+reference period away from the pulses. Output lock rises after 16 consecutive good periods and
+falls at the first bad one. The detector is held in reset with the dividers, by rst_div_b of the
+sequencer.
+
+When the reference stops, the next divider edge sets its register with no reference edge to clear
+it, so the skew pulse stays high, that period is bad and lock falls. This takes the place of a
+watchdog counter and needs only that the ring keeps running, which its floor current ensures.
+
+Only the skew pulse's samplers, the synchronisers and the judgement run on every edge of d2, 19
+clock pins in all. The lock run is clocked through a clock gate once after each judgement. The
+detector and the clock buffer that drives it in the top cell draw under a third of the power of the
+earlier design, which sampled both inputs at every edge of d2 into 57 registers and latches (design
+notes, Lock detector).
 
 Ports
 -----
@@ -34,54 +46,62 @@ Ports
      - output
      - high while locked, straight from a register
 
+Skew pulse
+----------
+
+ref_hit and fb_hit are set by the rising edges of ref_in and fb and cleared together once both are
+set, so the pulse ref_hit or fb_hit lasts from the first edge to the second and then for the clear
+path of the two registers. A bad period also clears them, in the cycle after the end of the period,
+together with every sample of the pulse. A reference edge missed in reset, or a reference that
+stops and comes back, would otherwise leave the pair out of step with the edges for good, because
+the locked loop never slips a cycle to bring it back. Both registers are held clear until the
+detector is armed.
+
 Sampling
 --------
 
-Each input is sampled on both edges of d2. A rising-edge register takes the rising-edge sample. The
-falling-edge sample is held by a latch that is transparent while d2 is high, and a rising-edge
-register takes it from the latch half a cycle later. A falling-edge register in its place would leave
-that half cycle as the whole budget of a register-to-register path, which the slow corner cannot
-meet. Every sample passes two rising-edge registers, so both samples of one cycle reach the d2
-domain together and are synchronised before use.
+A rising-edge register takes the pulse at each rising edge of d2. The falling-edge sample is held by
+a latch that is transparent while d2 is high, and a rising-edge register takes it from the latch half
+a cycle later. A falling-edge register in its place would leave that half cycle as the whole budget
+of a register-to-register path, which the slow corner cannot meet. Each sample then passes one more
+register. Any two consecutive samples hold one falling-edge sample, so the pulse is long when that
+sample and the rising-edge sample before or after it are both high. A register takes this pair, and
+the flag bad holds it until the end of the period.
 
-The newest samples form a window of slots one VCO period apart, numbered from slot 0, the newest.
-The reference uses five slots and the divider output six. A reference edge is judged once, when its
-first high sample is in slot 2 or 3. The period is good when the first high sample of the divider
-output lies at most one slot away, and bad otherwise. Both inputs hold each level for far longer
-than the window, so a rising edge across a span of slots shows as a high newest slot and a low
-oldest slot. Every sample register resets high, so that an input that is already high at release
-is not taken for a rising edge.
+fb passes a two-stage synchroniser and one more register, whose last stage stays low until the
+detector is armed. The synchroniser reads high in reset, so the detector arms only on fb sampled low
+after reset, four to five d2 cycles after rst_b rises at the earliest. Its first judgement then
+covers a whole period, and an edge that came before it armed is never counted. The falling edge of
+fb ends a period. The verdict is registered in the next cycle, and the gated run takes it in the
+cycle after that.
 
 Acceptance window
 -----------------
 
-The divider output is launched by d2 through the ripple divider, so its edge lies a delay D after a
-rising edge of d2 (0.74 to 1.76 ns at the five corners). Let f be the fraction of a VCO period T by
-which D passes the last sampling edge before it, with 0 < f <= 1 (f = D/T - ceil(D/T) + 1). With
-equal halves of d2, a reference edge at an error e after the divider edge is accepted exactly when
+Let W be the width of the skew pulse, T the VCO period, and d2 high for a part of 2 T and low for the
+rest. A period is good exactly when at most one edge of d2 falls inside the pulse. A pulse narrower
+than the shorter half of d2 can hold only one edge, and any span of 2 T holds two consecutive edges,
+whatever the duty cycle of d2. So:
 
-   -(1 + f) T < e < (2 - f) T
+- every pulse narrower than the shorter half of d2 is accepted
+- no pulse of 2 T or wider is ever accepted
+- in between, the phase of the edges against d2 decides
 
-The window is three VCO periods wide and lies inside two VCO periods on both sides. Any two samples
-two slots apart are one whole cycle of d2 apart, whichever half of d2 lies between them, so no edge
-one d2 cycle or more from the divider edge is ever accepted, whatever the divider delay and the duty
-cycle of d2. Every edge closer than the shorter half of d2 is always accepted. Between the two, the
-divider delay decides. A ruler of one VCO period cannot both take every edge within two periods and
-refuse every edge beyond them, and the detector keeps the second.
+On the RTL the pulse is exactly the error e between the edges, so an error within the shorter half of
+d2 (about one VCO period) is always accepted and one of two VCO periods or more never is. On
+transistors the pulse is wider than the error by the clear path of the two registers, which moves both
+bounds down by that amount. The detector then refuses more, never less, and no edge of two VCO
+periods or more is accepted at any corner, divider delay or duty cycle. In the top cell locked at tt
+the pulse is about 0.6 ns wide (``lockdet_pulse_ps`` of the ``lock`` bench). On a plain deck of the detector alone the clear path adds 0.43 to 0.48 ns at tt,
+0.75 to 0.80 ns at ss_cold and 0.30 to 0.33 ns at ff_hot, so at ss_cold an error within about
+0.4 T is always accepted (design notes, Skew pulse wider than the error).
 
-These bounds are in periods of the ring as it runs. Three effects move them against the nominal
-period T of 640 MHz:
-
-- the sampling aperture of the first registers and latches, a few tens of picoseconds
-- the unequal halves of d2 (1.06 T high and 0.94 T low at tt, in the divider run of the ``lockdet``
-  bench's characterisation)
-- the ring's own change of speed during the pump pulse that a large error drives, which slows it
-  while fb leads and speeds it up while ref leads
-
-On the model, two ring periods around the edges of phase steps of up to 2.4 T spanned up to 2.27 T
-at ff_cold, where the gain of the ring is highest (``ruler_span_periods`` of the ``lockdet`` bench in the sign-off run of commit b9fef54,
-2.07 to 2.22 T at the other corners). A guard of 0.3 T covers the three. At 640 MHz
-(T = 1.5625 ns) the bands are:
+These bounds are in periods of the ring as it runs. During the pump pulse that a large error drives
+the ring slows while fb leads and speeds up while ref leads, which stretches or shrinks the ruler. On
+the model, two ring periods around the edges of phase steps of up to 2.4 T spanned up to 2.16 T at tt
+(``ruler_span_periods`` of the ``lockdet`` bench). A guard of 0.3 T covers this and the unequal
+halves of d2 (1.06 T high and 0.94 T low at tt in the divider run of the ``lockdet`` bench's
+characterisation). At 640 MHz (T = 1.5625 ns) the bands on the RTL are:
 
 .. list-table::
    :header-rows: 1
@@ -91,47 +111,15 @@ at ff_cold, where the gain of the ring is highest (``ruler_span_periods`` of the
    * - within 0.7 T (1.09 ns) either way
      - always good
    * - 0.7 T to 2.3 T either way
-     - good or bad, as the divider delay sets
+     - good or bad, as the phase of d2 sets
    * - more than 2.3 T (3.59 ns) either way
      - always bad
-
-The windows below follow from the divider delays that the ``lockdet`` bench reads at each corner
-(``signoff sim signoff/cuypll.toml lockdet --corner CORNER``, the same in the sign-off run of
-commit b9fef54), with equal halves of d2.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - D
-     - f
-     - Window
-   * - tt
-     - 1.069 ns
-     - 0.68
-     - -2.63 ns to +2.06 ns (-1.68 T to +1.32 T)
-   * - ss_cold
-     - 1.763 ns
-     - 0.13
-     - -1.76 ns to +2.92 ns (-1.13 T to +1.87 T)
-   * - ss_hot
-     - 1.745 ns
-     - 0.12
-     - -1.75 ns to +2.94 ns (-1.12 T to +1.88 T)
-   * - ff_cold
-     - 0.737 ns
-     - 0.47
-     - -2.30 ns to +2.39 ns (-1.47 T to +1.53 T)
-   * - ff_hot
-     - 0.788 ns
-     - 0.50
-     - -2.35 ns to +2.34 ns (-1.50 T to +1.50 T)
 
 Timing
 ------
 
-The delays below are from the events case of the ``lockdet`` bench at tt (``signoff sim
-signoff/cuypll.toml lockdet --corner tt`` on the sources of commit 0101fbc).
+The delays below are from the events case of the ``lockdet`` bench at tt, in the sign-off run named
+in the README (``signoff sim signoff/cuypll.toml lockdet --corner tt`` gives the same).
 
 .. list-table::
    :header-rows: 1
@@ -139,16 +127,14 @@ signoff/cuypll.toml lockdet --corner tt`` on the sources of commit 0101fbc).
    * - Event
      - Delay of lock
    * - 16th consecutive good reference edge
-     - lock rises 20.7 ns later (about 7 d2 cycles)
+     - lock rises 63.8 ns later, at the falling edge of fb and about four d2 cycles more
    * - first bad reference edge
-     - lock falls 21.7 ns later (about 7 d2 cycles)
+     - lock falls 62.1 ns later, the same way
    * - last reference edge before the reference stops
-     - lock falls 299 ns later, 72 d2 cycles as the ring slows (64 counted by the watchdog, the
-       rest pipeline)
+     - lock falls 197 ns later, at the end of the period that the next divider edge begins
 
-The reference period must stay under 64 d2 cycles for the watchdog to stay quiet. That is 60 cycles
-at the VCO's ceiling of 1.2 GHz. Reference edges are at least five d2 cycles apart even at the ring's
-floor, which the two halves of the lock run rely on.
+fb is high and then low for 16 d2 cycles in every period, so its synchroniser always sees both
+levels, and the end of a period lies 16 cycles from the divider edge that begins it.
 
 Registers
 ---------
@@ -158,94 +144,87 @@ Registers
 
    * - Register
      - Bits
+     - Clock
      - Reset
      - Description
    * - reset_sync
      - 2
+     - d2
      - 0, asynchronous
      - release of rst_b, synchronised to d2, drives reset_n
-   * - ref_fall_latch, fb_fall_latch
+   * - ref_hit, fb_hit
      - 1 each
-     - none
-     - latches that hold the falling-edge samples while d2 is low
-   * - ref_rise_sync, fb_rise_sync
-     - 2 each
-     - 1, asynchronous
-     - rising-edge samples, two stages
-   * - ref_fall_sync, fb_fall_sync
-     - 2 each
-     - 1, asynchronous
-     - falling-edge samples taken from the latches, two stages
-   * - ref_history
-     - 3
-     - 1, asynchronous
-     - slots 2 to 4 of the reference window
-   * - fb_history
-     - 4
-     - 1, asynchronous
-     - slots 2 to 5 of the divider window
-   * - ref_edge_late, ref_edge_early
-     - 1 each
-     - none
-     - reference edge first seen in slot 3 or slot 2
-   * - fb_near_late, fb_near_early
-     - 1 each
-     - none
-     - divider edge first seen in slots 2 to 4, or slots 1 to 3
-   * - ref_seen
+     - ref_in, fb
+     - 0, asynchronous
+     - the skew pulse, cleared once both are set, after a bad period and in reset
+   * - skew_fall_latch
      - 1
-     - 1, synchronous
-     - a reference edge was judged, restarts the watchdog
-   * - edge_good, edge_bad
-     - 1 each
+     - d2 (latch)
      - none
-     - verdict on the reference edge
-   * - period_good, run_keep
+     - holds the falling-edge sample while d2 is low
+   * - skew_rise, skew_fall
      - 2 each
-     - 0, synchronous
-     - controls of the lock run, one pair for each half
-   * - idle_low, idle_high
-     - 4 each
-     - 0, through ref_seen
-     - watchdog, two Johnson counters of eight states
-   * - idle_low_last, starved
+     - d2
+     - 0 with resync
+     - rising-edge and falling-edge samples, two stages
+   * - skew_rise_last, skew_long
      - 1 each
-     - 0, through ref_seen
-     - last state of idle_low, and watchdog fired
-   * - good_run
-     - 15
-     - 0, through the controls
-     - lower bits of the lock run
+     - d2
+     - 0 with resync
+     - the rising-edge sample of the cycle before, and two consecutive samples high
+   * - fb_sync
+     - 3
+     - d2
+     - 1, synchronous
+     - fb, synchronised, and the stage after, low until armed
+   * - armed
+     - 1
+     - d2
+     - 0, synchronous
+     - fb seen low since reset
+   * - bad
+     - 1
+     - d2
+     - 0, synchronous
+     - the pulse was long in this period
+   * - judged, run_enable, resync
+     - 1 each
+     - d2
+     - none
+     - the end of a period delayed by one and two cycles, and the clear of the pulse after a bad one
+   * - period_good
+     - 1
+     - d2
+     - none
+     - verdict of the last period, held for a whole period
+   * - run
+     - 8
+     - gated d2
+     - 0, asynchronous
+     - lock run, a Johnson counter of 16 states
    * - lock
      - 1
+     - gated d2
      - 0, asynchronous
-     - top bit of the lock run
+     - set at the 16th good period, cleared at a bad one
 
-The lock count is the constant LOCK_COUNT (16). The run is a thermometer so that every bit is one
-gate deep at the slow corner. The verdict takes a register stage of its own for the same reason.
-
-Only the sample registers, the windows, reset_sync and lock are reset asynchronously. The other
-registers map to plain flip-flops, whose shorter delay from clock to output the slow corner needs.
-The flags and the verdict clear from the windows, which read all high in reset. Synchronous resets
-are taken from reset_n, which stays low for two d2 cycles after rst_b rises, so the whole pipeline
-is clear before lock leaves reset even when d2 was stopped during reset. Lock itself is low in reset
-without a clock.
+The lock count is set by the run's eight stages and the decoded state 15, the only state with the top
+bit set and the one below clear. Every bit of the run is one gate deep. The run registers take
+period_good, which holds for a whole period, and are reset asynchronously, so none of their inputs
+changes near the gated clock edge.
 
 Transistor-level use
 --------------------
 
-lock feeds nothing in the loop, so the transistor benches run the detector's gates on the loop's own
-edges. ``make lockdet`` synthesises the RTL onto sky130_fd_sc_hd with Yosys. After an ngspice run, the
-bench takes the crossings of d2, ref, fb and rst_div_b at half the supply from the waveforms and
-replays them into the gate-level netlist in Icarus, with the kit's functional cell models and 300 ps
-from clock to output on every register and latch (rtl/tb/lockdet_replay_tb.sv). The acquisition at
-typical judges lock this way.
-
-Two ways of running the gates inside ngspice were tried and dropped. Through d_cosim, Icarus cannot go
-back when the analog solver abandons a time step, which a ring oscillator makes it do many times a
-run, and lock read unknown after the first. As XSPICE digital models of the cells they ran correctly
-but took 26% more CPU for the whole loop, because every digital event sets a time point of the analog
-solver (design notes, Lock detector).
+The top cell joins the detector's gates, a SPICE subcircuit of the kit's cells written by Yosys, to
+the analog loop, with one clkbuf_2 on d2. Every bench simulates the kit's cells as extracted from
+their own layouts. The ``lock`` bench runs this top cell at tt, where the power row is judged, and
+the analog loop alone at the other corners. lock feeds nothing in the loop, so the acquisition from
+enable at typical runs the detector's gates on the loop's own edges. ``make lockdet`` synthesises the
+RTL onto sky130_fd_sc_hd with Yosys. After the ngspice run, the bench takes the crossings of d2, ref,
+fb and rst_div_b at half the supply from the waveforms and replays them into the gate-level netlist in
+Icarus, with the kit's functional cell models and 300 ps from clock to output on every register and
+latch (rtl/tb/lockdet_replay_tb.sv).
 
 Verification
 ------------
@@ -265,10 +244,13 @@ Verification
    * - worst setup and hold slack at the slow and fast corners with a 5% derate
      - lockdet_flow
      - at least 0 ns
+   * - worst minimum clock pulse width slack at the slow and fast corners
+     - lockdet_flow
+     - at least 0 ns
    * - failed checks of the self-checking testbench at every corner of the loop model
      - lockdet
      - 0
-   * - errors of two VCO periods or more accepted in the window sweep, in Icarus
+   * - verdicts unlike the count of d2 edges inside the skew pulse, in the window sweep in Icarus
      - tests/test_lockdet_window.py
      - none
 
@@ -276,7 +258,11 @@ The reset test holds rst_b low with unknown, floating and high inputs, releases 
 clocks three times, and counts every edge of d2 at which lock is unknown. The flow bench runs the stock
 OpenROAD flow with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) views and d2 at
 1.67 ns, half the VCO's ceiling. The inputs and the output are asynchronous to d2, so their paths are
-cut.
+cut, and ref_hit and fb_hit stay unclocked. The clock tree is built with no inserted latency, which
+would leave the gate's enable less time than a register's clock-to-output delay at the slow corner.
+The flow's reports hold no pulse width checks, so the bench runs OpenSTA on the routed gates and
+their parasitics at both corners for them. The kit's enable flip-flops are not used, because at the
+slow corner they need d2 high for 0.97 ns, more than half of its period.
 
 The self-checking testbench runs the RTL around the loop model in Verilator. Each ``lockdet`` run
 first characterises the blocks at its own corner, as the model bench does, and runs the testbench on
@@ -301,10 +287,12 @@ again after en was low for one reference period. The bench prints the longest sp
 periods around the edges of the phase steps with errors of 1.5 to 3 T (``ruler_span_periods``),
 which the guard must cover.
 
-Three planted faults must fail the testbench at tt: a lock count of 15, a lock count of 17, and the
-divider edge taken up to two slots from the reference edge.
+Three planted faults must fail the testbench at tt: the run decoded one state early (a count of
+15), a run of nine stages (a count of 17), and a skew pulse taken from the reference register alone,
+which never sees the divider edge ahead.
 
-The window itself is swept in Icarus by ``tests/test_lockdet_window.py`` on the RTL, with the divider
-delay over more than one d2 cycle and d2 high for 0.9, 1 and 1.1 VCO periods, in steps of 0.02 T of
-the error. No edge of two VCO periods or more is accepted, every edge within the shorter half of d2
-is, and with equal halves the verdict follows the formula above.
+The window itself is swept in Icarus by ``tests/test_lockdet_window.py`` on the RTL, with the edges
+at every phase of d2 and d2 high for 0.9, 1 and 1.1 VCO periods, in steps of 0.02 T of the error. The
+verdict of every edge must equal the count of d2 edges inside the skew pulse, at most one for a good
+period, so no edge of two VCO periods or more is accepted and every edge within the shorter half of
+d2 is.

@@ -12,8 +12,9 @@ module lockdet_tb;
   localparam int HISTORY = 64;
   localparam real MARGIN = 0.1;
 
-  // the detector is out of reset two d2 cycles after its reset rises
-  localparam real RELEASE_SETTLE = 10e-9;
+  // The detector takes its first pair of edges once it arms, four to five d2 cycles after its reset
+  // rises (at most 15.6 ns at 640 MHz), so an edge in that time after the release is not counted.
+  localparam real RELEASE_SETTLE = 16e-9;
 
   typedef enum int { GOOD, UNSURE, BAD } judgement;
 
@@ -107,8 +108,8 @@ module lockdet_tb;
     if (!lock && clean >= LOCK_COUNT) fail("lock low after 16 good edges");
   endtask
 
-  // the reference stops: lock must fall within the watchdog's 64 d2 cycles, and the ring slows
-  // towards its floor meanwhile, so the bound is taken at 100 MHz
+  // The reference stops: the next divider edge holds the error pulse high, so lock must fall at the
+  // end of that period. The ring slows towards its floor meanwhile, so the bound is taken at 100 MHz.
   task automatic stop_reference(input real length);
     real stopped;
     ref_enable = 0;

@@ -48,3 +48,34 @@ def test_flow_missing_or_garbled_metrics_fail(tmp_path, route, report):
     write_metrics(tmp_path, route, report)
     with pytest.raises(flow_lockdet.FlowError):
         flow_lockdet.figures(tmp_path)
+
+
+PULSE_REPORT = """Pin: resync$_DFF_P_/CLK
+Check: sequential_clock_pulse_width
+
+  Delay    Time   Description
+---------------------------------------------------------
+   0.83    0.83   clock d2 (fall edge)
+   0.50    1.33   clock network delay (propagated)
+---------------------------------------------------------
+           0.57   required pulse width (low)
+           0.80   actual pulse width
+---------------------------------------------------------
+           {slack}   slack ({state})
+"""
+
+
+@pytest.mark.parametrize("slack, state", [("0.23", "MET"), ("-0.10", "VIOLATED")])
+def test_pulse_width_slack_keeps_its_sign(slack, state):
+    assert flow_lockdet.pulse_width_slack(PULSE_REPORT.format(slack=slack, state=state)) == float(slack)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    PULSE_REPORT.format(slack="0.23", state="MET").replace("Check: sequential_clock_pulse_width", ""),
+    PULSE_REPORT.format(slack="n/a", state="MET"),
+    PULSE_REPORT.format(slack="0.23", state="MET") * 2,
+])
+def test_pulse_width_report_missing_or_garbled_fails(text):
+    with pytest.raises(flow_lockdet.FlowError):
+        flow_lockdet.pulse_width_slack(text)

@@ -1,4 +1,3 @@
-import math
 import subprocess
 
 import pytest
@@ -8,7 +7,7 @@ from cuypll import netlist
 SOURCES = [netlist.ROOT / "rtl/lockdet.sv", netlist.ROOT / "rtl/tb/lockdet_window_tb.sv"]
 STEP = 0.02
 
-# d2 high for 0.9, 1 and 1.1 VCO periods, and divider delays over more than one d2 cycle
+# d2 high for 0.9, 1 and 1.1 VCO periods, and divider edges at every phase of d2
 HIGHS = (0.9, 1.0, 1.1)
 DELAYS = tuple(0.15 + 0.16 * index for index in range(13))
 
@@ -37,6 +36,25 @@ def verdicts(binary, high, delay):
     return found
 
 
+def samples_inside(error, high, delay):
+    """Edges of d2 strictly between the divider edge and a reference edge error VCO periods from it; d2 rises
+    delay periods before the divider edge and every two periods after, and falls high periods after each rise."""
+    low, top = sorted((0.0, error))
+    count = 0
+    for start in range(-4, 5):
+        for edge in (2 * start - delay, 2 * start - delay + high):
+            count += low < edge < top
+    return count
+
+
+def test_samples_inside_counts_both_edges_of_d2():
+    assert samples_inside(0.8, 1.0, 0.25) == 1
+    assert samples_inside(-0.5, 1.0, 0.25) == 1
+    assert samples_inside(1.9, 1.0, 0.5) == 2
+    assert samples_inside(-1.9, 1.1, 0.5) == 2
+    assert samples_inside(0.2, 1.0, 0.5) == 0
+
+
 @pytest.mark.parametrize("high", HIGHS)
 def test_window_inside_two_periods_and_holds_the_shorter_half(binary, high):
     shorter = min(high, 2 - high)
@@ -48,12 +66,9 @@ def test_window_inside_two_periods_and_holds_the_shorter_half(binary, high):
                 assert good, f"error {error} refused at high {high} delay {delay}"
 
 
-def test_window_with_equal_halves_follows_the_divider_delay(binary):
+@pytest.mark.parametrize("high", HIGHS)
+def test_window_refuses_two_samples_of_the_error(binary, high):
     for delay in DELAYS:
-        fraction = delay - math.ceil(delay) + 1
-        low, high = -(1 + fraction), 2 - fraction
-        for error, good in verdicts(binary, 1.0, delay).items():
-            if low + STEP < error < high - STEP:
-                assert good, f"error {error} refused at delay {delay}"
-            if error < low - STEP or error > high + STEP:
-                assert not good, f"error {error} taken at delay {delay}"
+        for error, good in verdicts(binary, high, delay).items():
+            assert good == (samples_inside(error, high, delay) <= 1), f"error {error} at high {high} delay {delay}"
+

@@ -32,9 +32,10 @@ def test_lock_rises_after_sixteen_edges_and_falls_at_a_bad_one(gates, tmp_path):
     time, signals = waveforms()
     rises, falls = replay.run(time, signals, 0.9, tmp_path)
 
-    # the 16th good reference edge after release is at 1.62 us, and lock follows seven d2 cycles later
-    assert rises == pytest.approx([1.64095e-6], abs=1e-9)
-    assert falls == pytest.approx([2.54095e-6], abs=1e-9)
+    # The 16th good reference edge after release is at 1.62 us and its period ends when fb falls 50 ns
+    # later; lock follows within five d2 cycles. The first bad edge, at 2.52 us, drops it the same way.
+    assert rises == pytest.approx([1.6847e-6], abs=1e-9)
+    assert falls == pytest.approx([2.57845e-6], abs=1e-9)
 
 
 def test_events_in_time_order_with_levels():
@@ -74,4 +75,4 @@ def test_loop_takes_the_whole_loop_vectors(gates, tmp_path):
     data = {"time": time, "v(d2)": signals["d2"], "v(ref_in)": signals["ref"], "v(fb)": signals["fb"],
             "v(rst_div_b)": signals["rst_b"]}
     rises, falls = replay.loop(data, 1.8, tmp_path)
-    assert rises == pytest.approx([1.64095e-6], abs=1e-9) and falls == pytest.approx([2.54095e-6], abs=1e-9)
+    assert rises == pytest.approx([1.6847e-6], abs=1e-9) and falls == pytest.approx([2.57845e-6], abs=1e-9)

@@ -20,3 +20,11 @@ export SETUP_SLACK_MARGIN = 0.05
 export DIE_AREA = 0 0 70 70
 export CORE_AREA = 5 5 65 65
 export PLACE_DENSITY = 0.5
+
+# The enable flip-flops need d2 high for 0.97 ns at the slow corner, more than half the period.
+export DONT_USE_CELLS += sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__edfxbp_1
+
+# The lock run's clock gate sits near the root of the tree. By default the tree delays the other
+# registers to match the gated ones, which at the slow corner leaves the gate's enable less time
+# than a register's clock-to-output delay, so no such delay is inserted.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay

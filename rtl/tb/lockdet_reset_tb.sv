@@ -64,7 +64,7 @@ module lockdet_reset_tb;
     hold_reset(1'b1, 10);
     release_reset(2900, 4);
 
-    // reference stopped, so that the watchdog clears lock
+    // both inputs stop for the last periods, as with the dividers held in reset
     ref_in = 1'b0;
     running = 1'b0;
     repeat (3 * REF_CYCLES) @(posedge d2);

@@ -16,10 +16,12 @@ module lockdet_window_tb;
 
   lockdet dut (.*);
 
-  always @(posedge d2) begin
-    if (dut.edge_good) good++;
-    if (dut.edge_bad) bad++;
-  end
+  // the run takes its verdict at the edge that its clock gate lets through
+  always @(posedge d2)
+    if (dut.run_enable) begin
+      if (dut.period_good) good++;
+      else bad++;
+    end
 
   function automatic real error_of(int index);
     return FIRST + STEP * index;

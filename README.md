@@ -34,15 +34,16 @@ after 16 consecutive reference periods whose divider edge lies within two VCO pe
 
 The table gives the worst figure of every row over the five corners of the specification, from
 the sign-off run named under it. The VCO and prescaler are drawn, and every bench that contains
-them simulates their extracted layouts (capacitance only). The other blocks are simulated from
-their schematics. On the loop model, with parameters from block runs at each corner, the loop
+them simulates their extracted layouts (capacitance only), as it does the kit's standard cells.
+The other blocks are simulated from their schematics. On the loop model, with parameters from block runs at each corner, the loop
 locks from a discharged filter in 1.85 to 3.25 us and keeps 53.1 to 62.1 deg of phase margin on the
 sampled loop. On transistors, with the filter preset to each corner's lock voltage, the locked loop
-reads at most 17.5 ps of static phase offset and 4.1 ps of cycle-to-cycle variation, and the
-acquisition from enable locks at typical in 2.25 us, as the model does, and raises lock at 3.47 us.
-The model's change of vctrl from 20 mV below lock agrees with the transistors' within 2.6%. The
-lock detector never accepts a divider edge beyond 2.3 VCO periods and closes timing in the stock
-flow with 0.067 ns of setup slack at the slow corner. The VCO's floor and clamp bias is filtered,
+reads at most 17.5 ps of static phase offset and 4.1 ps of
+cycle-to-cycle variation, and the acquisition from enable locks at typical in 2.25 us, as the model
+does, and raises lock at 3.47 us. The whole top cell, with the lock detector's gates running, draws
+2.71 mW at typical. The model's change of vctrl from 20 mV below lock agrees with the transistors'
+within 2.6%. The lock detector never accepts a divider edge two VCO periods or more from the
+reference edge and closes timing in the stock flow with 0.019 ns of setup slack at the slow corner. The VCO's floor and clamp bias is filtered,
 which took the jitter estimate at typical from 65.0 to 28.5 ps (27.9 to 31.0 ps over the corners),
 still above the 10 ps of the stretch row. The precharge lands at 552.0 MHz at ss_cold, under its
 580 MHz limit. Every unmet binding row is listed in `signoff/pending` with its reason.
@@ -180,7 +181,7 @@ about 115 to 125 minutes, at or past the 120 that CI allows.
 | ref_in | input | 10 MHz CMOS reference |
 | en | input | active high; low stops the bias, ring and prescaler, discharges the filter and resets the logic |
 | clk_out | output | 640 MHz into 100 fF |
-| lock | output | high after 16 consecutive reference periods whose divider edge lies within the detector's window (always within 0.7 VCO periods, never beyond 2.3); falls at a bad one or when the reference stops |
+| lock | output | high after 16 consecutive reference periods whose divider edge lies within the detector's window (never two VCO periods or more); falls at a bad one or when the reference stops |
 
 ## Tools
 

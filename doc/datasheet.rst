@@ -48,7 +48,7 @@ Pins
      - 10 MHz CMOS reference
    * - en
      - input
-     - active high; low stops the bias, the ring and the prescaler, empties both filter nodes and resets the sequencer, the detector, the dividers and the lock detector
+     - active high; must rise once the supply is within 1.62 to 1.98 V, and the lock time counts from that edge; low stops the bias, the ring and the prescaler, empties both filter nodes and resets the sequencer, the detector, the dividers and the lock detector
    * - clk_out
      - output
      - 640 MHz, rail to rail into 100 fF
@@ -90,6 +90,11 @@ Operating conditions
 
 Operation
 ---------
+
+en must rise once the supply is within its operating range, and the lock time of 4 us counts from
+that edge. A start with en tied high through the supply ramp is not characterised. The bias can
+then raise bias_ok while the supply is still far below 1.62 V, so the filter would be precharged at
+the wrong supply and the lock time would no longer bound the start.
 
 After en rises the bias starts and raises bias_ok once its current passes about half of its
 running value (62 to 267 ns over the corners, schematic bias, from the model bench's

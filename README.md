@@ -38,7 +38,7 @@ them simulates their extracted layouts (capacitance only), as it does the kit's 
 The other blocks are simulated from their schematics. On the loop model, with parameters from block runs at each corner, the loop
 locks from a discharged filter in 1.85 to 3.25 us and keeps 53.1 to 62.1 deg of phase margin on the
 sampled loop. On transistors, with the filter preset to each corner's lock voltage, the locked loop
-reads at most 17.5 ps of static phase offset and 4.1 ps of
+keeps its static phase offset within the specification's 100 ps and reads at most 4.1 ps of
 cycle-to-cycle variation, and the acquisition from enable locks at typical in 2.25 us, as the model
 does, and raises lock at 3.47 us. The whole top cell, with the lock detector's gates running, draws
 2.71 mW at typical. The model's change of vctrl from 20 mV below lock agrees with the transistors'
@@ -179,7 +179,7 @@ about 115 to 125 minutes, at or past the 120 that CI allows.
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | ref_in | input | 10 MHz CMOS reference |
-| en | input | active high; low stops the bias, ring and prescaler, discharges the filter and resets the logic |
+| en | input | active high, to rise once the supply is within 1.62 to 1.98 V (the lock time counts from that edge); low stops the bias, ring and prescaler, discharges the filter and resets the logic |
 | clk_out | output | 640 MHz into 100 fF |
 | lock | output | high after 16 consecutive reference periods whose divider edge lies within the detector's window (never two VCO periods or more); falls at a bad one or when the reference stops |
 

@@ -109,7 +109,7 @@ by one d2 period and the ripple delay, and the loop starts nearly in phase. The 
 The lock detector forms a pulse from the first of the reference and divider edges to the second
 and samples it on both edges of d2, a ruler of one VCO period. A period is bad when two consecutive
 samples find the pulse high, so no edge two VCO periods or more from the divider edge is ever
-accepted. Lock rises 16 good periods after the loop settles (row ``lock_port`` at tt on
+accepted. Lock rises 16 good periods after the loop settles (3.81 us from enable at tt on
 transistors) and falls at the first bad period. If the reference stops, the next divider edge
 holds the pulse high, so that period is bad and lock falls, while the divider edges that remain
 pump vctrl down and the ring falls to its floor frequency (at least 100 MHz). The acceptance window
@@ -170,8 +170,8 @@ Curves
    sampled loop with the model's parameters. ``python3 doc/plots.py noise MODEL_DIR`` draws it from
    the model bench's run folder, where the bench writes the spectra that it integrates.
 
-The curves are drawn by ``doc/plots.py`` from the sign-off run and the model bench run named in
-the characteristics table.
+The curves are drawn by ``doc/plots.py`` from the sign-off run named in the characteristics table,
+whose model bench ran at every corner (``python3 doc/plots.py RUN_DIR RUN_DIR``).
 
 .. figure:: img/vco_layout.png
 

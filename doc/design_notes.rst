@@ -126,7 +126,17 @@ Top cell in the lock bench
    run). The locked rows therefore stay on the analog loop, and a separate run of the top cell, one
    reference period to settle and four to measure, at 20 ps steps, gives the power. That run took
    8.5 minutes for 26,025 points and the whole bench at tt 22 minutes (the same command, recorded in
-   the commit that added the present detector).
+   the commit that added the present detector). In the fully loaded ``.ci/run`` of commit c565f4e
+   the bench took 1675 s at tt, 710 s of it the top cell, and 900 to 990 s at the other corners.
+
+Settling at ss_cold after the kit cells were extracted
+   The ``lock_settling`` row read 4.95 ps at ss_cold against its 5 ps limit in the ``.ci/run`` of
+   commit c565f4e, where it had read at most 1.68 ps with the kit's plain cell netlists. The offset
+   deck shapes fb with two inverters, while in the loop the divider's extracted output flip-flop
+   drives it, so the reference is placed some tens of picoseconds from where the loop balances and
+   the slow pole is still moving it in the last windows (mean offset -22.4 ps at ss_cold and
+   -27.3 ps at ss_hot). The row is met with 1% to spare. Driving the offset deck's fb from a toggling
+   dfrbp_1, as the divider does, is the next step and has not been run.
 
 CI cost of commit b9fef54
    ``.ci/run`` in a fresh clone of commit b9fef54 took 1993 s of wall time and 13378 s of CPU (223
@@ -1524,7 +1534,7 @@ Power over the limit with the detector running
    clkbuf_4 alone at tt, driven by a 320 MHz clock and 10 MHz edges, they drew 0.78 mW and the
    buffer 0.14 mW. The present detector clocks 19 pins at every edge of d2 and its lock run only
    after a judgement, and on the same deck it draws 0.26 mW and its clkbuf_2 0.06 mW. The top cell
-   then meets the row at tt (row ``power`` in the sign-off run named in the README).
+   then reads 2.74 mW at tt, 2.42 mW of it the analog loop (``.ci/run`` of commit c565f4e).
 
 Clock gate enable late at the slow corner
    The flow's clock tree delayed the ungated registers by about 0.7 ns to match the gated run

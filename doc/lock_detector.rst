@@ -17,7 +17,7 @@ watchdog counter and needs only that the ring keeps running, which its floor cur
 
 Only the skew pulse's samplers, the synchronisers and the judgement run on every edge of d2, 19
 clock pins in all. The lock run is clocked through a clock gate once after each judgement. The
-detector and the clock buffer that drives it in the top cell draw under a third of the power of the
+detector and the clock buffer that drives it in the top cell draw about a third of the power of the
 earlier design, which sampled both inputs at every edge of d2 into 57 registers and latches (design
 notes, Lock detector).
 
@@ -92,14 +92,15 @@ d2 (about one VCO period) is always accepted and one of two VCO periods or more 
 transistors the pulse is wider than the error by the clear path of the two registers, which moves both
 bounds down by that amount. The detector then refuses more, never less, and no edge of two VCO
 periods or more is accepted at any corner, divider delay or duty cycle. In the top cell locked at tt
-the pulse is about 0.6 ns wide (``lockdet_pulse_ps`` of the ``lock`` bench). On a plain deck of the detector alone the clear path adds 0.43 to 0.48 ns at tt,
+the pulse is 0.58 ns wide (``lockdet_pulse_ps`` of the ``lock`` bench in the ``.ci/run`` of commit
+c565f4e). On a plain deck of the detector alone the clear path adds 0.43 to 0.48 ns at tt,
 0.75 to 0.80 ns at ss_cold and 0.30 to 0.33 ns at ff_hot, so at ss_cold an error within about
 0.4 T is always accepted (design notes, Skew pulse wider than the error).
 
 These bounds are in periods of the ring as it runs. During the pump pulse that a large error drives
 the ring slows while fb leads and speeds up while ref leads, which stretches or shrinks the ruler. On
-the model, two ring periods around the edges of phase steps of up to 2.4 T spanned up to 2.16 T at tt
-(``ruler_span_periods`` of the ``lockdet`` bench). A guard of 0.3 T covers this and the unequal
+the model, two ring periods around the edges of phase steps of up to 2.4 T spanned up to 2.23 T at ff_cold
+(``ruler_span_periods`` of the ``lockdet`` bench in the same run). A guard of 0.3 T covers this and the unequal
 halves of d2 (1.06 T high and 0.94 T low at tt in the divider run of the ``lockdet`` bench's
 characterisation). At 640 MHz (T = 1.5625 ns) the bands on the RTL are:
 
@@ -118,8 +119,8 @@ characterisation). At 640 MHz (T = 1.5625 ns) the bands on the RTL are:
 Timing
 ------
 
-The delays below are from the events case of the ``lockdet`` bench at tt, in the sign-off run named
-in the README (``signoff sim signoff/cuypll.toml lockdet --corner tt`` gives the same).
+The delays below are from the events case of the ``lockdet`` bench at tt, in the ``.ci/run`` of
+commit c565f4e (``signoff sim signoff/cuypll.toml lockdet --corner tt`` gives the same).
 
 .. list-table::
    :header-rows: 1
@@ -218,8 +219,8 @@ Transistor-level use
 
 The top cell joins the detector's gates, a SPICE subcircuit of the kit's cells written by Yosys, to
 the analog loop, with one clkbuf_2 on d2. Every bench simulates the kit's cells as extracted from
-their own layouts. The ``lock`` bench runs this top cell at tt, where the power row is judged, and
-the analog loop alone at the other corners. lock feeds nothing in the loop, so the acquisition from
+their own layouts. The ``lock`` bench runs this top cell locked at tt, where the power row is judged,
+in a run of its own beside the locked run of the analog loop. lock feeds nothing in the loop, so the acquisition from
 enable at typical runs the detector's gates on the loop's own edges. ``make lockdet`` synthesises the
 RTL onto sky130_fd_sc_hd with Yosys. After the ngspice run, the bench takes the crossings of d2, ref,
 fb and rst_div_b at half the supply from the waveforms and replays them into the gate-level netlist in

@@ -126,7 +126,7 @@ Top cell in the lock bench
    run). The locked rows therefore stay on the analog loop, and a separate run of the top cell, one
    reference period to settle and four to measure, at 20 ps steps, gives the power. That run took
    8.5 minutes for 26,025 points and the whole bench at tt 22 minutes (the same command, recorded in
-   the commit that added the present detector). In the fully loaded ``.ci/run`` of commit c565f4e
+   commit c494926). In the fully loaded ``.ci/run`` of commit c565f4e
    the bench took 1675 s at tt, 710 s of it the top cell, and 900 to 990 s at the other corners.
 
 Settling at ss_cold after the kit cells were extracted
@@ -1407,8 +1407,9 @@ Reference stopping on transistors concern that design. The present detector (rtl
 described in the lock detector page) samples a skew pulse on both edges of d2 and judges one
 period at each falling edge of fb, and the notes from Power over the limit on concern it. The
 figures below come from ``make lockdet-flow``, the ``lockdet_reset`` bench and ``signoff sim
-signoff/cuypll.toml lockdet --corner CORNER`` unless a note names another run. The notes were
-recorded in commit 8699851 unless they name another commit.
+signoff/cuypll.toml lockdet --corner CORNER`` unless a note names another run. The notes up to
+Reference stopping on transistors were recorded in commit 8699851 and those from Power over the
+limit on in commit c494926, unless they name another commit.
 
 Port named ref
    ref is a SystemVerilog keyword, so the port is ref_in in the RTL and ref only in the SPICE
@@ -1533,8 +1534,9 @@ Power over the limit with the detector running
    were clocked by d2 at 320 MHz whatever the loop did. On a plain deck of the detector and its
    clkbuf_4 alone at tt, driven by a 320 MHz clock and 10 MHz edges, they drew 0.78 mW and the
    buffer 0.14 mW. The present detector clocks 19 pins at every edge of d2 and its lock run only
-   after a judgement, and on the same deck it draws 0.26 mW and its clkbuf_2 0.06 mW. The top cell
-   then reads 2.74 mW at tt, 2.42 mW of it the analog loop (``.ci/run`` of commit c565f4e).
+   after a judgement, and on the same deck it draws 0.26 mW and its clkbuf_2 0.06 mW (plain ngspice
+   decks with the kit's cells extracted, recorded in commit c494926). The top cell then reads
+   2.74 mW at tt, 2.42 mW of it the analog loop (``.ci/run`` of commit c565f4e).
 
 Clock gate enable late at the slow corner
    The flow's clock tree delayed the ungated registers by about 0.7 ns to match the gated run
@@ -1545,7 +1547,8 @@ Clock gate enable late at the slow corner
    synchroniser now holds low until armed, so the end of a period is one gate from registers. After
    the changes of the next notes, which added logic on the same paths, the pair of samples, the end
    of a period and the verdict each take a register stage, and the slack is +0.019 ns for setup and
-   +0.045 ns for hold (``make lockdet-flow``). The worst path is now inside the gated run, whose
+   +0.045 ns for hold (``make lockdet-flow`` on commit c494926, the same in the ``.ci/run`` of
+   commit c565f4e). The worst path is now inside the gated run, whose
    clock never comes on two cycles running, although the timing takes it as a whole cycle.
 
 Enable flip-flop too slow for a half period
@@ -1553,7 +1556,9 @@ Enable flip-flop too slow for a half period
    gates with their parasitics found that period_good, mapped to an enable flip-flop (edfxtp_1),
    needs d2 high for 0.97 ns at the slow corner and gets 0.87 ns. The kit's enable flip-flops are
    now not used, in Yosys and in the flow, and the ``lockdet_flow`` bench runs that check at both
-   corners for the project row ``lockdet_pulse_width``, +0.23 ns at the slow corner.
+   corners for the project row ``lockdet_pulse_width``, +0.23 ns at the slow corner (the same
+   runs; the check was found by the independent review of the detector, recorded in commit
+   c494926).
 
 First judgement from a stale synchroniser
    fb's synchroniser still read the low of reset for two d2 cycles after fb had risen. At every
@@ -1561,22 +1566,25 @@ First judgement from a stale synchroniser
    judged that period good with no pulse seen, and lock rose after 15 observed edges. The
    synchroniser now reads high in reset and the pulse registers stay clear until the detector is
    armed, so an edge before arming is never counted. The testbench counts edges from 16 ns after
-   the release, the longest time that arming takes at 640 MHz.
+   the release, just over the longest time that arming takes at 640 MHz (found by the independent
+   review on the model's edges in Icarus, recorded in commit c494926).
 
 Next period judged bad after a cleared pulse
    After a bad period with the pulse still high, such as a missing reference edge, the samples
    still held the pulse for two cycles after resync had cleared it, so the next period was judged
    bad too, and with one reference edge missing in every 17 lock never rose. resync now clears the
-   samples with the pulse registers, and bad restarts in the cycle after the end of a period.
+   samples with the pulse registers, and bad restarts when period_good takes it, dropping the pair
+   registered just before (found by the same review, recorded in commit c494926).
 
 Net named error
    The skew pulse was first the net error, and the ngspice runs of the command benches, which fail
    on any line of the log with that word, failed on the operating-point listing of the top cell.
-   The net is skew.
+   The net is skew (recorded in commit c494926).
 
 Skew pulse wider than the error
    On transistors the skew pulse lasts the clear path of its two registers beyond the second edge.
    On a plain deck of the detector alone with edges 0.8 ns apart, it was 0.43 to 0.48 ns wider than
    the error at tt, 0.75 to 0.80 ns at ss_cold and 0.30 to 0.33 ns at ff_hot. The detector then
    refuses more and never accepts more, and the always-good band on transistors is the shorter half
-   of d2 less this time.
+   of d2 less this time (plain ngspice decks with the kit's cells extracted, recorded in commit
+   c494926).
